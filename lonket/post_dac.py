@@ -28,9 +28,22 @@ def read_levels(path):
 
 
 def figures(levels):
-    """Return the largest DNL and INL magnitudes in LSB."""
+    """Return the largest DNL and INL magnitudes in LSB and the endpoint LSB in mV."""
+    levels = measure.vector(levels, "levels")
+
+    # A ladder wired backwards has the same DNL and INL as a good one, so its
+    # direction is checked before anything else.
+    if levels.size > 1 and not levels[-1] > levels[0]:
+        raise ValueError(
+            f"vdac falls with code ({levels[0]:.4f} V at code 0, "
+            f"{levels[-1]:.4f} V at code {levels.size - 1})")
     dnl, inl = measure.dnl_inl(levels)
-    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    return {
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "lsb_mv": float(lsb * 1e3),
+    }
 
 
 def main():
@@ -38,12 +51,13 @@ def main():
     path = os.path.join(folder, LEVELS_FILE)
     print(f"post_dac: reading {path}", file=sys.stderr)
     try:
-        dnl, inl = figures(read_levels(path))
+        result = figures(read_levels(path))
     except ValueError as error:
         print(f"post_dac: {error}", file=sys.stderr)
         return 1
-    print(f"dnl_lsb = {dnl:.5f}")
-    print(f"inl_lsb = {inl:.5f}")
+    print(f"dnl_lsb = {result['dnl_lsb']:.5f}")
+    print(f"inl_lsb = {result['inl_lsb']:.5f}")
+    print(f"lsb_mv = {result['lsb_mv']:.6f}")
     return 0
 
 

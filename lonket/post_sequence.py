@@ -106,11 +106,19 @@ def strobe_peaks(time, waveforms):
 
 
 def figures(codes, peaks):
-    """Return the residual in percent and the mean peak of each code in volts."""
+    """Return the residual in percent, the mean peak of each code in volts and
+    the slope of the mean peaks' line fit in volts per code."""
     levels = sorted(set(codes.tolist()))
     means = np.array([np.mean(peaks[codes == code]) for code in levels])
     charge = np.array(levels) * CHARGE_PER_CODE
-    return measure.residual_pct(charge, means), dict(zip(levels, means))
+    residual = measure.residual_pct(charge, means)
+
+    # The residual is normalised to the span, so it cannot see a reversed code
+    # scale. The slope can, and a row holds its size.
+    slope = float(np.polyfit(np.array(levels, dtype=float), means, 1)[0])
+    if not slope > 0.0:
+        raise ValueError(f"the shaper peak falls with code ({slope * 1e3:.4f} mV a code)")
+    return residual, dict(zip(levels, means)), slope
 
 
 def main():
@@ -121,7 +129,7 @@ def main():
         time, waveforms = read_waveforms(path)
         codes, peaks = strobe_peaks(time, waveforms)
         print(f"post_sequence: {peaks.size} strobes", file=sys.stderr)
-        residual, means = figures(codes, peaks)
+        residual, means, slope = figures(codes, peaks)
     except ValueError as error:
         print(f"post_sequence: {error}", file=sys.stderr)
         return 1
@@ -130,6 +138,7 @@ def main():
     for code, peak in zip(codes, peaks):
         print(f"post_sequence: code {code:3d} peak {peak * 1e3:.4f} mV", file=sys.stderr)
     print(f"residual_pct = {residual:.4f}")
+    print(f"slope_mv_per_code = {slope * 1e3:.5f}")
     for code, mean in means.items():
         print(f"peak_code{code}_mv = {mean * 1e3:.4f}")
     return 0

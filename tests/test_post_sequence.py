@@ -1,4 +1,4 @@
-# Sequence bench post script
+"""Sequence post script tests"""
 
 import math
 import os
@@ -37,15 +37,18 @@ def logic(time, levels):
     return np.interp(time, points_t, points_v)
 
 
-def bench_waveforms(amplitudes=None, codes=CODES, offset=0.0, reset_step=0.0, sign=1.0):
+def bench_waveforms(amplitudes=None, codes=CODES, offset=0.0, reset_step=0.0, sign=1.0,
+                    reset_rise=1e-6, exit_under_reset=False):
     """Synthetic run: supply ramp, then one 14 us strobe per code in codes."""
     if amplitudes is None:
         amplitudes = [VOLTS_PER_CODE * code for code in codes]
     stop = FIRST_STROBE + STROBE * len(codes) + 4e-6
+    if exit_under_reset:
+        stop += STROBE
     time = np.arange(0.0, stop, STEP)
 
-    # rst and inj high from the supply ramp on
-    reset_levels = [(1e-6, 1)]
+    # inj high from the supply ramp on, rst from reset_rise
+    reset_levels = [(reset_rise, 1)]
     inject_levels = [(1e-6, 1)]
     bit_levels = [[] for _ in range(7)]
     shaper = np.full(time.size, offset)
@@ -59,6 +62,11 @@ def bench_waveforms(amplitudes=None, codes=CODES, offset=0.0, reset_step=0.0, si
         # reset-open response, then the charge step
         shaper += pulse(time, start + 10e-6, reset_step)
         shaper += pulse(time, start + 11e-6, sign * amplitude)
+    # A strobe cut short in its reset phase raises inj again under rst.
+    if exit_under_reset:
+        start = FIRST_STROBE + STROBE * len(codes)
+        reset_levels.append((start, 1))
+        inject_levels += [(start + 1e-6, 0), (start + 5e-6, 1)]
     reset_levels.append((stop - 3e-6, 1))
 
     waveforms = {
@@ -108,7 +116,8 @@ def test_linear_run_prints_known_peaks(linear_run):
     assert figures["residual_pct"] < 0.01
     for code in sorted(set(CODES)):
         assert figures[f"peak_code{code}_mv"] == pytest.approx(0.5 * code, rel=1e-3)
-    assert len(figures) == 10
+    assert figures["slope_mv_per_code"] == pytest.approx(0.5, rel=1e-3)
+    assert len(figures) == 11
 
 
 def test_baseline_offset_is_removed():
@@ -138,7 +147,7 @@ def test_strobes_of_a_code_are_averaged():
         amplitudes = [VOLTS_PER_CODE * code * (1.0 + order * 0.02 * (-1) ** index)
                       for index, code in enumerate(CODES)]
         time, waveforms = bench_waveforms(amplitudes)
-        residual, means = post_sequence.figures(*post_sequence.strobe_peaks(time, waveforms))
+        residual, means, _ = post_sequence.figures(*post_sequence.strobe_peaks(time, waveforms))
         assert residual < 0.01
         assert means[127] == pytest.approx(127 * VOLTS_PER_CODE, rel=1e-3)
 
@@ -149,8 +158,62 @@ def test_one_raised_code_gives_known_residual():
     rise = 0.6e-3
     amplitudes = [VOLTS_PER_CODE * code + (rise if code == 67 else 0.0) for code in CODES]
     time, waveforms = bench_waveforms(amplitudes)
-    residual, _ = post_sequence.figures(*post_sequence.strobe_peaks(time, waveforms))
+    residual, _, _ = post_sequence.figures(*post_sequence.strobe_peaks(time, waveforms))
     assert residual == pytest.approx(8.0 / 9.0 * rise / (120 * VOLTS_PER_CODE) * 100.0, rel=5e-3)
+
+
+def test_half_charge_halves_the_slope():
+    # The residual is normalised to the span and cannot see the scale.
+    time, waveforms = bench_waveforms([0.5 * VOLTS_PER_CODE * code for code in CODES])
+    residual, means, slope = post_sequence.figures(*post_sequence.strobe_peaks(time, waveforms))
+    assert residual < 0.01
+    assert slope == pytest.approx(0.5 * VOLTS_PER_CODE, rel=1e-3)
+    assert means[127] == pytest.approx(0.5 * 127 * VOLTS_PER_CODE, rel=1e-3)
+
+
+def test_offset_line_gives_its_slope():
+    amplitudes = [2e-3 + 0.57e-3 * code for code in CODES]
+    time, waveforms = bench_waveforms(amplitudes)
+    _, _, slope = post_sequence.figures(*post_sequence.strobe_peaks(time, waveforms))
+    assert slope == pytest.approx(0.57e-3, rel=1e-3)
+
+
+def test_reversed_code_scale_fails(tmp_path):
+    # Code 7 injects the most charge and code 127 the least.
+    amplitudes = [VOLTS_PER_CODE * (134 - code) for code in CODES]
+    time, waveforms = bench_waveforms(amplitudes)
+    codes, peaks = post_sequence.strobe_peaks(time, waveforms)
+    assert peaks[0] > peaks[-1] > 0.0
+    with pytest.raises(ValueError, match="falls with code"):
+        post_sequence.figures(codes, peaks)
+
+    write_wrdata(tmp_path / "sequence.txt", time, waveforms)
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "falls with code" in result.stderr
+    assert not figures
+
+
+def test_supply_ramp_rise_is_dropped():
+    # rst comes up 1 us after inj on the ramp, so only the first-fall filter
+    # can drop the ramp's inj rise.
+    time, waveforms = bench_waveforms(reset_rise=2e-6)
+    first = post_sequence.crossings(time, waveforms["inject"], 0.5 * VDD, rising=True)[0]
+    assert np.interp(first, time, waveforms["reset"]) < 0.1 * VDD
+    codes, peaks = post_sequence.strobe_peaks(time, waveforms)
+    assert codes.tolist() == CODES
+    assert peaks == pytest.approx(VOLTS_PER_CODE * codes, rel=1e-3)
+
+
+def test_rise_under_reset_is_dropped():
+    # A rise of inj after its first fall, with rst high, is no charge step.
+    time, waveforms = bench_waveforms(exit_under_reset=True)
+    rising = post_sequence.crossings(time, waveforms["inject"], 0.5 * VDD, rising=True)
+    assert rising.size == len(CODES) + 2
+    assert np.interp(rising[-1], time, waveforms["reset"]) > 0.9 * VDD
+    codes, peaks = post_sequence.strobe_peaks(time, waveforms)
+    assert codes.tolist() == CODES
+    assert peaks == pytest.approx(VOLTS_PER_CODE * codes, rel=1e-3)
 
 
 def test_inverted_pulses_fail():
