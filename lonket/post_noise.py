@@ -11,6 +11,11 @@ from lonket import measure
 SPECTRA_FILE = "noise_spectra.raw"
 SHAPER_TAU = 1e-6
 
+# The ENC is referred to the input by the charge gain that the noise analysis
+# sees, so a doubled gain halves it. Hold the gain near 1/Cf to catch that.
+FEEDBACK_CAPACITANCE = 8e-12
+GAIN_TOLERANCE = 0.25
+
 # device groups of the ENC budget, matched on the instance path
 GROUPS = [
     ("pair", r"\.xcsa\.xm(in|ref)\."),
@@ -107,6 +112,11 @@ def figures(columns):
     # charge gain from the transfer that the noise analysis itself used
     transfer = total / vectors["inoise_spectrum"]
     gain = measure.charge_gain_from_transfer(freq, transfer, SHAPER_TAU)
+    nominal = 1.0 / FEEDBACK_CAPACITANCE
+    if abs(gain / nominal - 1.0) > GAIN_TOLERANCE:
+        raise ValueError(
+            f"charge gain {gain * 1e-9:.1f} mV/pC is more than {GAIN_TOLERANCE:.0%} "
+            f"from 1/Cf ({nominal * 1e-9:.1f} mV/pC)")
     result = {"enc_e": measure.enc_electrons(freq, total, gain, SHAPER_TAU),
               "charge_gain_mv_per_pc": gain * 1e-9}
 
