@@ -8,7 +8,8 @@ import numpy as np
 ELEMENTARY_CHARGE = 1.602176634e-19
 
 
-def _vector(values, name):
+def vector(values, name):
+    """Return values as a finite one-dimensional float array, or raise ValueError."""
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -80,6 +81,8 @@ def read_wrdata(path):
     and the scale is kept once whether or not wr_singlescale was set. A
     complex vector, written as two adjacent columns of one name, becomes one
     complex array. Without a header the columns are keyed by position 0, 1, ...
+    Lines that begin with # ahead of the data are skipped, so that a generated
+    test input can name its generator.
     """
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
@@ -87,6 +90,12 @@ def read_wrdata(path):
         lines = [(number, line) for number, line in enumerate(handle, start=1) if line.strip()]
     if not lines:
         raise ValueError(f"{path}: file is empty")
+
+    # skip a leading comment block
+    while lines and lines[0][1].lstrip().startswith("#"):
+        lines = lines[1:]
+    if not lines:
+        raise ValueError(f"{path}: holds only comments")
 
     # split off the header
     names = None
@@ -143,8 +152,8 @@ def shaper_peak(time, voltage, start, stop, baseline_start, baseline_stop):
     with a neighbour on each side. The baseline is the mean of the samples
     in [baseline_start, baseline_stop].
     """
-    time = _vector(time, "time")
-    voltage = _vector(voltage, "voltage")
+    time = vector(time, "time")
+    voltage = vector(voltage, "voltage")
     _same_length(time, voltage, "time", "voltage")
     _increasing(time, "time")
     start = _number(start, "start")
@@ -182,8 +191,8 @@ def shaper_peak(time, voltage, start, stop, baseline_start, baseline_stop):
 
 
 def _line_deviation(charge, peak):
-    charge = _vector(charge, "charge")
-    peak = _vector(peak, "peak")
+    charge = vector(charge, "charge")
+    peak = vector(peak, "peak")
     _same_length(charge, peak, "charge", "peak")
     if charge.size < 3:
         raise ValueError(f"a line fit needs at least three points, got {charge.size}")
@@ -208,15 +217,15 @@ def residual_pct(charge, peak):
 
 def crrc_weight(freq, tau):
     """|H(f)|^2 of a CR-RC shaper with CR = RC = tau, H(s) = s tau / (1 + s tau)^2."""
-    freq = _vector(freq, "freq")
+    freq = vector(freq, "freq")
     tau = _positive(tau, "tau")
     x = 2.0 * math.pi * freq * tau
     return x ** 2 / (1.0 + x ** 2) ** 2
 
 
 def _spectrum(freq, density, name):
-    freq = _vector(freq, "freq")
-    density = _vector(density, name)
+    freq = vector(freq, "freq")
+    density = vector(density, name)
     _same_length(freq, density, "freq", name)
     if freq.size < 2:
         raise ValueError("a noise integral needs at least two frequencies")
@@ -261,12 +270,12 @@ def charge_gain_from_transfer(freq, transfer_magnitude, tau=1e-6):
 
     |Z| 2 pi f is averaged geometrically over the decade centred on 1/(2 pi tau).
     """
-    freq = _vector(freq, "freq")
+    freq = vector(freq, "freq")
     try:
         magnitude = np.abs(np.asarray(transfer_magnitude))
     except TypeError:
         raise ValueError("transfer_magnitude is not numeric") from None
-    magnitude = _vector(magnitude, "transfer_magnitude")
+    magnitude = vector(magnitude, "transfer_magnitude")
     _same_length(freq, magnitude, "freq", "transfer_magnitude")
     _increasing(freq, "freq")
     tau = _positive(tau, "tau")
@@ -282,7 +291,7 @@ def charge_gain_from_transfer(freq, transfer_magnitude, tau=1e-6):
 
 def dnl_inl(levels):
     """Return (dnl, inl) in LSB of output levels in code order, by the endpoint line."""
-    levels = _vector(levels, "levels")
+    levels = vector(levels, "levels")
     if levels.size < 3:
         raise ValueError(f"DNL and INL need at least three levels, got {levels.size}")
     span = levels[-1] - levels[0]

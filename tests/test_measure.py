@@ -67,7 +67,8 @@ def test_wrdata_complex_layouts_agree(name):
 
 
 def test_wrdata_without_header_keys_by_column(tmp_path):
-    lines = (CASES / "tran_pairs.txt").read_text().splitlines()[1:]
+    lines = [line for line in (CASES / "tran_pairs.txt").read_text().splitlines()
+             if not line.startswith("#")][1:]
     path = tmp_path / "plain.txt"
     path.write_text("\n".join(lines) + "\n")
     vectors = measure.read_wrdata(path)
@@ -96,6 +97,27 @@ def test_wrdata_garbled_fails(tmp_path, text):
         measure.read_wrdata(path)
 
 
+def test_wrdata_skips_leading_comments(tmp_path):
+    text = (CASES / "tran_single.txt").read_text()
+    path = tmp_path / "commented.txt"
+    path.write_text("# made by a generator\n\n  # second line\n" + text)
+    vectors = measure.read_wrdata(path)
+    reference = measure.read_wrdata(CASES / "tran_single.txt")
+    assert sorted(vectors) == sorted(reference)
+    np.testing.assert_array_equal(vectors["v(out)"], reference["v(out)"])
+
+
+@pytest.mark.parametrize("text", [
+    "# only a comment\n",
+    " time v(out)\n 0 1\n# inside the data\n 1 2\n",
+], ids=["only-comments", "comment-in-data"])
+def test_wrdata_misplaced_comments_fail(tmp_path, text):
+    path = tmp_path / "commented.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path)
+
+
 def test_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
         measure.read_wrdata(tmp_path / "absent.txt")
@@ -110,6 +132,24 @@ def test_peak_of_crrc_pulse_above_baseline():
     amplitude, peak_time = measure.shaper_peak(time, voltage, 2e-6, 6e-6, 0.0, 1.9e-6)
     assert amplitude == pytest.approx(0.05, rel=1e-5)
     assert peak_time == pytest.approx(3e-6, abs=0.3e-9)
+
+
+@pytest.mark.parametrize("offset", [37e-9, -37e-9], ids=["late", "early"])
+def test_peak_vertex_correction(offset):
+    # A cosine cap sampled every 100 ns puts its peak 37 ns from a sample, so
+    # the nearest sample is 0.17 % low and 37 ns off. The parabola must recover
+    # both, far inside what a wrong sign in the vertex would leave.
+    period = 4e-6
+    peak_time = 3e-6 + offset
+    time = np.arange(0.0, 6e-6, 100e-9)
+    phase = 2.0 * math.pi * (time - peak_time) / period
+    voltage = 0.2 + np.where(np.abs(phase) < math.pi / 2, 0.05 * np.cos(phase), 0.0)
+    amplitude, found = measure.shaper_peak(time, voltage, 2e-6, 6e-6, 0.0, 0.9e-6)
+    nearest = int(np.argmax(voltage))
+    assert abs(voltage[nearest] - 0.25) > 1.5e-3 * 0.05
+    assert abs(time[nearest] - peak_time) > 30e-9
+    assert amplitude == pytest.approx(0.05, rel=1e-4)
+    assert found == pytest.approx(peak_time, abs=1e-9)
 
 
 def test_peak_time_is_refined_on_uneven_steps():
