@@ -1,18 +1,173 @@
 Design review
 =============
 
-=====  ===========================================================  ========  ==============================================  ==========================================
-Case   Failing case                                                 Severity  Fix                                             Covered by
-=====  ===========================================================  ========  ==============================================  ==========================================
-R1     Fixed-gate feedback pMOS discharges large steps faster        serious   n-well on out, gate from a replica follower     decay_us, residual_pct
-R2     vrest filter cannot settle before the start-up read           serious   rst_n shorts the filter resistor                startup_rest_v, vrest printed at release
-R3     Leaving test can inject charge or leave out displaced         serious   closing reset on every exit                     tests/test_sequencer.py
-R4     ENC budget did not close at fast, 85 C                        serious   one 15 pF input node, pair near the optimum     enc_e (still missed, in signoff/pending)
-R5     DAC sizing rule off by a factor of two                        serious   identical rppd units, 2R as two in series       dac_dnl_lsb, dac_inl_lsb
-R6     Input branch cuts off at full scale                           minor     clamp on the nMOS boost amplifier output        rise_ns, overshoot printed by pulse
-R7     Residual and INL not on the extracted DAC                     minor     layout key once lonket_testcharge is drawn      pending: lonket_testcharge
-R8     Reset-hold figure wrong                                       minor     figure corrected, 20 cycles kept                residual_pct
-R9     Feedback resistor worst corner is cold                        minor     decay floor checked at every corner             decay_us, enc_e
-R10    Lower DAC bits share the DNL budget                           minor     merged into R5                                  dac_dnl_stretch_lsb
-S1     Start-up read 100 us after release misses slow vrest drift    serious   bench also solves the readout operating point   startup_rest_v reports the worse level
-=====  ===========================================================  ========  ==============================================  ==========================================
+The plan, the first transistor landing and the revised plan were each reviewed against the specification. Every finding below is stated as a failing case (the condition, the figure and the limit), with its severity, its fix or the reason for none, and the test or run that covers it. No limit was eased. Where the covering row or part is not built yet, it stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the feedback pMOS gate fixed, residual_pct over codes 7 to 127 is 2 to 4 % with the n-well on ``out`` and 10 to 15 % with it on vdd (limit 1 %), and gain_corners at slow is about 102 mV/pC (limit 106.25 mV/pC).
+     - serious
+     - n-well on ``out``, gate driven from ``out`` by a follower that carries the replica current
+     - residual_pct, decay_us
+   * - R2
+     - With a vrest filter of 2 to 10 ms, startup_rest_v at the 120 us read is 4 to 246 mV at every corner (limit 0.25 to 0.35 V).
+     - serious
+     - rst_n shorts the filter resistor, and rst is held 40 cycles after rst_n rises
+     - startup_rest_v, with vrest printed at the release
+   * - R3
+     - Test falls during a reset phase at code 127. Up to 1.59 pC is injected as a false event, and a finished run leaves ``out`` at 0.495 V, so a full-scale pulse within 0.8 ms peaks above 0.6 V, outside the mirror's headroom at slow, 1.08 V.
+     - serious
+     - every exit, the normal end included, goes through a closing reset with inj high under rst
+     - ``tests/test_sequencer.py`` now, logic_failures once its bench exists (pending)
+   * - R4
+     - enc_e at fast, 85 C, with the plan's budget counted consistently is 997 to 1180 e (limit 1000 e).
+     - serious
+     - one 15 pF input node, the pair in weak inversion near its capacitance optimum, every 1/f line budgeted
+     - enc_e with the group shares printed, still missed (see L1)
+   * - R5
+     - dac_dnl_lsb over 30 samples at 1.08 V with 0.13 % units is 0.50 LSB at 3 sigma (limit 0.5 LSB), and all 30 samples at three corners pass only 77 % of the time.
+     - serious
+     - identical rppd units of 0.10 % sigma or less, 2R as two units in series, equal switches, reference impedance under 0.3 % of R
+     - dac_dnl_lsb, dac_inl_lsb
+   * - R6
+     - At 1.59 pC the input side draws 166 uA against its 145 uA sink for about 8 ns and the nMOS boost amplifier runs into its rail, which the 45 uA slew budget of rise_ns (limit 50 ns) did not include.
+     - minor
+     - source-follower clamp on the nMOS boost amplifier's output
+     - rise_ns, overshoot_pct printed by the pulse bench
+   * - R7
+     - residual_pct and dac_inl_lsb are judged on the schematic DAC only.
+     - minor
+     - layout key of lonket_testcharge in ``signoff/lonket.toml`` once it is drawn
+     - pending lonket_testcharge
+   * - R8
+     - 10 us after the reset opens, the shaper's response to the reset step is 0.045 % of the step, not 0.02 %. That is under 15 uV at the next peak against 1.9 mV for 1 % of the span.
+     - minor
+     - figure corrected, 20 cycles kept
+     - residual_pct
+   * - R9
+     - decay_us is smallest at -20 C (about 75 us against the 50 us floor), not at the fast corner, because the replica-biased feedback device follows UT.
+     - minor
+     - decay floor checked at every corner, feedback noise taken at 85 C
+     - decay_us, enc_e
+   * - R10
+     - dac_dnl_stretch_lsb with 0.13 % on every element has a 3 sigma of 0.29 LSB at the 63-to-64 step (limit 0.25 LSB) and passes 64 % of the time.
+     - minor
+     - merged into R5
+     - dac_dnl_stretch_lsb
+   * - S1
+     - startup_rest_v read 100 us after the release while vrest still settles on a millisecond time constant can sit inside 0.25 to 0.35 V while the settled level does not.
+     - serious
+     - the start-up bench also solves the readout operating point and reports the worse of the two levels
+     - startup_rest_v
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - enc_e is 1140 e at tt, 1135 e at slow and 1226 e at fast (limit 1000 e). At tt the input pair gives 678 e, the boost amplifiers 571 e, the folding sinks 465 e, the mirror 377 e, the feedback device 302 e and the bias 251 e.
+     - serious
+     - amplifier redesign from the measured levers (boost amplifiers' input noise, longer sinks, mirror degeneration, more filter capacitance, filtered sink bias) together with L2, L3 and L5
+     - enc_e at every corner with the shares printed, and the crossing runs (1326 e at ss, 1.08 V, 85 C before the redesign)
+   * - L2
+     - At fast (ff, 1.32 V, 85 C) the boosted nMOS output cascode has 33 mV across it and its gds (0.98 mS) exceeds its gm (0.70 mS). The main loop's DC gain falls from 71 dB to 44.5 dB and the nMOS boost loop's to 12.6 dB, and ff at 1.08 V, 85 C is as bad. The cascode must be saturated (Vds at or above vdss).
+     - serious
+     - cascode gate from a replica of the output-side sink and cascode, sinks near gm/ID 15, rest level near 0.33 V
+     - saturation checks and DC loop gains of the stability bench, crossings ff_hot and ff_wcs
+   * - L3
+     - At slow (ss, 1.08 V, -20 C) the pMOS boost amplifier's output sits at 0.093 V with its load in triode, the boost loop's DC gain is 18.7 dB against 32.7 dB at tt, and the output-side sink has no saturation margin at full scale.
+     - serious
+     - boost amplifier reference from a replica
+     - saturation checks and DC loop gains of the stability bench at slow and at the crossings
+   * - L4
+     - At fast the stability bench passed boost_n_pm_deg at 101.8 degrees and phase_margin_deg at 83.4 degrees from the triode point of L2 (limit 55 degrees on a valid operating point). It checked only that ``out`` lies between 0.2 and 0.4 V and accepted a singular matrix by a global count of gmin notes.
+     - serious
+     - fail on a device out of saturation and on a DC loop gain under a stated floor, accept a singular matrix only at a named node
+     - tests of the stability bench on logs and operating points kept in ``tests/cases``
+   * - L5
+     - boost_n_pm_deg at tt with the noise levers is 53.5 degrees with nine times the boost area, 41 degrees at 20 uA and 37.8 degrees with all levers (limit 55 degrees).
+     - serious
+     - compensate each boost loop to cross above the main loop's 22 to 25 MHz and below the folding-node pole
+     - boost_n_pm_deg, boost_p_pm_deg
+   * - L6
+     - A ladder wired backwards (vdac 0.794 V at code 0) gives dac_dnl_lsb 0.152 and dac_inl_lsb 0.083 LSB unchanged (limits 0.5 and 1 LSB). Half the charge per code or a reversed code scale gives residual_pct 0.000 % (limit 1 %). A doubled charge gain in the noise bench halves enc_e, so 1226 e would read 613 e against 1000 e.
+     - serious
+     - The DAC post script prints lsb_mv and fails on a falling ladder, and dac_lsb_mv holds it to 6.25 mV within 0.1 %. The sequence post script prints slope_mv_per_code and fails on one that is not positive, and sequence_slope_mv holds it to 0.541 to 0.597 mV a code. The noise post script fails on a charge gain more than 25 % from 1/Cf.
+     - dac_lsb_mv, sequence_slope_mv, ``tests/test_post_dac.py``, ``tests/test_post_sequence.py``, ``tests/test_post_noise.py``
+   * - L7
+     - A ladder drawn in any order gives the schematic's dac_dnl_lsb after extraction, because extraction is capacitance only and the kit's mismatch has no position term, so placement can never fail the 0.5 LSB row.
+     - minor
+     - the layout script prints each bit's centroid offset, and a bench of the project's own applies a 1 % linear sheet-resistance gradient to the drawn units
+     - gradient_dnl_lsb and the layout fault (pending lonket_testcharge)
+   * - L8
+     - An exit from test on the cycle after the reset opens injects a full charge, up to 1.59 pC.
+     - minor
+     - none, because the closing reset clears the charge before readout resumes (raising rst first would avoid the pulse)
+     - mode sequences of ``tests/test_sequencer.py``
+   * - L9
+     - The DAC worst-pick test moved single points symmetrically, so a one-sided MSB step was never tried. The peak-vertex correction of the test signal (about 6e-6 of the peak) was under the test's tolerance of 1e-5, so a sign flip in the parabola passed. The sequence post script's two edge filters each hid the other's removal. The stability bench's own code had no test.
+     - minor
+     - one-sided steps of each sign before and after a smaller one, a cosine cap sampled every 100 ns whose correction (0.17 %) is 17 times the tolerance, each edge filter tested alone, tests for the stability bench
+     - ``test_one_sided_step_is_the_worst``, ``test_peak_vertex_correction``, ``test_supply_ramp_rise_is_dropped``, ``test_rise_under_reset_is_dropped``, ``tests/test_stability.py``
+   * - L10
+     - The README gave ``.ci/run`` as its test command. ``signoff/pending`` lacked the crossing runs and the datasheet. The Makefile's gmid target and a test carried machine paths. Generated test inputs did not name their generator.
+     - minor
+     - The README gives ``make test``, which ``.ci/run`` calls. ``make crossings`` writes ``records/crossings.md``. The machine paths are gone. The ngspice-written wrdata cases begin with a line naming ``make cases``, which remakes them, and the other inputs are written by their tests.
+     - ``make test``, ``make crossings``, ``make cases``
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At 85 C the kit's vdss stays at 0.127 to 0.131 V or more for any nMOS length, so a 50 mV margin on the output-side sink and cascode needs 0.36 V at rest, above the 0.35 V top of startup_rest_v. A stability bench failing on that margin would fail phase-margin rows that are met.
+     - serious
+     - the bench fails when Vds is under vdss or a DC loop gain is under its floor, the tail, sinks and mirror aim for 50 mV more, sinks near gm/ID 15 with the rest near 0.33 V
+     - stability bench at every corner and crossing
+   * - P2
+     - An injection capacitor drawn as 1 pF passes every row. LVS matches a schematic with the same slip, the gain rows use the detector pulse, dac_lsb_mv reads vdac, and the residual and DNL are normalised.
+     - serious
+     - sequence_slope_mv holds the shaper-peak slope to 0.541 to 0.597 mV a code, and 1 pF gives about 0.29 mV
+     - sequence_slope_mv, ``test_half_charge_halves_the_slope``
+   * - P3
+     - A 22-unit row with end dummies under a 1 % gradient gives 0.014 to 0.027 LSB in common-centroid order, 0.078 LSB in plain bit order and 0.045 LSB with one MSB unit swapped, all far under a 0.25 LSB bound.
+     - serious
+     - gradient_dnl_lsb bound of 0.04 LSB at 1 %, each unit's bit and position from the drawn layout, the layout fault moves an MSB unit out of order
+     - gradient_dnl_lsb and the layout fault (pending lonket_testcharge)
+   * - P4
+     - At 85 C a quarter of the filter current (0.375 nA) against 0.6 nA of gate leakage settles about 30 mV off with a 1.9 ms time constant, and half the feedback replica current (1 nA) is under twice the leakage.
+     - serious
+     - both currents at least three times the 85 C leakage (1.8 nA or more), filter noise taken down by capacitance
+     - startup_rest_v (the worse of the settled and operating-point levels), decay_us, crossings ss_hot, ff_hot and ff_wcs
+   * - P5
+     - The reset switch's charge leaves about 0.75 mV at the CSA output, which moves the code-7 peak by about 1.8 % of the 2 % that model_peak_error_pct allows, leaving 80 uV.
+     - minor
+     - the model carries the offset from a block simulation, and model and transistors use the same baseline window. The datasheet's pile-up rate is computed from the final feedback current.
+     - model_peak_error_pct (pending, the model is not built)
