@@ -132,7 +132,7 @@ def limit_text(spec):
         bounds.append(f"at least {spec['min']:g}")
     if "max" in spec:
         bounds.append(f"at most {spec['max']:g}")
-    return ", ".join(bounds)
+    return ", ".join(bounds) + f" {spec.get('unit', '')}".rstrip()
 
 
 def status_text(result, spec):
@@ -160,8 +160,9 @@ def record_text(results, rows):
         "Rows that the specification holds at typical only (gain_typ, power_mw) are shown for "
         "information, because no limit applies to them here.",
         "",
-        "The sequence bench takes several minutes a corner, so residual_pct and sequence_slope_mv "
-        "are not run at the crossings.",
+        "The sequence bench is too long for these runs (about 4 minutes a corner at tt, where the "
+        "dac bench needs under a minute), so residual_pct and sequence_slope_mv are not run at the "
+        "crossings.",
         "",
         "## Crossings",
         "",
