@@ -32,3 +32,11 @@ When Icarus fails or the compiled image is missing, d_cosim only warns and ngspi
 Stability bench stopped on a solved operating point
 ---------------------------------------------------
 At fast the operating point of the stability deck met a singular matrix at a DAC ladder node, which dynamic gmin stepping then solved. The bench treated the warning alone as fatal and gave no figure. It now accepts the warning only where every gmin stepping completed, and it fails when the output does not rest between 0.2 and 0.4 V.
+
+Normalised figures could not see the charge scale
+-------------------------------------------------
+A ladder wired backwards gave the same DNL and INL as a good one, and half the charge per code or a reversed code scale left the residual at zero, because all three are normalised to their own span. The DAC post script now fails on a ladder that falls with code and prints the endpoint LSB, the sequence post script fails on a slope that is not positive and prints it, and the rows dac_lsb_mv and sequence_slope_mv hold both scales. The cases are in ``tests/test_post_dac.py`` and ``tests/test_post_sequence.py`` (run with ``make test``).
+
+ENC misses at every crossing
+----------------------------
+The first transistor cut misses enc_e at all five crossing corners, from 1011 e at ss with bcs passives and 1014 e at ff, 1.08 V, -20 C up to 1326 e at ss, 1.08 V, 85 C and 1353 e at ff, 1.08 V, 85 C with wcs passives (limit 1000 e). The hot crossings are worst, with the input pair at 785 to 819 e and the boost amplifiers at 607 to 681 e, so the cause is that of the misses at the three corners. The fix is the amplifier redesign, and the crossings will be run again on it. Every other row that applies there is met. Note that the charge gain follows the cmim corner through Cf, so it is 138.0 mV/pC with bcs passives and 113.1 mV/pC with wcs passives, inside gain_corners but outside the band that gain_typ holds at typical only. The run is ``make crossings``, recorded in ``records/crossings.md``.

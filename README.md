@@ -9,9 +9,25 @@ Lonket is a photomultiplier readout channel, delivered as IP on IHP SG13G2 (sg13
  clk, rst_n, test -> lonket_sequencer -> code[6:0], rst, inj
 ```
 
+## Ports
+
+The channel is `lonket_channel` in `netlist/lonket_channel.spice`.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | input | 5 uA bias reference |
+| vref | input | 0.8 V DAC reference, with a source impedance under 58 Ohm (0.3 % of the ladder unit) |
+| rst_n | input | low holds the bias filters in their fast start-up state |
+| in | input | detector anode, 10 pF |
+| out | output | CSA output, rests near 0.3 V and rises 0.2 V at 1.59 pC |
+| rst | input | closes the reset switch across Cf |
+| inj | input | low puts the injection capacitor on vdac, its rise injects the charge |
+| b0 to b6 | input | DAC code, 12.5 fC a code |
+
 ## Results
 
-Each figure is the worst over the tt, slow and fast corners, from the schematic with estimated wire loads, as printed by `signoff run signoff/lonket.toml` in a fresh clone (`bash .ci/run`). The DAC rows take the worst of 30 mismatch samples a corner.
+Every figure comes from the schematic with estimated wire loads. Once lonket_testcharge is drawn, its layout key makes residual_pct, sequence_slope_mv and the DAC rows run on the extracted netlist, and the other rows stay on the schematic. The figures of the specification's rows are the worst over the tt, slow and fast corners as `signoff run signoff/lonket.toml` printed them on the first transistor cut, and the DAC rows take the worst of 30 mismatch samples a corner. The final CI run replaces them. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
@@ -21,25 +37,43 @@ Each figure is the worst over the tt, slow and fast corners, from the schematic 
 | decay_us | at least 50 us | 75.9 | fast | schematic |
 | power_mw | at most 0.5 mW | 0.376 | tt | schematic |
 | enc_e | at most 1000 e rms | 1226, not met | fast | schematic, .noise estimate |
+| enc_stretch_e | at most 700 e rms (stretch) | 1226, not met | fast | schematic, .noise estimate |
 | phase_margin_deg | at least 55 deg | 74.1 | worst of three | schematic |
 | reset_pm_deg | at least 55 deg | 68.9 | worst of three | schematic |
 | boost_n_pm_deg | at least 55 deg | 75.7 | worst of three | schematic |
 | boost_p_pm_deg | at least 55 deg | 74.9 | worst of three | schematic |
 | startup_rest_v | 0.25 to 0.35 V | 0.276 | fast | schematic |
-| residual_pct | at most 1 % at 1.08 V | 0.085 | worst of three | schematic DAC |
-| dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.154 | slow | schematic |
-| dac_inl_lsb | at most 1 LSB at 1.08 V | 0.087 | slow | schematic |
+| residual_pct | at most 1 % at 1.08 V | 0.085 | worst of three | schematic DAC, extracted once drawn |
+| dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.154 | slow | schematic DAC, extracted once drawn |
+| dac_inl_lsb | at most 1 LSB at 1.08 V | 0.087 | slow | schematic DAC, extracted once drawn |
+| dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.154 | slow | schematic DAC, extracted once drawn |
 
-Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+Two rows of the project's own hold the charge scale, which the normalised residual, DNL and INL cannot see. Their figures come from `signoff sim` runs of the benches named in the notes below the table.
+
+| Row | Limit | Figure | Corner | From |
+|---|---|---|---|---|
+| dac_lsb_mv | 6.24375 to 6.25625 mV at 1.08 V | 6.2483 | fast | schematic DAC, extracted once drawn |
+| sequence_slope_mv | 0.541 to 0.597 mV a code at 1.08 V | 0.5726 | tt, the only corner run | schematic DAC, extracted once drawn |
+
+The dac_lsb_mv figure is from `signoff sim signoff/lonket.toml dac --corner tt,slow,fast --samples 0` and the sequence_slope_mv figure from `signoff sim signoff/lonket.toml sequence --corner tt`. The crossing corners are recorded in `records/crossings.md`. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Setup
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only SIGNOFF PASS from `signoff run` is signed off.
+The machine provides `signoff` (the sign-off command), ngspice, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python environment is made by `make venv`. Only SIGNOFF PASS from `signoff run` is signed off.
 
-To run the main job (the whole channel on transistors stepping the test charge at typical, printing each code's peak and the residual):
+To run the tests, which `.ci/run` calls as well:
+
+    make test
+
+To run the whole channel on transistors through the test-charge sequence at typical, printing each code's peak, the residual and the slope per code:
 
     make venv && make sequence
 
-To pass the tests:
-
-    bash .ci/run
+| Command | What it does |
+|---|---|
+| `make test` | measurement, post-script and sequencer tests |
+| `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
+| `make sequence` | the sequence bench at tt |
+| `make crossings` | pulse, dac, startup, stability and noise once at each crossing corner, outside CI, and writes `records/crossings.md` |
+| `make cases` | remakes the ngspice-written test inputs in `tests/cases` from `tests/cases/wrdata_cases.cir` |
+| `make gmid` | remakes the gm/ID tables in `sizing/tables`, with `PDK_ROOT` set |
