@@ -5,15 +5,15 @@ BENCH ?= pulse
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all venv rtl gmid test bench sequence signoff clean
+.PHONY: all venv rtl gmid test bench sequence signoff layout layout-picture clean
 
-all: rtl
+all: rtl layout
 
 venv: .venv/bin/python
 
 .venv/bin/python:
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy matplotlib pytest
+	.venv/bin/pip install --quiet numpy scipy matplotlib pytest gdstk
 
 # compile the sequencer with its testbench
 rtl: $(BUILD)/rtl/sequencer_tb.vvp
@@ -21,6 +21,14 @@ rtl: $(BUILD)/rtl/sequencer_tb.vvp
 $(BUILD)/rtl/sequencer_tb.vvp: rtl/lonket_sequencer.sv tests/cases/sequencer_tb.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ tests/cases/sequencer_tb.sv rtl/lonket_sequencer.sv
+
+# draw the test-charge generator from the kit's PCells
+layout: venv
+	$(PYTHON) layout/lonket_testcharge.py
+
+# picture of the drawn block for the docs
+layout-picture: layout
+	$${PYTHON_EXE:-python3} layout/picture.py $(BUILD)/layout/lonket_testcharge.gds doc/lonket_testcharge.png
 
 # regenerate the gm/ID tables in sizing/tables
 gmid: venv
