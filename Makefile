@@ -13,7 +13,7 @@ venv: .venv/bin/python
 
 .venv/bin/python:
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy matplotlib pytest gdstk
+	.venv/bin/pip install --quiet numpy scipy matplotlib pytest gdstk klayout
 
 # compile the sequencer with its testbench
 rtl: $(BUILD)/rtl/sequencer_tb.vvp
@@ -34,7 +34,7 @@ layout-picture: layout
 gmid: venv
 	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} $(PYTHON) sizing/gmid.py --work $(BUILD)/meas/gmid
 
-test: venv rtl
+test: venv rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example make bench BENCH=noise CORNER=slow

@@ -28,11 +28,11 @@ BUILD = ROOT / "build" / "layout"
 GDS = BUILD / "lonket_testcharge.gds"
 
 # layers (number, datatype)
-ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+GATPOLY, CONT = (5, 0), (6, 0)
 NWELL, PSD = (31, 0), (14, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TEXT = {2: (10, 25), 3: (30, 25)}
+METAL2_TEXT = (10, 25)
 TOPMETAL1_TEXT = (126, 25)
 
 # ladder placement, one dummy at each end
@@ -103,7 +103,11 @@ def um(value):
 
 
 class Drawing:
-    """Top cell with the channel tracks collected per net."""
+    """Top cell with the channel tracks collected per net.
+
+    Every net owns one horizontal Metal2 track in its channel, and each terminal
+    reaches it by a vertical Metal3 stub, so wires cross only on other layers.
+    """
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
@@ -293,7 +297,8 @@ def main():
     tap(drawing, cells["ptap_array"], -6.0, array_tap_y, -5.0, "vss", "bottom")
     drawing.stub("top", "vss", -5.0, drawing.channels["bottom"]["vss"]["y"])
 
-    # pMOS switches over the array, stubs clear of the unit stubs
+    # Put the switch stubs over the array at 3i or 3i + 2 um. The unit stubs
+    # hold 3i + 1 um of the same channel, and a shared column would short them.
     top = 0.0
     for index, bit in enumerate(["t", "0", "1", "2", "3", "4", "5", "6"]):
         device = by_name[f"XMp{bit}"]
@@ -343,7 +348,8 @@ def main():
     # port labels on the Metal2 tracks
     for net in PORTS:
         track = drawing.channels["top"][net]
-        drawing.cell.add(gdstk.Label(net, (min(track["xs"]), track["y"]), layer=TEXT[2][0], texttype=TEXT[2][1]))
+        drawing.cell.add(gdstk.Label(net, (min(track["xs"]), track["y"]),
+                                     layer=METAL2_TEXT[0], texttype=METAL2_TEXT[1]))
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell, *drawing.cell.dependencies(True))
