@@ -28,7 +28,7 @@ layout: venv
 
 # picture of the drawn block for the docs
 layout-picture: layout
-	$${PYTHON_EXE:-python3} layout/picture.py $(BUILD)/layout/lonket_testcharge.gds doc/lonket_testcharge.png
+	$${PYTHON_EXE:-$(PYTHON)} layout/picture.py $(BUILD)/layout/lonket_testcharge.gds doc/lonket_testcharge.png
 
 # regenerate the gm/ID tables in sizing/tables
 gmid: venv

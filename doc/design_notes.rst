@@ -32,3 +32,23 @@ When Icarus fails or the compiled image is missing, d_cosim only warns and ngspi
 Stability bench stopped on a solved operating point
 ---------------------------------------------------
 At fast the operating point of the stability deck met a singular matrix at a DAC ladder node, which dynamic gmin stepping then solved. The bench treated the warning alone as fatal and gave no figure. It now accepts the warning only where every gmin stepping completed, and it fails when the output does not rest between 0.2 and 0.4 V.
+
+Ideal wire loads refused by LVS
+-------------------------------
+The first LVS run of ``lonket_testcharge`` stopped because its schematic held the two estimated wire loads (``XCvdac``, ``XCqout``), which are ideal elements that cannot be drawn. They were removed, since the extracted netlist now carries the block's own wiring (``signoff run signoff/lonket_testcharge.toml --only drc,lvs``). Note that the wire from ``qout`` to the amplifier input lies outside the block.
+
+Switch PCells leave their gates apart
+-------------------------------------
+The kit's multi-finger transistor PCells draw each finger's gate as a separate poly stripe. The switches get a poly bar across the stripe ends with one contact per finger and a Metal1 bar over it. The first bar ended at the outer stripes, so its end contacts stood outside the poly and the Metal1 (Cnt.g, Cnt.h, M1.c, M1.c1). The bar now runs 0.15 um past the outer stripes (same run).
+
+pSD gaps between the pMOS switches
+----------------------------------
+The pMOS switches stand 9 um apart, and the pSD of neighbouring PCells was 0.18 um apart against 0.31 um (pSD.b). A pSD rectangle now fills the row, which merges them (same run).
+
+Flat extraction in the gradient bench
+-------------------------------------
+KLayout's resistor extractor, run hierarchically, left every rppd unit inside its PCell's subcircuit, so the top circuit held no resistor. The gradient bench extracts flat, which puts every device in the top circuit with its position.
+
+Sequence post script stopped on repeated time points
+----------------------------------------------------
+With the extracted test-charge generator, ``signoff sim signoff/lonket.toml sequence --corner tt --at vdd=1.08`` simulated to the end, but the post script stopped because three rows of ``sequence.txt`` carried the same time (120.753 us). The deck's ``wrdata`` prints six significant digits, and ngspice took two steps under 1 ns there. With the two repeated rows dropped from a copy of the file, the post script gave a residual of 0.036 % and peaks from 3.91 mV (code 7) to 72.72 mV (code 127). The bench must print more digits (``set numdgt``) or the post script must accept equal printed times before the row can be measured on the extraction.

@@ -6,6 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 
 from lonket import measure
@@ -32,8 +33,6 @@ class LayoutError(ValueError):
 
 def extract(path):
     """Return the ladder units as (net, net, x, y) in um, each leg's bit by its end net, and the box."""
-    import klayout.db as db
-
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no layout")
@@ -93,7 +92,7 @@ def extract(path):
     l2n.extract_netlist()
 
     circuit = l2n.netlist().circuit_by_name(tops[0].name)
-    units, switches = [], []
+    units, transistors = [], []
     for device in circuit.each_device():
         kind = device.device_class().name
         if kind == "RES":
@@ -101,15 +100,15 @@ def extract(path):
             x, y = device.trans.disp.x, device.trans.disp.y
             units.append((nets[0].expanded_name(), nets[1].expanded_name(), x, y))
         else:
-            switches.append([device.net_for_terminal(terminal).expanded_name() for terminal in (0, 1, 2)])
+            transistors.append([device.net_for_terminal(terminal).expanded_name() for terminal in (0, 1, 2)])
     if not units:
         raise LayoutError(f"{path}: no rppd unit")
     outline = body.bbox()
     box = tuple(value * layout.dbu for value in (outline.left, outline.bottom, outline.right, outline.top))
-    return units, leg_bits(units, switches), box
+    return units, leg_bits(units, transistors), box
 
 
-def leg_bits(units, switches):
+def leg_bits(units, transistors):
     """Return each leg's end net with its bit, found through its switch and driver."""
     ends = {}
     for first, second, _, _ in units:
@@ -118,19 +117,19 @@ def leg_bits(units, switches):
                 ends[net] = ends.get(net, 0) + 1
     bits = {}
     for net, count in ends.items():
-        gates = {gate for source, gate, drain in switches if net in (source, drain)}
+        gates = {gate for source, gate, drain in transistors if net in (source, drain)}
         if count != 1 or not gates:
             continue
         if len(gates) != 1:
             raise LayoutError(f"switch node {net} has gates {sorted(gates)}")
         gate = gates.pop()
-        inputs = {driver_gate for source, driver_gate, drain in switches if gate in (source, drain)}
+        inputs = sorted({driver_gate for source, driver_gate, drain in transistors if gate in (source, drain)})
         if gate == "vdd":
             bits[net] = None
-        elif len(inputs) == 1 and inputs.copy().pop() in [f"b{bit}" for bit in range(BITS)]:
-            bits[net] = int(inputs.pop()[1:])
+        elif len(inputs) == 1 and inputs[0] in [f"b{bit}" for bit in range(BITS)]:
+            bits[net] = int(inputs[0][1:])
         else:
-            raise LayoutError(f"switch node {net}: its gate {gate} is driven from {sorted(inputs)}")
+            raise LayoutError(f"switch node {net}: its gate {gate} is driven from {inputs}")
     found = sorted(bit for bit in bits.values() if bit is not None)
     if found != list(range(BITS)) or list(bits.values()).count(None) != 1:
         raise LayoutError(f"legs found for bits {found} and {list(bits.values()).count(None)} terminations")
