@@ -5,15 +5,15 @@ BENCH ?= pulse
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all venv rtl gmid test bench sequence signoff clean
+.PHONY: all venv rtl gmid test bench sequence signoff layout layout-picture clean
 
-all: rtl
+all: rtl layout
 
 venv: .venv/bin/python
 
 .venv/bin/python:
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy matplotlib pytest
+	.venv/bin/pip install --quiet numpy scipy matplotlib pytest gdstk klayout
 
 # compile the sequencer with its testbench
 rtl: $(BUILD)/rtl/sequencer_tb.vvp
@@ -22,11 +22,19 @@ $(BUILD)/rtl/sequencer_tb.vvp: rtl/lonket_sequencer.sv tests/cases/sequencer_tb.
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ tests/cases/sequencer_tb.sv rtl/lonket_sequencer.sv
 
+# draw the test-charge generator from the kit's PCells
+layout: venv
+	$(PYTHON) layout/lonket_testcharge.py
+
+# picture of the drawn block for the docs
+layout-picture: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/picture.py $(BUILD)/layout/lonket_testcharge.gds doc/lonket_testcharge.png
+
 # regenerate the gm/ID tables in sizing/tables
 gmid: venv
 	$(PYTHON) sizing/gmid.py --work $(BUILD)/meas/gmid
 
-test: venv rtl
+test: venv rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example make bench BENCH=noise CORNER=slow

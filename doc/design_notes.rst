@@ -40,3 +40,23 @@ A ladder wired backwards gave the same DNL and INL as a good one, and half the c
 ENC misses at every crossing
 ----------------------------
 The first transistor cut misses enc_e at all five crossing corners, from 1011 e at ss with bcs passives and 1014 e at ff, 1.08 V, -20 C up to 1326 e at ss, 1.08 V, 85 C and 1353 e at ff, 1.08 V, 85 C with wcs passives (limit 1000 e). The hot crossings are worst, with the input pair at 785 to 819 e and the boost amplifiers at 607 to 681 e, so the cause is that of the misses at the three corners. The fix is the amplifier redesign, and the crossings will be run again on it. Every other row that applies there is met. Note that the charge gain follows the cmim corner through Cf, so it is 138.0 mV/pC with bcs passives and 113.1 mV/pC with wcs passives, inside gain_corners but outside the band that gain_typ holds at typical only. The run is ``make crossings``, recorded in ``records/crossings.md``.
+
+Ideal wire loads refused by LVS
+-------------------------------
+The first LVS run of ``lonket_testcharge`` stopped because its schematic held the two estimated wire loads (``XCvdac``, ``XCqout``), which are ideal elements that cannot be drawn. They were removed, since the extracted netlist now carries the block's own wiring (``signoff run signoff/lonket_testcharge.toml --only drc,lvs``). Note that the wire from ``qout`` to the amplifier input lies outside the block.
+
+Switch PCells leave their gates apart
+-------------------------------------
+The kit's multi-finger transistor PCells draw each finger's gate as a separate poly stripe. The switches get a poly bar across the stripe ends with one contact per finger and a Metal1 bar over it. The first bar ended at the outer stripes, so its end contacts stood outside the poly and the Metal1 (Cnt.g, Cnt.h, M1.c, M1.c1). The bar now runs 0.15 um past the outer stripes (same run).
+
+pSD gaps between the pMOS switches
+----------------------------------
+The pMOS switches stand 9 um apart, and the pSD of neighbouring PCells was 0.18 um apart against 0.31 um (pSD.b). A pSD rectangle now fills the row, which merges them (same run).
+
+Flat extraction in the gradient bench
+-------------------------------------
+KLayout's resistor extractor, run hierarchically, left every rppd unit inside its PCell's subcircuit, so the top circuit held no resistor. The gradient bench extracts flat, which puts every device in the top circuit with its position.
+
+Sequence post script stopped on repeated time points
+----------------------------------------------------
+With the extracted test-charge generator, ``signoff sim signoff/lonket.toml sequence --corner tt --at vdd=1.08`` simulated to the end, but the post script stopped because three rows of ``sequence.txt`` carried the same time (120.753 us). The deck's ``wrdata`` prints six significant digits, and ngspice took two steps under 1 ns there. With the two repeated rows dropped from a copy of the file, the post script gave a residual of 0.036 % and peaks from 3.91 mV (code 7) to 72.72 mV (code 127). The bench must print more digits (``set numdgt``) or the post script must accept equal printed times before the row can be measured on the extraction.
