@@ -86,6 +86,8 @@ let bit3 = v(b3)
 let bit4 = v(b4)
 let bit5 = v(b5)
 let bit6 = v(b6)
+* Print twelve digits, because steps under 1 ns repeat a six-digit time.
+set numdgt=12
 set wr_vecnames
 set wr_singlescale
 wrdata sequence.txt shaper csa inject reset bit0 bit1 bit2 bit3 bit4 bit5 bit6

@@ -59,4 +59,4 @@ KLayout's resistor extractor, run hierarchically, left every rppd unit inside it
 
 Sequence post script stopped on repeated time points
 ----------------------------------------------------
-With the extracted test-charge generator, ``signoff sim signoff/lonket.toml sequence --corner tt --at vdd=1.08`` simulated to the end, but the post script stopped because three rows of ``sequence.txt`` carried the same time (120.753 us). The deck's ``wrdata`` prints six significant digits, and ngspice took two steps under 1 ns there. With the two repeated rows dropped from a copy of the file, the post script gave a residual of 0.036 % and peaks from 3.91 mV (code 7) to 72.72 mV (code 127). The bench must print more digits (``set numdgt``) or the post script must accept equal printed times before the row can be measured on the extraction.
+With the extracted test-charge generator, ``signoff sim signoff/lonket.toml sequence --corner tt --at vdd=1.08`` simulated to the end, but the post script stopped because three rows of ``sequence.txt`` carried the same time (120.753 us). The deck's ``wrdata`` prints six significant digits, and ngspice took two steps under 1 ns there. With the two repeated rows dropped from a copy of the file, the post script gave a residual of 0.036 % and peaks from 3.91 mV (code 7) to 72.72 mV (code 127). The bench now prints twelve digits (``set numdgt=12``).
