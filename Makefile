@@ -9,11 +9,15 @@ BUILD := build
 
 all: rtl layout
 
-venv: .venv/bin/python
+PACKAGES := numpy scipy matplotlib pytest gdstk klayout
 
-.venv/bin/python:
-	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy matplotlib pytest gdstk klayout
+venv: .venv/packages
+
+# reinstall when the package list changes
+.venv/packages: Makefile
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/pip install --quiet $(PACKAGES)
+	echo $(PACKAGES) > $@
 
 # compile the sequencer with its testbench
 rtl: $(BUILD)/rtl/sequencer_tb.vvp
