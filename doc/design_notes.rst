@@ -60,3 +60,7 @@ KLayout's resistor extractor, run hierarchically, left every rppd unit inside it
 Sequence post script stopped on repeated time points
 ----------------------------------------------------
 With the extracted test-charge generator, ``signoff sim signoff/lonket.toml sequence --corner tt --at vdd=1.08`` simulated to the end, but the post script stopped because three rows of ``sequence.txt`` carried the same time (120.753 us). The deck's ``wrdata`` prints six significant digits, and ngspice took two steps under 1 ns there. With the two repeated rows dropped from a copy of the file, the post script gave a residual of 0.036 % and peaks from 3.91 mV (code 7) to 72.72 mV (code 127). The bench now prints twelve digits (``set numdgt=12``).
+
+Extracted switches slowed the sequence bench
+--------------------------------------------
+On the extracted test-charge generator the sequence bench took 10 min at tt, 1.08 V, against 3.8 min on the schematic (``signoff sim signoff/lonket.toml sequence --corner tt --at vdd=1.08``, with and without ``--schematic``). ngspice's own accounting on a 60 us cut of the same deck showed the same number of time points and 50 % more matrix load time, because every drawn finger of the 160 um ladder switches becomes a PSP device of its own in the extracted netlist. The switches went from 16 fingers to 10 (16 um each, inside the 20 um latch-up distance to the well tie, rule LU.a) and the nMOS switches from 4 fingers to 2, which brought the run to 9.3 min.

@@ -21,24 +21,24 @@ XMdp6 g6 b6 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68
 * on-resistance to vref is not raised by body effect. Each switch is about
 * 30 Ohm at ss, 1.08 V, -20 C, under 0.1 % of the 39 kOhm leg, and the two
 * sides differ by a few Ohm across corners.
-XMp0 s0 g0 vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ 33 Ohm at ss and Vsg of 0.8 V
-XMn0 s0 g0 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ 28 Ohm, between the pMOS at tt and at ss
-XMp1 s1 g1 vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ as XMp0
-XMn1 s1 g1 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ as XMn0
-XMp2 s2 g2 vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ as XMp0
-XMn2 s2 g2 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ as XMn0
-XMp3 s3 g3 vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ as XMp0
-XMn3 s3 g3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ as XMn0
-XMp4 s4 g4 vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ as XMp0
-XMn4 s4 g4 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ as XMn0
-XMp5 s5 g5 vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ as XMp0
-XMn5 s5 g5 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ as XMn0
-XMp6 s6 g6 vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ as XMp0
-XMn6 s6 g6 vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ as XMn0
+XMp0 s0 g0 vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ 33 Ohm at ss and Vsg of 0.8 V; 16 um fingers, few because each drawn finger is a device of its own in the extracted netlist, and short enough for the 20 um latch-up rule to the well tie
+XMn0 s0 g0 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ 28 Ohm, between the pMOS at tt and at ss
+XMp1 s1 g1 vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ as XMp0
+XMn1 s1 g1 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ as XMn0
+XMp2 s2 g2 vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ as XMp0
+XMn2 s2 g2 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ as XMn0
+XMp3 s3 g3 vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ as XMp0
+XMn3 s3 g3 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ as XMn0
+XMp4 s4 g4 vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ as XMp0
+XMn4 s4 g4 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ as XMn0
+XMp5 s5 g5 vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ as XMp0
+XMn5 s5 g5 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ as XMn0
+XMp6 s6 g6 vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ as XMp0
+XMn6 s6 g6 vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ as XMn0
 
 * termination switch, held on to vss
-XMpt st vdd vref vref sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u $ as XMp0, held off
-XMnt st vdd vss vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ as XMn0, held on
+XMpt st vdd vref vref sg13_lv_pmos w=160u l=0.13u ng=10 ad=30.4p as=35.2p pd=163.8u ps=196.4u $ as XMp0, held off
+XMnt st vdd vss vss sg13_lv_nmos w=24u l=0.13u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.36u $ as XMn0, held on
 
 * Build R and 2R from one unit only. The kit draws every rppd geometry with
 * its own mean offset, so only identical units cancel. 2 um x 150 um gives
