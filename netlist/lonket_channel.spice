@@ -4,15 +4,14 @@
 .include lonket_testcharge.spice
 
 .subckt lonket_channel vdd vss iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6
-Xbias vdd vss iref rst_n vrest vbtail vbsink vbncas vbpcas vbnref vbnano vbclamp lonket_bias
-Xcsa vdd vss in out rst vrest vbtail vbsink vbncas vbpcas vbnref vbnano vbclamp lonket_csa
+Xbias vdd vss iref rst_n vrest vbtail vbsink vbncas vbnref vbnano vbclamp lonket_bias
+Xcsa vdd vss in out rst vrest vbtail vbsink vbncas vbnref vbnano vbclamp lonket_csa
 Xtest vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj vdac in lonket_testcharge
 
 * bias bus wiring
 XCwbt vbtail vss cparasitic c=40f
 XCwbs vbsink vss cparasitic c=40f
 XCwbnc vbncas vss cparasitic c=40f
-XCwbpc vbpcas vss cparasitic c=40f
 XCwbr vbnref vss cparasitic c=40f
 XCwbn vbnano vss cparasitic c=40f
 XCwbc vbclamp vss cparasitic c=40f
