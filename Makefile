@@ -5,7 +5,7 @@ BENCH ?= pulse
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all venv rtl gmid test bench sequence signoff clean
+.PHONY: all venv rtl gmid test bench sequence signoff stability-cases clean
 
 all: rtl
 
@@ -25,6 +25,10 @@ $(BUILD)/rtl/sequencer_tb.vvp: rtl/lonket_sequencer.sv tests/cases/sequencer_tb.
 # regenerate the gm/ID tables in sizing/tables
 gmid: venv
 	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} $(PYTHON) sizing/gmid.py --work $(BUILD)/meas/gmid
+
+# regenerate the stability bench's kept operating points and logs
+stability-cases: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tests/stability_cases.py
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests

@@ -14,6 +14,7 @@ SHAPER_TAU = 1e-6
 # device groups of the ENC budget, matched on the instance path
 GROUPS = [
     ("pair", r"\.xcsa\.xm(in|ref)\."),
+    ("tail", r"\.xcsa\.xmtail\."),
     ("sinks", r"\.xcsa\.xms[ab]\."),
     ("ncascodes", r"\.xcsa\.xmc[ab]\."),
     ("mirror", r"\.xcsa\.xmp[ab]\."),
@@ -21,6 +22,7 @@ GROUPS = [
     ("boost", r"\.xcsa\.xm(bn|bp|cl)"),
     ("feedback", r"\.xcsa\.xmfb"),
     ("reset", r"\.xcsa\.xmrst\."),
+    ("compensation", r"\.xcsa\.xr"),
     ("testcharge", r"\.xtest\."),
     ("bias", r"\.xbias\."),
 ]

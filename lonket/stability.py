@@ -48,6 +48,37 @@ LOOPS = [
     ("reset", "main", "high"),
 ]
 
+# Each loop's gain at the lowest frequency must reach its floor. With its
+# output cascode in triode the first cut gave 44.5 dB on the main loop and
+# 12.6 dB on the nMOS boost loop, against more than 65 dB and 19 dB wherever
+# every device is saturated.
+DC_GAIN_FLOORS_DB = {"main": 55.0, "boost_n": 15.0, "boost_p": 15.0, "reset": 55.0}
+
+# Devices of the amplifier that must be saturated, with the extra margin
+# that each aims for. A device under its aim is printed, not failed.
+SATURATED = {
+    "XMin": 0.0, "XMref": 0.0, "XMtail": 0.05,
+    "XMsa": 0.05, "XMsb": 0.05, "XMca": 0.0, "XMcb": 0.0,
+    "XMpa": 0.05, "XMpb": 0.05, "XMpca": 0.0, "XMpcb": 0.0,
+    "XMbnt": 0.0, "XMbna": 0.0, "XMbnb": 0.0, "XMbnla": 0.0, "XMbnlb": 0.0,
+    "XMbp": 0.0, "XMbpl": 0.0, "XMbpa": 0.0, "XMbpla": 0.0,
+}
+QUANTITIES = ("vds", "vdss", "ids", "gm", "gds")
+MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+
+# The output is held this far above its rest for the full-scale point, by the
+# main probe's DC value, so the loop still sets every other node.
+FULL_SCALE_V = 0.2
+POINTS = {"rest": 0.0, "full": FULL_SCALE_V}
+
+# At fast the first Newton steps of an operating point meet a singular matrix
+# at one of the R-2R ladder's inner nodes, and dynamic gmin stepping then
+# solves it. Which inner node ngspice names moves with the deck (m4, mt, n0,
+# m1, m2 and m6 have been seen), so every inner node of the ladder is named
+# here and no other node is accepted.
+LADDER_NODES = [f"m{bit}" for bit in range(7)] + ["mt"] + [f"n{bit}" for bit in range(6)]
+ACCEPTED_SINGULAR_NODES = tuple(f"xchan.xtest.xdac.{node}" for node in LADDER_NODES)
+
 
 class BenchError(Exception):
     pass
@@ -180,10 +211,36 @@ def result_file(loop, injection):
     return f"{loop}_{injection}.txt"
 
 
-def control_block():
+def device_vector(instance, model, quantity):
+    return f"@n.{CHANNEL_PATH}.{instance.lower()}.{MODELS[model]}[{quantity}]"
+
+
+def point_file(point):
+    return f"devices_{point}.txt"
+
+
+def point_lines(devices):
+    """Return control lines that write every device's quantities at each operating point."""
+    main_dc = f"@v.{CHANNEL_PATH}.vprobe_main[dc]"
+    lines = []
+    for point, offset in POINTS.items():
+        lines += [f"* {point} point", f"alter {main_dc} = {offset:g}", "op"]
+        names = []
+        for instance, model in devices.items():
+            for quantity in QUANTITIES:
+                name = f"{instance.lower()}_{quantity}"
+                lines.append(f"let {name} = {device_vector(instance, model, quantity)}")
+                names.append(name)
+        lines.append(f"wrdata {point_file(point)} " + " ".join(names))
+    lines.append(f"alter {main_dc} = 0")
+    return lines
+
+
+def control_block(devices):
     lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = sorted({vector for name in BREAKS for vector in probe_vectors(name)})
     lines.append("save " + " ".join(saved) + " v(out) v(in)")
+    lines += point_lines(devices)
 
     # rest levels, read back as a check of the operating point
     lines += ["op", "wrdata rest_low.txt v(out) v(in)"]
@@ -210,7 +267,7 @@ def control_block():
     return "\n".join(lines)
 
 
-def bench_deck(header, cells):
+def bench_deck(header, cells, devices):
     return f"""Lonket loop gains by Tian's method
 .include {header}
 .include {cells}
@@ -256,30 +313,135 @@ Cshaper out 0 1p
 
 Xchan vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
-{control_block()}
+{control_block(devices)}
 .end
 """
 
 
 REST_LOW = 0.2
 REST_HIGH = 0.4
+LOG_FILES = ("stability.log", "stability.err")
+SINGULAR = re.compile(r"singular matrix:\s*check nodes?\s+(\S+)(?:\s+and\s+(\S+))?", re.IGNORECASE)
 
 
-def check_log(path):
-    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
+def log_text(folder):
+    """Return ngspice's output and error streams of the bench, joined."""
+    parts = []
+    for name in LOG_FILES:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        parts.append(path.read_text(errors="replace"))
+    return "\n".join(parts)
+
+
+def check_log(text, accepted=ACCEPTED_SINGULAR_NODES):
+    """Fail on an unfinished run, an error, or a singular matrix outside the accepted nodes."""
     if "stability deck done" not in text:
-        raise BenchError(f"ngspice did not finish the deck; see {path}")
-    # a singular matrix is accepted only where every gmin stepping then completed
+        raise BenchError("ngspice did not finish the deck")
+
+    # singular matrices, by node
+    mentions = len(re.findall(r"singular matrix", text, re.IGNORECASE))
+    notes = SINGULAR.findall(text)
+    if len(notes) != mentions:
+        raise BenchError(f"{mentions} singular-matrix notes, but only {len(notes)} name their node")
+    nodes = [node for note in notes for node in note if node]
+    others = sorted({node for node in nodes if node.lower() not in {name.lower() for name in accepted}})
+    if others:
+        raise BenchError(f"singular matrix at {', '.join(others)}, which is not an accepted node")
     started = text.count("Starting dynamic gmin stepping")
-    if "singular matrix" in text.lower() and (
-            started == 0 or text.count("Dynamic gmin stepping completed") != started):
-        raise BenchError(f"ngspice met a singular matrix that gmin stepping did not solve; see {path}")
+    completed = text.count("Dynamic gmin stepping completed")
+    if nodes and started == 0:
+        raise BenchError("singular matrix with no gmin stepping after it")
+    if started != completed:
+        raise BenchError(f"gmin stepping started {started} times but completed {completed} times")
+
+    # anything else that went wrong
     bad = [line.strip() for line in text.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
            or re.search(r"timestep too small|no convergence|gmin stepping failed|"
                         r"source stepping failed|transient op", line, re.IGNORECASE)]
     if bad:
-        raise BenchError(f"ngspice reported: {bad[0]} (see {path})")
+        raise BenchError(f"ngspice reported: {bad[0]}")
+    return nodes
+
+
+def saturated_devices(netlist):
+    """Return {instance: model} of every device in SATURATED, as the amplifier cell declares it."""
+    body = None
+    for line in netlist.splitlines():
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == AMPLIFIER:
+            body = {}
+        elif body is not None and tokens and tokens[0].lower() == ".ends":
+            break
+        elif body is not None and len(tokens) >= 6 and tokens[0][0] in "xX":
+            body[tokens[0].lower()] = tokens[5]
+    if body is None:
+        raise BenchError(f"no .subckt {AMPLIFIER} in the cell netlist")
+    devices = {}
+    for instance in SATURATED:
+        model = body.get(instance.lower())
+        if model not in MODELS:
+            raise BenchError(f"{AMPLIFIER} has no MOS instance {instance}")
+        devices[instance] = model
+    return devices
+
+
+def read_points(path):
+    """Return {instance: {quantity: value}} from a device file, skipping '#' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise BenchError(f"{path}: expected one header and one row of equal length")
+    table = {}
+    for name, token in zip(lines[0][1:], lines[1][1:]):
+        try:
+            value = float(token)
+        except ValueError:
+            raise BenchError(f"{path}: {name} is {token!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {name} is not finite")
+        instance, _, quantity = name.rpartition("_")
+        table.setdefault(instance, {})[quantity] = value
+    return table
+
+
+def saturation_margins(table, devices=SATURATED):
+    """Return [(instance, margin, aim)] with margin = vds - vdss in V, for every listed device."""
+    rows = []
+    for instance, aim in devices.items():
+        values = table.get(instance.lower())
+        if values is None or not all(quantity in values for quantity in QUANTITIES):
+            raise BenchError(f"no complete operating point for {instance}")
+        rows.append((instance, values["vds"] - values["vdss"], aim))
+    return rows
+
+
+def worst_margin(rows):
+    """Return the smallest margin of [(instance, margin, aim)] rows."""
+    if not rows:
+        raise BenchError("no device margins to judge")
+    return min(margin for _, margin, _ in rows)
+
+
+def saturation_failures(point, rows):
+    return [f"{instance} out of saturation at the {point} point, Vds {margin * 1e3:+.1f} mV from vdss"
+            for instance, margin, _ in rows if margin < 0.0]
+
+
+def gain_failures(figures, floors=DC_GAIN_FLOORS_DB):
+    """Return a message for every loop whose low-frequency gain is under its floor."""
+    failures = []
+    for loop, floor in floors.items():
+        if loop not in figures:
+            failures.append(f"{loop} loop has no figure")
+        elif not figures[loop][2] >= floor:
+            failures.append(f"{loop} loop DC gain {figures[loop][2]:.1f} dB is under its {floor:g} dB floor")
+    return failures
 
 
 def read_rest(path):
@@ -322,28 +484,46 @@ def run(folder):
         raise BenchError(f"SIGNOFF_NETLIST does not name a file: {netlist!r}")
 
     # write the broken copy and the deck
+    text = Path(netlist).read_text()
+    devices = saturated_devices(text)
     cells = folder / "loops.spice"
-    cells.write_text(break_loops(Path(netlist).read_text()) + upper_cells())
+    cells.write_text(break_loops(text) + upper_cells())
     deck = folder / "stability.sp"
-    deck.write_text(bench_deck(header, cells))
-    for loop, _, _ in LOOPS:
-        for injection in ("voltage", "current"):
-            (folder / result_file(loop, injection)).unlink(missing_ok=True)
+    deck.write_text(bench_deck(header, cells, devices))
+    stale = [result_file(loop, injection) for loop, _, _ in LOOPS for injection in ("voltage", "current")]
+    for name in stale + [point_file(point) for point in POINTS]:
+        (folder / name).unlink(missing_ok=True)
 
     # simulate every injection in one ngspice run
-    log = folder / "stability.log"
     print(f"stability: running ngspice on {deck}", file=sys.stderr)
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
+    with open(folder / LOG_FILES[0], "w") as output, open(folder / LOG_FILES[1], "w") as errors:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=errors).returncode
     if status != 0:
-        raise BenchError(f"ngspice exited with {status}; see {log}")
-    check_log(log)
+        raise BenchError(f"ngspice exited with {status}; see {folder / LOG_FILES[0]}")
+    for node in sorted(set(check_log(log_text(folder)))):
+        print(f"stability: accepted a singular matrix at {node}, solved by gmin stepping", file=sys.stderr)
     for level in ("low", "high"):
         out, node_in = read_rest(folder / f"rest_{level}.txt")
         print(f"stability: rst {level}, out at {out:.4f} V, in at {node_in:.4f} V", file=sys.stderr)
         if not REST_LOW <= out <= REST_HIGH:
             raise BenchError(f"rst {level}: out rests at {out:.4f} V, outside {REST_LOW} to {REST_HIGH} V")
+
+    # saturation margins at rest and at full scale
+    failures = []
+    worst = math.inf
+    for point in POINTS:
+        table = read_points(folder / point_file(point))
+        rows = saturation_margins(table)
+        print(f"stability: {point} point, Vds minus vdss of each device", file=sys.stderr)
+        for instance, margin, aim in rows:
+            values = table[instance.lower()]
+            note = "  under its aim" if 0.0 <= margin < aim else ""
+            print(f"stability:   {instance:7s} {margin * 1e3:+7.1f} mV  vds {values['vds']:.3f} V  "
+                  f"id {values['ids'] * 1e6:8.3f} uA  gm/id {values['gm'] / values['ids']:5.1f}  "
+                  f"gds {values['gds'] * 1e6:8.3f} uS{note}", file=sys.stderr)
+        failures += saturation_failures(point, rows)
+        worst = min(worst, worst_margin(rows))
 
     # combine the injections
     figures = {}
@@ -354,15 +534,16 @@ def run(folder):
         except ValueError as error:
             raise BenchError(f"{loop} loop: {error}") from None
         figures[loop] = (margin, ugf, low_db)
-        print(f"stability: {loop} loop crosses at {ugf / 1e6:.2f} MHz, margin {margin:.1f} deg",
-              file=sys.stderr)
-    return figures
+        print(f"stability: {loop} loop crosses at {ugf / 1e6:.2f} MHz, margin {margin:.1f} deg, "
+              f"DC gain {low_db:.1f} dB (floor {DC_GAIN_FLOORS_DB[loop]:g} dB)", file=sys.stderr)
+    failures += gain_failures(figures)
+    return figures, worst, failures
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = run(folder.resolve())
+        figures, worst, failures = run(folder.resolve())
     except (BenchError, ValueError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
@@ -370,6 +551,14 @@ def main():
         print(f"{loop}_pm_deg = {margin:.2f}")
         print(f"{loop}_ugf_mhz = {ugf / 1e6:.3f}")
         print(f"{loop}_dc_db = {low_db:.2f}")
+    print(f"saturation_margin_mv = {worst * 1e3:.1f}")
+
+    # a margin counts only where the operating point holds
+    for failure in failures:
+        print(f"stability: {failure}", file=sys.stderr)
+    if failures:
+        print(f"stability: {len(failures)} failures, so no figure stands", file=sys.stderr)
+        return 1
     return 0
 
 

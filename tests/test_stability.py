@@ -1,6 +1,7 @@
 """Loop-gain arithmetic tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -181,3 +182,154 @@ def test_missing_break_point_fails(old, new):
     print(f"checking a cell with {old!r} changed to {new!r}")
     with pytest.raises(stability.BenchError):
         stability.break_loops(CELL.replace(old, new, 1))
+
+
+# operating points and logs kept by make stability-cases
+CASES = Path(__file__).resolve().parent / "cases"
+FAST_REST = CASES / "stability_fast_devices_rest.txt"
+FAST_FULL = CASES / "stability_fast_devices_full.txt"
+
+
+def crossing_log():
+    return "\n".join((CASES / name).read_text() for name in ("stability_ff_wcs.log", "stability_ff_wcs.err"))
+
+
+@pytest.mark.parametrize("path", [FAST_REST, FAST_FULL])
+def test_kept_operating_point_is_saturated(path):
+    print(f"checking every listed device of {path.name}")
+    rows = stability.saturation_margins(stability.read_points(path))
+    assert [instance for instance, _, _ in rows] == list(stability.SATURATED)
+    assert stability.saturation_failures("rest", rows) == []
+
+    # the output cascode sits closest to its edge at fast, a few mV to 50 mV
+    margins = {instance: margin for instance, margin, _ in rows}
+    assert 0.0 < margins["XMcb"] < 0.05 if path is FAST_REST else margins["XMcb"] > 0.1
+
+
+def test_device_out_of_saturation_fails():
+    print("checking the fast rest point with the output cascode's Vds under its vdss")
+    table = stability.read_points(FAST_REST)
+    table["xmcb"]["vds"] = table["xmcb"]["vdss"] - 0.02
+    failures = stability.saturation_failures("rest", stability.saturation_margins(table))
+    assert len(failures) == 1
+    assert "XMcb" in failures[0] and "-20.0 mV" in failures[0]
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.01), (0.01, 0.03)])
+def test_worst_margin_in_both_orders(first, second):
+    print(f"checking the worst margin with sink margins of {first} and {second} V")
+    table = stability.read_points(FAST_REST)
+    for instance, margin in (("xmsa", first), ("xmsb", second)):
+        table[instance]["vds"] = table[instance]["vdss"] + margin
+    rows = stability.saturation_margins(table)
+    assert stability.worst_margin(rows) == pytest.approx(min(first, second, *(m for _, m, _ in rows)))
+    assert stability.worst_margin(rows) <= 0.01 + 1e-12
+
+
+def test_pmos_margin_uses_magnitudes():
+    print("checking that a pMOS margin is Vds minus vdss as the model reports them")
+    table = stability.read_points(FAST_REST)
+    assert table["xmpb"]["vds"] > 0.0 and table["xmpb"]["vdss"] > 0.0
+    assert table["xmsb"]["vds"] > 0.0 and table["xmsb"]["vdss"] > 0.0
+
+
+@pytest.mark.parametrize("change", ["missing device", "missing quantity", "not a number", "two rows"])
+def test_garbled_operating_point_fails(tmp_path, change):
+    print(f"checking a device file with {change}")
+    lines = FAST_REST.read_text().splitlines()
+    header, row = lines[1].split(), lines[2].split()
+    if change == "missing device":
+        keep = [index for index, name in enumerate(header) if not name.startswith("xmcb_")]
+        header, row = [header[i] for i in keep], [row[i] for i in keep]
+    elif change == "missing quantity":
+        index = header.index("xmsb_vdss")
+        del header[index], row[index]
+    elif change == "not a number":
+        row[header.index("xmsb_vds")] = "nan"
+    path = tmp_path / "devices.txt"
+    text = " ".join(header) + "\n" + " ".join(row) + "\n"
+    if change == "two rows":
+        text += " ".join(row) + "\n"
+    path.write_text(text)
+    with pytest.raises(stability.BenchError):
+        stability.saturation_margins(stability.read_points(path))
+
+
+def test_missing_operating_point_fails(tmp_path):
+    print("checking a missing device file")
+    with pytest.raises(stability.BenchError):
+        stability.read_points(tmp_path / "devices_rest.txt")
+
+
+def test_named_ladder_nodes_pass():
+    print("checking the kept crossing log, whose singular matrices sit on ladder nodes")
+    nodes = stability.check_log(crossing_log())
+    assert set(nodes) == {"xchan.xtest.xdac.m6", "xchan.xtest.xdac.n2"}
+
+
+@pytest.mark.parametrize("node", ["xchan.xcsa.fold_b", "xchan.xbias.vbsink", "xchan.xtest.xdac.vdac"])
+def test_singular_matrix_elsewhere_fails(node):
+    print(f"checking the crossing log with its first note moved to {node}")
+    text = crossing_log().replace("check node xchan.xtest.xdac.m6", f"check node {node}", 1)
+    with pytest.raises(stability.BenchError, match="not an accepted node"):
+        stability.check_log(text)
+
+
+def test_second_node_of_a_note_counts():
+    print("checking a two-node note whose second node is in the amplifier")
+    text = crossing_log().replace("xchan.xtest.xdac.n2 and xchan.xtest.xdac.m6",
+                                  "xchan.xtest.xdac.n2 and xchan.xcsa.gn", 1)
+    with pytest.raises(stability.BenchError, match="xchan.xcsa.gn"):
+        stability.check_log(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("check node xchan.xtest.xdac.m6", "check", "name their node"),
+    ("Dynamic gmin stepping completed", "Dynamic gmin stepping failed", "gmin stepping"),
+    ("stability deck done", "", "did not finish"),
+])
+def test_broken_log_fails(old, new, message):
+    print(f"checking the crossing log with {old!r} changed")
+    with pytest.raises(stability.BenchError, match=message):
+        stability.check_log(crossing_log().replace(old, new, 1))
+
+
+def test_clean_log_names_no_node():
+    print("checking a log with no singular matrix")
+    text = "\n".join(line for line in crossing_log().splitlines()
+                     if "singular" not in line and "gmin" not in line)
+    assert stability.check_log(text) == []
+
+
+@pytest.mark.parametrize("loop, gain", [("main", 44.5), ("boost_n", 12.6), ("reset", 50.0)])
+def test_low_dc_gain_fails(loop, gain):
+    print(f"checking a {loop} loop with {gain} dB at DC")
+    figures = {name: (60.0, 20e6, floor + 10.0) for name, floor in stability.DC_GAIN_FLOORS_DB.items()}
+    figures[loop] = (60.0, 20e6, gain)
+    failures = stability.gain_failures(figures)
+    assert len(failures) == 1 and failures[0].startswith(loop)
+
+
+@pytest.mark.parametrize("main, boost", [(54.0, 16.0), (56.0, 14.0)])
+def test_each_floor_is_its_own(main, boost):
+    print(f"checking main at {main} dB and boost_n at {boost} dB")
+    figures = {name: (60.0, 20e6, floor + 10.0) for name, floor in stability.DC_GAIN_FLOORS_DB.items()}
+    figures["main"] = (60.0, 20e6, main)
+    figures["boost_n"] = (60.0, 20e6, boost)
+    failed = [message.split()[0] for message in stability.gain_failures(figures)]
+    assert failed == (["main"] if main < 55.0 else ["boost_n"])
+
+
+def test_missing_loop_fails():
+    print("checking a loop with no figure")
+    figures = {name: (60.0, 20e6, 80.0) for name in ("main", "boost_n", "boost_p")}
+    assert stability.gain_failures(figures) == ["reset loop has no figure"]
+
+
+def test_saturated_devices_need_every_instance():
+    print("checking a cell that lacks a device of the list")
+    cell = Path(__file__).resolve().parent.parent / "netlist" / "lonket_csa.spice"
+    text = cell.read_text()
+    assert set(stability.saturated_devices(text)) == set(stability.SATURATED)
+    with pytest.raises(stability.BenchError, match="XMbpla"):
+        stability.saturated_devices(text.replace("XMbpla ", "XMbplx ", 1))
