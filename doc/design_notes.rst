@@ -32,3 +32,61 @@ When Icarus fails or the compiled image is missing, d_cosim only warns and ngspi
 Stability bench stopped on a solved operating point
 ---------------------------------------------------
 At fast the operating point of the stability deck met a singular matrix at a DAC ladder node, which dynamic gmin stepping then solved. The bench treated the warning alone as fatal and gave no figure. It now accepts the warning only where every gmin stepping completed, and it fails when the output does not rest between 0.2 and 0.4 V.
+
+Output cascode in triode at fast
+--------------------------------
+At ff, 1.32 V, 85 C the boosted nMOS output cascode had 33 mV across it, and the main loop's DC gain fell to 44.5 dB (first cut, ``signoff sim signoff/lonket.toml stability --corner fast``). Its gate came from a strong-inversion diode that does not track the weak-inversion cascodes, and the rest level came from an rppd resistor alone, which is lowest at the fast corner. A deck of the first cut's resistor alone at 5 uA gave 0.266 V at bcs and 85 C, against 0.320 V at wcs and -20 C. The rest level now comes from ``vraw = I R + Vgs(XMrd) - Vgs(XMrf)`` in lonket_bias, whose Vgs difference rises with temperature as vdss does, so the output rests between 0.296 and 0.349 V at every corner and crossing (startup bench). The cascode gate comes from a second follower (XMrf2) and a replica cascode (XMnc) at the cascodes' density, which put the folding nodes about 0.14 V below ``vraw`` (0.136 V at slow). The sinks run near gm/ID 15 at 85 C. The smallest margin is now the output cascode's 7.7 mV at fast.
+
+pMOS boost amplifier railed at slow
+-----------------------------------
+At ss, 1.08 V, -20 C the pMOS boost amplifier's load sat in triode with ``gp`` at 0.09 V, and the boost loop's DC gain fell to 18 dB (``signoff sim signoff/lonket.toml stability --corner slow``). The output cascode's source-to-well voltage raised its threshold. The pMOS cascodes now have their n-wells on their sources, which lifts ``gp`` to 0.19 V at slow and leaves its load 57 mV of margin.
+
+Input-side mirror at another level than the output side
+-------------------------------------------------------
+With the sinks' bias line copied 10 times into each sink and 17 uA in the cascodes, the bias group took 557 e at fast (``signoff sim signoff/lonket.toml noise --corner fast``). The input-side mirror device sat at another drain voltage than the output-side one, so the common-mode sink current did not cancel at the output. The input-side pMOS cascode now has its own copy of the boost device (XMbpa, XMbpla), so both mirror drains sit at one level by construction, and the bias group fell to 151 e. The ``vbpcas`` line was removed from the bias bus.
+
+Tail bias noise reached the input
+---------------------------------
+The 5 um by 1 um tail diode's 1/f noise, copied 48 times into the tail, gave 200 e at tt (``signoff sim signoff/lonket.toml noise --corner tt``, shares from ``.venv/bin/python sizing/noise_shares.py``). Tail current noise does not cancel at the output, and its share grew to 295 e when the pair was made twice as long, which points to coupling through the input device's gate capacitance. Every mirror on ``vbtail`` is now 4 um long and every mirror on ``vbnref`` 8 um long, and ``vbtail`` and ``vbncas`` carry 20 pF each in the amplifier. The diode's share fell to 62 e.
+
+Feedback device noise at fast
+-----------------------------
+An 80 um wide feedback device, widened to give the 2 nA sink room at slow, took 508 e at fast (``signoff sim signoff/lonket.toml noise --corner fast``), against 367 e at 20 um. At 85 C its share grows with width (20, 40 and 80 um gave 367, 419 and 508 e) and also with a shorter channel (20 um by 0.5 um gave 414 e). The mechanism was not isolated. The feedback device is back at 20 um by 2 um. The 1.9 nA sink (XMfbs) then has only 49 mV across it at slow and is not saturated there. It still carries 2.4 nA, because in weak inversion the current at 2 UT is within 15 % of its saturated value, so it is not held to vdss by the stability bench. Its current at 85 C is 1.93 nA at fast and ff at 1.08 V, and 2.21 nA at ss at 1.08 V, which is over three times the input node's 0.6 nA leakage.
+
+nMOS boost loop margin
+----------------------
+With about 17 uA in the cascodes the folding pole fell, and the nMOS boost loop had 39 degrees at tt and 43 degrees at fast (``signoff sim signoff/lonket.toml stability --corner tt``). A 0.15 pF capacitor with a 51 kOhm rppd in series on ``gn`` gives the boost loop a dominant pole and a zero near its crossover, and 5.8 pF on ``out`` keeps the main loop's crossover (14 to 18 MHz) under the boost loops'. A reset switch three times wider (about 70 Ohm) keeps the reset loop at 57.6 degrees or more.
+
+Singular matrix on another ladder node
+--------------------------------------
+The stability bench first accepted the singular-matrix note only at ``xdac.m4`` and ``xdac.mt``, the nodes that the fast run named. Once the bench added its operating points, ngspice named ``n0``, then ``m1``, ``m2`` and ``m6``, and at ff with wcs resistors it named two nodes in one note (``check nodes xchan.xtest.xdac.n2 and xchan.xtest.xdac.m6``). The bench now accepts every inner node of the R-2R ladder by name, in both note forms, and fails on any other node.
+
+ENC attempts
+------------
+The first cut gave 1140 e at tt, 1135 e at slow and 1226 e at fast. Each figure below is ``enc_e`` from ``signoff sim signoff/lonket.toml noise --corner CORNER``. The netlists of attempts 1 and 2 are not kept, and their figures were taken by the same command on those netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow
+     - fast
+   * - 1
+     - 938
+     - 881
+     - 1144
+   * - 2
+     - 929
+     - 868
+     - 1059
+   * - 3
+     - 859
+     - 809
+     - 960
+
+Attempt 1 moved current into the pair (240 uA) and out of the cascodes, took the folding stack and the rest level from replicas, made the sinks 420 um by 3 um, gave the boost amplifier 5 uA a side with 6 um by 4 um inputs and long loads, made the bias mirrors long and decoupled ``vbtail`` and ``vbncas`` with 20 pF. It cut the boost share from 571 e to 334 e at tt. The 80 um feedback device (509 e) and the bias lines (355 e) limited it at fast.
+
+Attempt 2 narrowed the feedback device to 20 um, ran the sink replica at 15 uA, put the pMOS cascodes' wells on their sources and added the loop compensation. The feedback share at fast fell to 367 e, but the bias lines still gave 279 e at fast, because the common-mode sink current did not cancel.
+
+Attempt 3 gave the input-side pMOS cascode its own boost device, took the cascodes to about 17 uA and the pair to 290 uA, and set the feedback replica to 1.9 nA at fast. The bias share at fast fell to 151 e. What limits it now is the pair (673 e at fast, 426 e of it 1/f), the sinks (383 e), the feedback device (356 e) and the boost amplifier (356 e). A pair twice as long lost more on capacitance than it gained on 1/f, the sinks' current follows the pair's, and the feedback current is held over 1.8 nA at 85 C. Most of the remaining levers cost supply current, and the channel draws 0.442 mW at tt against the 0.45 mW aimed for. ENC meets 1000 e at every corner and crossing (ss at 1.08 V and 85 C gives 992 e, ff at 1.08 V and 85 C 999.5 e), but the fast corner keeps 4 % margin, not the 10 % aimed for.

@@ -2,7 +2,7 @@
 .subckt lonket_csa vdd vss in out rst vrest vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * input pair, 145 uA a side
-XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.5 mS; 400 um2 sets the 1/f line, and more area lost on capacitance
+XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.5 mS; 400 um2 sets the 1/f line, and a longer pair lost more on capacitance
 XMref fold_a vrest tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ matches XMin
 XMtail tail vbtail vdd vdd sg13_lv_pmos w=1160u l=4u ng=58 ad=220.4p as=226.4p pd=1182u ps=1223u $ 290 uA, 58 fingers of the bias diode; 4 um long so the diode's 1/f is not copied 58 times
 
@@ -10,11 +10,11 @@ XMtail tail vbtail vdd vdd sg13_lv_pmos w=1160u l=4u ng=58 ad=220.4p as=226.4p p
 XMsa fold_a vbsink vss vss sg13_lv_nmos w=448u l=3u ng=32 ad=85.12p as=89.32p pd=460.2u ps=488.8u $ gm/ID 15 at 85 C keeps vdss near 0.15 V; 3 um long for 1/f; 32 fingers of the 3-finger replica at 15 uA
 XMsb fold_b vbsink vss vss sg13_lv_nmos w=448u l=3u ng=32 ad=85.12p as=89.32p pd=460.2u ps=488.8u $ matches XMsa
 
-* nMOS cascodes, 15 uA, weak inversion
-XMca mir vbncas fold_a vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u $ gm/ID 27, vdss near its weak-inversion floor; 6 times the replica XMnc
+* nMOS cascodes, 17 uA, weak inversion
+XMca mir vbncas fold_a vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u $ gm/ID near 27, vdss near its weak-inversion floor; 6 times the replica XMnc
 XMcb out gn fold_b vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u $ boosted output cascode
 
-* pMOS cascode mirror, 15 uA
+* pMOS cascode mirror, 17 uA
 XMpa xa mir vdd vdd sg13_lv_pmos w=18u l=1u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u $ gm/ID 10 for low noise; small area keeps the mirror pole high
 XMpb xb mir vdd vdd sg13_lv_pmos w=18u l=1u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u $ matches XMpa
 XMpca mir gpa xa xa sg13_lv_pmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u $ gm/ID 20; n-well on its source so the Vsg leaves gp room at slow
@@ -37,18 +37,18 @@ XMbpa gpa xa vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u 
 XMbpla gpa vbnref vss vss sg13_lv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches XMbpl
 
 * feedback device and gate follower, 1.9 nA replica
-XMfb in gfb out out sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ deep weak inversion; a wider device adds junction noise at fast
+XMfb in gfb out out sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ deep weak inversion; wider or shorter devices gave more noise at fast
 XMfbr gfb gfb out out sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ replica of XMfb; n-well on out keeps Vsg fixed
-XMfbs gfb vbnano vss vss sg13_lv_nmos w=1u l=58u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1.9 nA at fast, 2.3 nA at ss and 85 C, so the replica stays over 1.8 nA when hot
+XMfbs gfb vbnano vss vss sg13_lv_nmos w=1u l=58u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1.9 nA at fast, 2.2 nA at ss and 85 C, so the replica stays over 1.8 nA when hot
 
 * feedback capacitor and reset switch
 XCf in out cap_cmim w=73u l=73u $ 8 pF; top plate on in
-XMrst in rst out vss sg13_lv_nmos w=30u l=0.13u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ about 70 Ohm at 1.08 V keeps the pole with the input capacitance far above the reset loop's crossover
+XMrst in rst out vss sg13_lv_nmos w=30u l=0.13u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ a third of the first cut's 200 Ohm keeps the pole with the input capacitance far above the reset loop's crossover
 
 * loop compensation
 XCout out vss cap_cmim w=62u l=62u $ 5.8 pF holds the main loop's crossover under the nMOS boost loop's
 XCgn gn gnz cap_cmim w=10u l=10u $ 0.15 pF, dominant pole of the nMOS boost loop
-XRgn gnz vss vss rppd w=0.5u l=100u $ 38 kOhm, zero near the boost loop's crossover
+XRgn gnz vss vss rppd w=0.5u l=100u $ about 51 kOhm, zero near the boost loop's crossover
 XCgp gp vdd cap_cmim w=16u l=16u $ 0.39 pF puts the pMOS boost loop near 26 MHz
 XCgpa gpa vdd cap_cmim w=16u l=16u $ matches XCgp
 
