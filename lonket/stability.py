@@ -50,8 +50,8 @@ LOOPS = [
 
 # Each loop's gain at the lowest frequency must reach its floor. With its
 # output cascode in triode the first cut gave 44.5 dB on the main loop and
-# 12.6 dB on the nMOS boost loop, against more than 65 dB and 19 dB wherever
-# every device is saturated.
+# 12.6 dB on the nMOS boost loop, against more than 68 dB and 17 dB at every
+# corner and crossing once every device is saturated.
 DC_GAIN_FLOORS_DB = {"main": 55.0, "boost_n": 15.0, "boost_p": 15.0, "reset": 55.0}
 
 # Devices of the amplifier that must be saturated, with the extra margin
@@ -71,9 +71,8 @@ MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 FULL_SCALE_V = 0.2
 POINTS = {"rest": 0.0, "full": FULL_SCALE_V}
 
-# At fast the first Newton steps of an operating point meet a singular matrix
-# at one of the R-2R ladder's inner nodes, and dynamic gmin stepping then
-# solves it. Which inner node ngspice names moves with the deck (m4, mt, n0,
+# At ff an operating point can meet a singular matrix at one of the R-2R
+# ladder's inner nodes, and dynamic gmin stepping then solves it. Which inner node ngspice names moves with the deck (m4, mt, n0,
 # m1, m2 and m6 have been seen), so every inner node of the ladder is named
 # here and no other node is accepted.
 LADDER_NODES = [f"m{bit}" for bit in range(7)] + ["mt"] + [f"n{bit}" for bit in range(6)]
