@@ -5,7 +5,7 @@ BENCH ?= pulse
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all venv rtl gmid test bench sequence signoff layout layout-picture clean
+.PHONY: all venv rtl gmid test bench sequence signoff layout layout-picture stability-cases clean
 
 all: rtl layout
 
@@ -37,6 +37,10 @@ layout-picture: layout
 # regenerate the gm/ID tables in sizing/tables
 gmid: venv
 	$(PYTHON) sizing/gmid.py --work $(BUILD)/meas/gmid
+
+# regenerate the stability bench's kept operating points and logs
+stability-cases: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tests/stability_cases.py
 
 test: venv rtl layout
 	$(PYTHON) -m pytest -q tests

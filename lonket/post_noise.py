@@ -19,6 +19,7 @@ GAIN_TOLERANCE = 0.25
 # device groups of the ENC budget, matched on the instance path
 GROUPS = [
     ("pair", r"\.xcsa\.xm(in|ref)\."),
+    ("tail", r"\.xcsa\.xmtail\."),
     ("sinks", r"\.xcsa\.xms[ab]\."),
     ("ncascodes", r"\.xcsa\.xmc[ab]\."),
     ("mirror", r"\.xcsa\.xmp[ab]\."),
@@ -26,6 +27,7 @@ GROUPS = [
     ("boost", r"\.xcsa\.xm(bn|bp|cl)"),
     ("feedback", r"\.xcsa\.xmfb"),
     ("reset", r"\.xcsa\.xmrst\."),
+    ("compensation", r"\.xcsa\.xr"),
     ("testcharge", r"\.xtest\."),
     ("bias", r"\.xbias\."),
 ]
