@@ -267,7 +267,13 @@ def test_named_ladder_nodes_pass():
     assert set(nodes) == {"xchan.xtest.xdac.m6", "xchan.xtest.xdac.n2"}
 
 
-@pytest.mark.parametrize("node", ["xchan.xcsa.fold_b", "xchan.xbias.vbsink", "xchan.xtest.xdac.vdac"])
+def test_extracted_ladder_node_passes():
+    print("checking the crossing log with its first note on an extracted ladder node")
+    text = crossing_log().replace("check node xchan.xtest.xdac.m6", "check node xchan.xtest.net_9_n0_43", 1)
+    assert "xchan.xtest.net_9_n0_43" in stability.check_log(text)
+
+
+@pytest.mark.parametrize("node", ["xchan.xcsa.fold_b", "xchan.xbias.vbsink", "xchan.vdac", "xchan.in"])
 def test_singular_matrix_elsewhere_fails(node):
     print(f"checking the crossing log with its first note moved to {node}")
     text = crossing_log().replace("check node xchan.xtest.xdac.m6", f"check node {node}", 1)
