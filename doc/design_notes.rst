@@ -39,7 +39,7 @@ A ladder wired backwards gave the same DNL and INL as a good one, and half the c
 
 ENC misses at every crossing
 ----------------------------
-The first transistor cut misses enc_e at all five crossing corners, from 1011 e at ss with bcs passives and 1014 e at ff, 1.08 V, -20 C up to 1326 e at ss, 1.08 V, 85 C and 1353 e at ff, 1.08 V, 85 C with wcs passives (limit 1000 e). The hot crossings are worst, with the input pair at 785 to 819 e and the boost amplifiers at 607 to 681 e, so the cause is that of the misses at the three corners. The fix is the amplifier redesign, and the crossings will be run again on it. Every other row that applies there is met. Note that the charge gain follows the cmim corner through Cf, so it is 138.0 mV/pC with bcs passives and 113.1 mV/pC with wcs passives, inside gain_corners but outside the band that gain_typ holds at typical only. The run is ``make crossings``, recorded in ``records/crossings.md``.
+The first transistor cut misses enc_e at all five crossing corners, from 1011 e at ss with bcs passives and 1014 e at ff, 1.08 V, -20 C up to 1326 e at ss, 1.08 V, 85 C and 1353 e at ff, 1.08 V, 85 C with wcs passives (limit 1000 e). The hot crossings are worst, with the input pair at 785 to 819 e and the boost amplifiers at 607 to 681 e, so the cause is that of the misses at the three corners. The amplifier redesign of the ENC attempts below mends it, and ``records/crossings.md`` holds the crossings run again on it. Every other row that applies there is met. Note that the charge gain follows the cmim corner through Cf, so it is 138.0 mV/pC with bcs passives and 113.1 mV/pC with wcs passives, inside gain_corners but outside the band that gain_typ holds at typical only. The run is ``make crossings``, recorded in ``records/crossings.md``.
 
 Ideal wire loads refused by LVS
 -------------------------------
@@ -116,9 +116,15 @@ The first cut gave 1140 e at tt, 1135 e at slow and 1226 e at fast. Each figure 
      - 859
      - 809
      - 960
+   * - 4
+     - 818
+     - 763
+     - 901
 
 Attempt 1 moved current into the pair (240 uA) and out of the cascodes, took the folding stack and the rest level from replicas, made the sinks 420 um by 3 um, gave the boost amplifier 5 uA a side with 6 um by 4 um inputs and long loads, made the bias mirrors long and decoupled ``vbtail`` and ``vbncas`` with 20 pF. It cut the boost share from 571 e to 334 e at tt. The 80 um feedback device (509 e) and the bias lines (355 e) limited it at fast.
 
 Attempt 2 narrowed the feedback device to 20 um, ran the sink replica at 15 uA, put the pMOS cascodes' wells on their sources and added the loop compensation. The feedback share at fast fell to 367 e, but the bias lines still gave 279 e at fast, because the common-mode sink current did not cancel.
 
 Attempt 3 gave the input-side pMOS cascode its own boost device, took the cascodes to about 17 uA and the pair to 290 uA, and set the feedback replica to 1.9 nA at fast. The bias share at fast fell to 151 e. What limits it now is the pair (673 e at fast, 426 e of it 1/f), the sinks (383 e), the feedback device (356 e) and the boost amplifier (356 e). A pair twice as long lost more on capacitance than it gained on 1/f, the sinks' current follows the pair's, and the feedback current is held over 1.8 nA at 85 C. Most of the remaining levers cost supply current, and the channel draws 0.442 mW at tt against the 0.45 mW aimed for. ENC meets 1000 e at every corner and crossing (ss at 1.08 V and 85 C gives 992 e, ff at 1.08 V and 85 C 999.5 e), but the fast corner keeps 4 % margin, not the 10 % aimed for.
+
+Attempt 4 was made because attempt 3 missed at a crossing. With ff transistors, wcs passives, 1.08 V and 85 C it gave 1036 e (``signoff sim build/crossings/crossings.toml noise --corner ff_wcs``, the configuration that ``make crossings`` writes), and 999.8 e with typical passives. The boost amplifier went to 10 uA a side with inputs and loads twice as wide (its share at ff and 85 C from 374 e to 272 e), the feedback device to 10 um by 4 um (356 e to 315 e, where 20 um by 2 um, 10 um by 1 um and 20 um by 4 um were tried), and the pair to 320 uA with the sinks at 175 uA (pair 706 e to 684 e). The nMOS boost loop then crossed at 61 MHz at slow with 12 degrees of margin (``signoff sim signoff/lonket.toml stability --corner slow``), so its compensation went from 0.15 pF and 51 kOhm to 0.37 pF and 21 kOhm, which gives 67 to 75 degrees at 19 to 36 MHz, above the main loop's crossover at every corner. The sink bias replica went from 15 uA to 10 uA to win back power, at about 1 e of ENC. A pair 0.4 um or 0.7 um long, instead of 0.5 um, gave more ENC at ff and 85 C, so the pair stays at its optimum. ENC is now 971 e at the worst crossing (ff, wcs passives, 1.08 V, 85 C), and power is 0.484 mW at tt (``signoff sim signoff/lonket.toml pulse --corner tt``), above the 0.45 mW aimed for and under the 0.5 mW limit.

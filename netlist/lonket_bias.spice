@@ -24,9 +24,9 @@ XMnp vbncas vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=
 XMnc vbncas vbncas fold vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ density of XMca, so the folding nodes sit at fold
 
 * sink bias through a replica cascode, so the replica sees the folding voltage
-XMsp vbsink vbtail vdd vdd sg13_lv_pmos w=60u l=4u ng=3 ad=14.4p as=14.4p pd=81.44u ps=81.44u $ 15 uA, so the sinks copy it 10 times and the line's noise stays low
-XMsc vbsink vbncas sfold vss sg13_lv_nmos w=48u l=0.5u ng=3 ad=11.52p as=11.52p pd=65.44u ps=65.44u $ density of XMca
-XMsn sfold vbsink vss vss sg13_lv_nmos w=42u l=3u ng=3 ad=10.08p as=10.08p pd=57.44u ps=57.44u $ 3 fingers of a sink
+XMsp vbsink vbtail vdd vdd sg13_lv_pmos w=40u l=4u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 10 uA; the sinks copy it 17.5 times, and more current here bought little noise for its power
+XMsc vbsink vbncas sfold vss sg13_lv_nmos w=32u l=0.5u ng=2 ad=6.08p as=10.88p pd=32.76u ps=65.36u $ density of XMca
+XMsn sfold vbsink vss vss sg13_lv_nmos w=28u l=3u ng=2 ad=5.32p as=9.52p pd=28.76u ps=57.36u $ 2 fingers of a sink
 
 * boost clamp gate, one clamp unit on a low diode
 XMcp vbclamp vbtail vdd vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1 uA

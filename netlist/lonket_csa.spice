@@ -1,31 +1,31 @@
 * Lonket charge amplifier
 .subckt lonket_csa vdd vss in out rst vrest vbtail vbsink vbncas vbnref vbnano vbclamp
 
-* input pair, 145 uA a side
-XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.5 mS; 400 um2 sets the 1/f line, and a longer pair lost more on capacitance
+* input pair, 160 uA a side
+XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.8 mS; 400 um2 sets the 1/f line, and a longer pair lost more on capacitance
 XMref fold_a vrest tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ matches XMin
-XMtail tail vbtail vdd vdd sg13_lv_pmos w=1160u l=4u ng=58 ad=220.4p as=226.4p pd=1182u ps=1223u $ 290 uA, 58 fingers of the bias diode; 4 um long so the diode's 1/f is not copied 58 times
+XMtail tail vbtail vdd vdd sg13_lv_pmos w=1280u l=4u ng=64 ad=243.2p as=249.2p pd=1304u ps=1345u $ 320 uA, 64 fingers of the bias diode; 4 um long so the diode's 1/f is not copied 64 times
 
-* folding sinks, 160 uA each
-XMsa fold_a vbsink vss vss sg13_lv_nmos w=448u l=3u ng=32 ad=85.12p as=89.32p pd=460.2u ps=488.8u $ gm/ID 15 at 85 C keeps vdss near 0.15 V; 3 um long for 1/f; 32 fingers of the 3-finger replica at 15 uA
-XMsb fold_b vbsink vss vss sg13_lv_nmos w=448u l=3u ng=32 ad=85.12p as=89.32p pd=460.2u ps=488.8u $ matches XMsa
+* folding sinks, 175 uA each
+XMsa fold_a vbsink vss vss sg13_lv_nmos w=490u l=3u ng=35 ad=93.1p as=97.3p pd=503.3u ps=531.9u $ gm/ID 15 at 85 C keeps vdss near 0.15 V; 3 um long for 1/f; 35 fingers of the 2-finger replica at 10 uA
+XMsb fold_b vbsink vss vss sg13_lv_nmos w=490u l=3u ng=35 ad=93.1p as=97.3p pd=503.3u ps=531.9u $ matches XMsa
 
-* nMOS cascodes, 17 uA, weak inversion
+* nMOS cascodes, 15 uA, weak inversion
 XMca mir vbncas fold_a vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u $ gm/ID near 27, vdss near its weak-inversion floor; 6 times the replica XMnc
 XMcb out gn fold_b vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u $ boosted output cascode
 
-* pMOS cascode mirror, 17 uA
+* pMOS cascode mirror, 15 uA
 XMpa xa mir vdd vdd sg13_lv_pmos w=18u l=1u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u $ gm/ID 10 for low noise; small area keeps the mirror pole high
 XMpb xb mir vdd vdd sg13_lv_pmos w=18u l=1u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u $ matches XMpa
 XMpca mir gpa xa xa sg13_lv_pmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u $ gm/ID 20; n-well on its source so the Vsg leaves gp room at slow
 XMpcb out gp xb xb sg13_lv_pmos w=40u l=0.5u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u $ boosted output cascode, matches XMpca
 
-* nMOS cascode boost amplifier, 5 uA a side
-XMbnt bnt vbtail vdd vdd sg13_lv_pmos w=40u l=4u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 10 uA, two fingers of the main tail
-XMbna bnm fold_a bnt bnt sg13_lv_pmos w=6u l=4u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ strong inversion lifts the tail so gn can sit near 0.5 V; 24 um2 for 1/f
-XMbnb gn fold_b bnt bnt sg13_lv_pmos w=6u l=4u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ matches XMbna
-XMbnla bnm bnm vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load at gm/ID 8, under the input's gm so its noise counts less
-XMbnlb gn bnm vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMbnla
+* nMOS cascode boost amplifier, 10 uA a side
+XMbnt bnt vbtail vdd vdd sg13_lv_pmos w=80u l=4u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u $ 20 uA, four fingers of the main tail; its current takes the amplifier's noise across the folding node down
+XMbna bnm fold_a bnt bnt sg13_lv_pmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ strong inversion lifts the tail so gn can sit near 0.5 V; 48 um2 for 1/f
+XMbnb gn fold_b bnt bnt sg13_lv_pmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u $ matches XMbna
+XMbnla bnm bnm vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ mirror load at gm/ID 8, under the input's gm so its noise counts less
+XMbnlb gn bnm vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches XMbnla
 
 * gn clamp
 XMcl vdd vbclamp gn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ four units; holds gn up when a full-scale pulse cuts the input side off
@@ -37,8 +37,8 @@ XMbpa gpa xa vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u 
 XMbpla gpa vbnref vss vss sg13_lv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches XMbpl
 
 * feedback device and gate follower, 1.9 nA replica
-XMfb in gfb out out sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ deep weak inversion; wider or shorter devices gave more noise at fast
-XMfbr gfb gfb out out sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ replica of XMfb; n-well on out keeps Vsg fixed
+XMfb in gfb out out sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ deep weak inversion; 10 um by 4 um gave less noise at 85 C than 20 um by 2 um, and wider or shorter devices more
+XMfbr gfb gfb out out sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ replica of XMfb; n-well on out keeps Vsg fixed
 XMfbs gfb vbnano vss vss sg13_lv_nmos w=1u l=58u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1.9 nA at fast, 2.2 nA at ss and 85 C, so the replica stays over 1.8 nA when hot
 
 * feedback capacitor and reset switch
@@ -47,8 +47,8 @@ XMrst in rst out vss sg13_lv_nmos w=30u l=0.13u ng=2 ad=5.7p as=10.2p pd=30.76u 
 
 * loop compensation
 XCout out vss cap_cmim w=62u l=62u $ 5.8 pF holds the main loop's crossover under the nMOS boost loop's
-XCgn gn gnz cap_cmim w=10u l=10u $ 0.15 pF, dominant pole of the nMOS boost loop
-XRgn gnz vss vss rppd w=0.5u l=100u $ about 51 kOhm, zero near the boost loop's crossover
+XCgn gn gnz cap_cmim w=15.7u l=15.7u $ 0.37 pF, dominant pole of the nMOS boost loop
+XRgn gnz vss vss rppd w=0.5u l=41u $ about 21 kOhm, zero near the boost loop's crossover
 XCgp gp vdd cap_cmim w=16u l=16u $ 0.39 pF puts the pMOS boost loop near 26 MHz
 XCgpa gpa vdd cap_cmim w=16u l=16u $ matches XCgp
 
