@@ -34,7 +34,7 @@ Review of the plan
      - enc_e at fast, 85 C, with the plan's budget counted consistently is 997 to 1180 e (limit 1000 e).
      - serious
      - one 15 pF input node, the pair in weak inversion near its capacitance optimum, every 1/f line budgeted
-     - enc_e with the group shares printed, still missed (see L1)
+     - enc_e with the group shares printed, met at every corner and crossing since L1 was fixed
    * - R5
      - dac_dnl_lsb over 30 samples at 1.08 V with 0.13 % units is 0.50 LSB at 3 sigma (limit 0.5 LSB), and all 30 samples at three corners pass only 77 % of the time.
      - serious
@@ -49,7 +49,7 @@ Review of the plan
      - residual_pct and dac_inl_lsb are judged on the schematic DAC only.
      - minor
      - layout key of lonket_testcharge in ``signoff/lonket.toml`` once it is drawn
-     - pending lonket_testcharge
+     - residual_pct and dac_inl_lsb, run on the extracted lonket_testcharge through its layout key
    * - R8
      - 10 us after the reset opens, the shaper's response to the reset step is 0.045 % of the step, not 0.02 %. That is under 15 uV at the next peak against 1.9 mV for 1 % of the span.
      - minor
@@ -87,7 +87,7 @@ Review of the first landing
      - enc_e is 1140 e at tt, 1135 e at slow and 1226 e at fast (limit 1000 e). At tt the input pair gives 678 e, the boost amplifiers 571 e, the folding sinks 465 e, the mirror 377 e, the feedback device 302 e and the bias 251 e.
      - serious
      - amplifier redesign from the measured levers (boost amplifiers' input noise, longer sinks, mirror degeneration, more filter capacitance, filtered sink bias) together with L2, L3 and L5
-     - enc_e at every corner with the shares printed, and the crossing runs (1326 e at ss, 1.08 V, 85 C before the redesign)
+     - enc_e at every corner with the shares printed, and the crossing runs in ``records/crossings.md`` (1353 e at ff, wcs passives, 1.08 V, 85 C before the redesign)
    * - L2
      - At fast (ff, 1.32 V, 85 C) the boosted nMOS output cascode has 33 mV across it and its gds (0.98 mS) exceeds its gm (0.70 mS). The main loop's DC gain falls from 71 dB to 44.5 dB and the nMOS boost loop's to 12.6 dB, and ff at 1.08 V, 85 C is as bad. The cascode must be saturated (Vds at or above vdss).
      - serious
@@ -101,7 +101,7 @@ Review of the first landing
    * - L4
      - At fast the stability bench passed boost_n_pm_deg at 101.8 degrees and phase_margin_deg at 83.4 degrees from the triode point of L2 (limit 55 degrees on a valid operating point). It checked only that ``out`` lies between 0.2 and 0.4 V and accepted a singular matrix by a global count of gmin notes.
      - serious
-     - fail on a device out of saturation and on a DC loop gain under a stated floor, accept a singular matrix only at a named node
+     - fail on a device out of saturation and on a DC loop gain under a stated floor, accept a singular matrix only at a node inside the test-charge instance (``xchan.xtest``), whose ladder floats while its switch gates sit at the zero starting guess
      - tests of the stability bench on logs and operating points kept in ``tests/cases``
    * - L5
      - boost_n_pm_deg at tt with the noise levers is 53.5 degrees with nine times the boost area, 41 degrees at 20 uA and 37.8 degrees with all levers (limit 55 degrees).
@@ -117,7 +117,7 @@ Review of the first landing
      - A ladder drawn in any order gives the schematic's dac_dnl_lsb after extraction, because extraction is capacitance only and the kit's mismatch has no position term, so placement can never fail the 0.5 LSB row.
      - minor
      - the layout script prints each bit's centroid offset, and a bench of the project's own applies a 1 % linear sheet-resistance gradient to the drawn units
-     - gradient_dnl_lsb and the layout fault (pending lonket_testcharge)
+     - gradient_dnl_lsb in ``signoff/lonket_testcharge.toml`` and its fault msb_unit_out_of_order
    * - L8
      - An exit from test on the cycle after the reset opens injects a full charge, up to 1.59 pC.
      - minor
@@ -160,7 +160,7 @@ Review of the revised plan
      - A 22-unit row with end dummies under a 1 % gradient gives 0.014 to 0.027 LSB in common-centroid order, 0.078 LSB in plain bit order and 0.045 LSB with one MSB unit swapped, all far under a 0.25 LSB bound.
      - serious
      - gradient_dnl_lsb bound of 0.04 LSB at 1 %, each unit's bit and position from the drawn layout, the layout fault moves an MSB unit out of order
-     - gradient_dnl_lsb and the layout fault (pending lonket_testcharge)
+     - gradient_dnl_lsb and its fault msb_unit_out_of_order
    * - P4
      - At 85 C a quarter of the filter current (0.375 nA) against 0.6 nA of gate leakage settles about 30 mV off with a 1.9 ms time constant, and half the feedback replica current (1 nA) is under twice the leakage.
      - serious
