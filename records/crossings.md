@@ -20,22 +20,22 @@ The sequence bench is too long for these runs (about 4 minutes a corner at tt, w
 
 | Row | Limit | ss_hot | ff_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| gain_typ | at least 118.75, at most 131.25 mV/pC | 124.339 mV/pC, met (typical only) | 124.292 mV/pC, met (typical only) | 124.346 mV/pC, met (typical only) | 138.046 mV/pC, missed (typical only) | 113.098 mV/pC, missed (typical only) |
-| gain_corners | at least 106.25, at most 143.75 mV/pC | 124.339 mV/pC, met | 124.292 mV/pC, met | 124.346 mV/pC, met | 138.046 mV/pC, met | 113.098 mV/pC, met |
-| rise_ns | at most 50 ns | 12.77 ns, met | 11.28 ns, met | 11.69 ns, met | 12.09 ns, met | 11.38 ns, met |
-| decay_us | at least 50 us | 123.425 us, met | 97.5164 us, met | 84.6958 us, met | 132.647 us, met | 92.9111 us, met |
-| power_mw | at most 0.5 mW | 0.332223 mW, met (typical only) | 0.338527 mW, met (typical only) | 0.340718 mW, met (typical only) | 0.329041 mW, met (typical only) | 0.34071 mW, met (typical only) |
-| dac_dnl_lsb | at most 0.5 LSB | 0.15856 LSB, met | 0.14756 LSB, met | 0.15019 LSB, met | 0.15874 LSB, met | 0.14872 LSB, met |
-| dac_inl_lsb | at most 1 LSB | 0.08649 LSB, met | 0.07883 LSB, met | 0.07837 LSB, met | 0.09192 LSB, met | 0.0774 LSB, met |
-| dac_dnl_stretch_lsb | at most 0.25 LSB | 0.15856 LSB, met (stretch) | 0.14756 LSB, met (stretch) | 0.15019 LSB, met (stretch) | 0.15874 LSB, met (stretch) | 0.14872 LSB, met (stretch) |
-| dac_lsb_mv | at least 6.24375, at most 6.25625 mV | 6.248849 mV, met | 6.248856 mV, met | 6.248357 mV, met | 6.248709 mV, met | 6.248405 mV, met |
-| startup_rest_v | at least 0.25, at most 0.35 V | 0.298231 V, met | 0.296567 V, met | 0.303296 V, met | 0.263751 V, met | 0.332757 V, met |
-| phase_margin_deg | at least 55 deg | 76.36 deg, met | 73.75 deg, met | 76.54 deg, met | 73.59 deg, met | 75.23 deg, met |
-| reset_pm_deg | at least 55 deg | 70.95 deg, met | 69.04 deg, met | 71.03 deg, met | 67.97 deg, met | 70.8 deg, met |
-| boost_n_pm_deg | at least 55 deg | 83.67 deg, met | 77.36 deg, met | 86.61 deg, met | 76.3 deg, met | 80.27 deg, met |
-| boost_p_pm_deg | at least 55 deg | 76.92 deg, met | 74.45 deg, met | 76.21 deg, met | 81.18 deg, met | 76.27 deg, met |
-| enc_e | at most 1000 e rms | 1325.7 e rms, missed | 1014.2 e rms, missed | 1304.1 e rms, missed | 1011.3 e rms, missed | 1352.5 e rms, missed |
-| enc_stretch_e | at most 700 e rms | 1325.7 e rms, missed (stretch) | 1014.2 e rms, missed (stretch) | 1304.1 e rms, missed (stretch) | 1011.3 e rms, missed (stretch) | 1352.5 e rms, missed (stretch) |
+| gain_typ | at least 118.75, at most 131.25 mV/pC | 124.468 mV/pC, met (typical only) | 124.664 mV/pC, met (typical only) | 124.45 mV/pC, met (typical only) | 138.477 mV/pC, missed (typical only) | 113.176 mV/pC, missed (typical only) |
+| gain_corners | at least 106.25, at most 143.75 mV/pC | 124.468 mV/pC, met | 124.664 mV/pC, met | 124.45 mV/pC, met | 138.477 mV/pC, met | 113.176 mV/pC, met |
+| rise_ns | at most 50 ns | 37.05 ns, met | 28.67 ns, met | 34 ns, met | 29.02 ns, met | 32.1 ns, met |
+| decay_us | at least 50 us | 129.968 us, met | 102.03 us, met | 111.41 us, met | 129.914 us, met | 120.76 us, met |
+| power_mw | at most 0.5 mW | 0.432099 mW, met (typical only) | 0.434439 mW, met (typical only) | 0.443735 mW, met (typical only) | 0.42784 mW, met (typical only) | 0.444835 mW, met (typical only) |
+| dac_dnl_lsb | at most 0.5 LSB | 0.12608 LSB, met | 0.1152 LSB, met | 0.11764 LSB, met | 0.12656 LSB, met | 0.1162 LSB, met |
+| dac_inl_lsb | at most 1 LSB | 0.08632 LSB, met | 0.07979 LSB, met | 0.07748 LSB, met | 0.09436 LSB, met | 0.07582 LSB, met |
+| dac_dnl_stretch_lsb | at most 0.25 LSB | 0.12608 LSB, met (stretch) | 0.1152 LSB, met (stretch) | 0.11764 LSB, met (stretch) | 0.12656 LSB, met (stretch) | 0.1162 LSB, met (stretch) |
+| dac_lsb_mv | at least 6.24375, at most 6.25625 mV | 6.248841 mV, met | 6.248853 mV, met | 6.248344 mV, met | 6.248699 mV, met | 6.248393 mV, met |
+| startup_rest_v | at least 0.25, at most 0.35 V | 0.348552 V, met | 0.296231 V, met | 0.339621 V, met | 0.288973 V, met | 0.354067 V, missed |
+| phase_margin_deg | at least 55 deg | 69.79 deg, met | 69.5 deg, met | 71.17 deg, met | 68.44 deg, met | 72.54 deg, met |
+| reset_pm_deg | at least 55 deg | 56.5 deg, met | 55.05 deg, met | 59.02 deg, met | 52.2 deg, missed | 61.29 deg, met |
+| boost_n_pm_deg | at least 55 deg | 77.28 deg, met | 69.17 deg, met | 78.79 deg, met | 69.18 deg, met | 81.33 deg, met |
+| boost_p_pm_deg | at least 55 deg | 79.64 deg, met | 77.39 deg, met | 79.36 deg, met | 77.2 deg, met | 80.48 deg, met |
+| enc_e | at most 1000 e rms | 939.02 e rms, met | 731.08 e rms, met | 937.22 e rms, met | 686.91 e rms, met | 971.74 e rms, met |
+| enc_stretch_e | at most 700 e rms | 939.02 e rms, missed (stretch) | 731.08 e rms, missed (stretch) | 937.22 e rms, missed (stretch) | 686.91 e rms, met (stretch) | 971.74 e rms, missed (stretch) |
 
 ## Runs that failed
 
