@@ -128,3 +128,7 @@ Attempt 2 narrowed the feedback device to 20 um, ran the sink replica at 15 uA, 
 Attempt 3 gave the input-side pMOS cascode its own boost device, took the cascodes to about 17 uA and the pair to 290 uA, and set the feedback replica to 1.9 nA at fast. The bias share at fast fell to 151 e. What limits it now is the pair (673 e at fast, 426 e of it 1/f), the sinks (383 e), the feedback device (356 e) and the boost amplifier (356 e). A pair twice as long lost more on capacitance than it gained on 1/f, the sinks' current follows the pair's, and the feedback current is held over 1.8 nA at 85 C. Most of the remaining levers cost supply current, and the channel draws 0.442 mW at tt against the 0.45 mW aimed for. ENC meets 1000 e at every corner and crossing (ss at 1.08 V and 85 C gives 992 e, ff at 1.08 V and 85 C 999.5 e), but the fast corner keeps 4 % margin, not the 10 % aimed for.
 
 Attempt 4 was made because attempt 3 missed at a crossing. With ff transistors, wcs passives, 1.08 V and 85 C it gave 1036 e (``signoff sim build/crossings/crossings.toml noise --corner ff_wcs``, the configuration that ``make crossings`` writes), and 999.8 e with typical passives. The boost amplifier went to 10 uA a side with inputs and loads twice as wide (its share at ff and 85 C from 374 e to 272 e), the feedback device to 10 um by 4 um (356 e to 315 e, where 20 um by 2 um, 10 um by 1 um and 20 um by 4 um were tried), and the pair to 320 uA with the sinks at 175 uA (pair 706 e to 684 e). The nMOS boost loop then crossed at 61 MHz at slow with 12 degrees of margin (``signoff sim signoff/lonket.toml stability --corner slow``), so its compensation went from 0.15 pF and 51 kOhm to 0.37 pF and 21 kOhm, which gives 67 to 75 degrees at 19 to 36 MHz, above the main loop's crossover at every corner. The sink bias replica went from 15 uA to 10 uA to win back power, at about 1 e of ENC. A pair 0.4 um or 0.7 um long, instead of 0.5 um, gave more ENC at ff and 85 C, so the pair stays at its optimum. ENC is now 971 e at the worst crossing (ff, wcs passives, 1.08 V, 85 C), and power is 0.484 mW at tt (``signoff sim signoff/lonket.toml pulse --corner tt``), above the 0.45 mW aimed for and under the 0.5 mW limit.
+
+Reset loop margin and rest level at two crossings
+-------------------------------------------------
+After ENC attempt 4 the crossings (``make crossings``) showed two misses. The reset loop had 52.2 degrees at ss transistors with bcs passives, 1.08 V and -20 C, because the bcs cmim shrank the 5.8 pF output capacitor and the loop crossed near the folding-node pole. The rest level was 0.354 V at ff transistors with wcs passives, 1.08 V and 85 C, because the rest generator's 53 kOhm rppd carries most of its voltage. The output capacitor became 7 pF with about 550 Ohm of rppd in series, whose zero near 40 MHz lifts the reset loop to 59.8 degrees or more at every corner and crossing, and the rest resistor became 49 kOhm, which puts the rest between 0.279 V and 0.342 V (``signoff sim signoff/lonket.toml stability`` and ``startup`` at each corner, and the same benches on ``build/crossings/crossings.toml`` at each crossing). Note that the lower rest takes 8 mV from the sinks at fast, which keep 17 mV over vdss, and the larger output capacitor raises the rise time to 44.5 ns at ss, 1.08 V and 85 C against the 50 ns limit.

@@ -13,7 +13,7 @@ XMtp vbtail vbtail vdd vdd sg13_lv_pmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=
 * rest reference, 2.5 uA branches
 XMrp va vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 2.5 uA
 XMrd va va vr vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ dense diode, nearer strong inversion than XMrf
-XRrest vr vss vss rppd w=0.5u l=105u $ about 53 kOhm; with the two Vgs terms it holds vraw within 0.32 to 0.34 V at tt, slow and fast
+XRrest vr vss vss rppd w=0.5u l=97u $ about 49 kOhm; with the two Vgs terms it holds vraw within 0.28 to 0.35 V at every corner and crossing, wcs passives at 85 C the highest
 XMrf vdd va vraw vss sg13_lv_nmos w=30u l=2u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ sparse follower; its Vgs difference to XMrd rises with temperature, as vdss does
 XMrs vraw vbnref vss vss sg13_lv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 2.5 uA
 

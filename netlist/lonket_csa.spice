@@ -46,7 +46,8 @@ XCf in out cap_cmim w=73u l=73u $ 8 pF; top plate on in
 XMrst in rst out vss sg13_lv_nmos w=30u l=0.13u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ a third of the first cut's 200 Ohm keeps the pole with the input capacitance far above the reset loop's crossover
 
 * loop compensation
-XCout out vss cap_cmim w=62u l=62u $ 5.8 pF holds the main loop's crossover under the nMOS boost loop's
+XCout out outz cap_cmim w=68u l=68u $ 7 pF holds the main and reset loops' crossovers under the nMOS boost loop's and the folding pole
+XRout outz vss vss rppd w=2u l=4u $ about 550 Ohm, a zero near 40 MHz that lifts the reset loop's margin at ss, -20 C with bcs passives
 XCgn gn gnz cap_cmim w=15.7u l=15.7u $ 0.37 pF, dominant pole of the nMOS boost loop
 XRgn gnz vss vss rppd w=0.5u l=41u $ about 21 kOhm, zero near the boost loop's crossover
 XCgp gp vdd cap_cmim w=16u l=16u $ 0.39 pF puts the pMOS boost loop near 26 MHz
