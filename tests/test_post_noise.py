@@ -1,17 +1,14 @@
 """Noise post script tests"""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lonket import post_noise
 
-ROOT = Path(__file__).resolve().parents[1]
+import postrun
+
 FEEDBACK = 8e-12
 CURRENT_NOISE = 1e-13
 FREQ = np.logspace(1.0, 9.0, 161)
@@ -83,16 +80,7 @@ def expected_shares(devices=DEVICES):
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, "-m", "lonket.post_noise"], cwd=ROOT, env=environment,
-        capture_output=True, text=True, timeout=60)
-    print(result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return postrun.run_post("lonket.post_noise", folder)
 
 
 @pytest.fixture

@@ -1,17 +1,12 @@
 """Sequence post script tests"""
 
-import math
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from lonket import post_sequence
 
-ROOT = Path(__file__).resolve().parents[1]
+import postrun
+
 VDD = 1.08
 TAU = 1e-6
 STEP = 20e-9
@@ -90,17 +85,7 @@ def write_wrdata(path, time, waveforms, names=None):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, "-m", "lonket.post_sequence"], cwd=ROOT, env=env,
-        capture_output=True, text=True, timeout=120,
-    )
-    print(result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return postrun.run_post("lonket.post_sequence", folder)
 
 
 @pytest.fixture
