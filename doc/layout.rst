@@ -65,20 +65,20 @@ Results
 -------
 
 Every figure comes from the extracted layout. The whole configuration passed ``signoff run
-signoff/lonket_testcharge.toml`` (SIGNOFF PASS), with the figures below.
+signoff/lonket_testcharge.toml`` (SIGNOFF PASS) in a fresh clone (``bash .ci/run``), with the figures below.
 
 ==================  ================  ==========  ===========================================================
 Row                 Limit             Figure      Where
 ==================  ================  ==========  ===========================================================
 DRC                 no violation      none        kit's KLayout deck, density and antennas not run
 LVS                 match             82 devices  13 ports, shorted dummies dropped
-dac_dnl_lsb         at most 0.5 LSB   0.182       worst of 30 samples at tt, slow and fast (fast), 1.08 V
+dac_dnl_lsb         at most 0.5 LSB   0.122       worst of 30 samples at tt, slow and fast (slow), 1.08 V
 gradient_dnl_lsb    at most 0.04 LSB  0.00614     1 % in x, either sign, the y cases give 0
-Wiring              none              2024 fF     capacitance of the extracted wiring
+Wiring              none              2019 fF     capacitance of the extracted wiring, on 42,000 um2
 ==================  ================  ==========  ===========================================================
 
-``signoff sim signoff/lonket.toml dac --corner tt`` runs the same extraction inside the main configuration and
-gives DNL 0.182 LSB and INL 0.093 LSB over 30 samples at 1.08 V. Moving the MSB leg's first unit to the end of the
+``signoff run signoff/lonket.toml`` runs the same extraction inside the main configuration and gives DNL
+0.122 LSB and INL 0.088 LSB, the worst of 30 samples at each of tt, slow and fast, at 1.08 V. Moving the MSB leg's first unit to the end of the
 row (the planted fault in ``tests/faults``) raises the gradient figure to 0.087 LSB while DRC and LVS still pass,
 and the fault check of the full run catches it. In plain bit order the gradient bench gives 0.077 LSB
 (``tests/test_gradient.py``).

@@ -27,39 +27,40 @@ The channel is `lonket_channel` in `netlist/lonket_channel.spice`.
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads. Once lonket_testcharge is drawn, its layout key makes residual_pct, sequence_slope_mv and the DAC rows run on the extracted netlist, and the other rows stay on the schematic. The figures of the specification's rows are the worst over the tt, slow and fast corners as `signoff run signoff/lonket.toml` printed them on the first transistor cut, and the DAC rows take the worst of 30 mismatch samples a corner. The final CI run replaces them. Stretch rows are printed and gate nothing.
+Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` and `signoff run signoff/lonket_testcharge.toml` printed them in a fresh clone (`bash .ci/run`). The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it (residual_pct, the DAC rows and the charge-scale rows) are marked extracted. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| gain_typ | 118.75 to 131.25 mV/pC | 124.4 | tt | schematic |
-| gain_corners | 106.25 to 143.75 mV/pC | 138.0 | fast | schematic |
-| rise_ns | at most 50 ns | 12.6 | worst of three | schematic |
-| decay_us | at least 50 us | 75.9 | fast | schematic |
-| power_mw | at most 0.5 mW | 0.376 | tt | schematic |
-| enc_e | at most 1000 e rms | 1226, not met | fast | schematic, .noise estimate |
-| enc_stretch_e | at most 700 e rms (stretch) | 1226, not met | fast | schematic, .noise estimate |
-| phase_margin_deg | at least 55 deg | 74.1 | worst of three | schematic |
-| reset_pm_deg | at least 55 deg | 68.9 | worst of three | schematic |
-| boost_n_pm_deg | at least 55 deg | 75.7 | worst of three | schematic |
-| boost_p_pm_deg | at least 55 deg | 74.9 | worst of three | schematic |
-| startup_rest_v | 0.25 to 0.35 V | 0.276 | fast | schematic |
-| residual_pct | at most 1 % at 1.08 V | 0.085 | worst of three | schematic DAC, extracted once drawn |
-| dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.154 | slow | schematic DAC, extracted once drawn |
-| dac_inl_lsb | at most 1 LSB at 1.08 V | 0.087 | slow | schematic DAC, extracted once drawn |
-| dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.154 | slow | schematic DAC, extracted once drawn |
+| gain_typ | 118.75 to 131.25 mV/pC | 124.6 | tt | schematic |
+| gain_corners | 106.25 to 143.75 mV/pC | 138.5 | fast | schematic |
+| rise_ns | at most 50 ns | 39.9 | fast | schematic |
+| decay_us | at least 50 us | 101.5 | fast | schematic |
+| power_mw | at most 0.5 mW | 0.484 | tt | schematic |
+| enc_e | at most 1000 e rms | 900 | fast | schematic, .noise estimate |
+| enc_stretch_e | at most 700 e rms (stretch) | 900, not met | fast | schematic, .noise estimate |
+| phase_margin_deg | at least 55 deg | 79.0 | fast | schematic |
+| reset_pm_deg | at least 55 deg | 64.5 | fast | schematic |
+| boost_n_pm_deg | at least 55 deg | 66.6 | slow | schematic |
+| boost_p_pm_deg | at least 55 deg | 77.9 | fast | schematic |
+| startup_rest_v | 0.25 to 0.35 V | 0.321 | fast (0.307 at slow) | schematic |
+| residual_pct | at most 1 % at 1.08 V | 0.043 | fast | schematic amplifier, extracted DAC |
+| dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.122 | slow | extracted |
+| dac_inl_lsb | at most 1 LSB at 1.08 V | 0.088 | slow | extracted |
+| dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.122 | slow | extracted |
 
-Two rows of the project's own hold the charge scale, which the normalised residual, DNL and INL cannot see. Their figures come from `signoff sim` runs of the benches named in the notes below the table.
+Three rows of the project's own hold what the normalised residual, DNL and INL cannot see: the charge scale and the placement of the ladder units.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| dac_lsb_mv | 6.24375 to 6.25625 mV at 1.08 V | 6.2483 | fast | schematic DAC, extracted once drawn |
-| sequence_slope_mv | 0.541 to 0.597 mV a code at 1.08 V | 0.5726 | tt, the only corner run | schematic DAC, extracted once drawn |
+| dac_lsb_mv | 6.24375 to 6.25625 mV at 1.08 V | 6.2483 | fast | extracted |
+| sequence_slope_mv | 0.541 to 0.597 mV a code at 1.08 V | 0.5741 | slow | schematic amplifier, extracted DAC |
+| gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The dac_lsb_mv figure is from `signoff sim signoff/lonket.toml dac --corner tt,slow,fast --samples 0` and the sequence_slope_mv figure from `signoff sim signoff/lonket.toml sequence --corner tt`. The crossing corners are recorded in `records/crossings.md`. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Both planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Setup
 
-The machine provides `signoff` (the sign-off command), ngspice, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python environment is made by `make venv`. Only SIGNOFF PASS from `signoff run` is signed off.
+The machine provides `signoff` (the sign-off command), ngspice, Icarus Verilog, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python environment is made by `make venv`. Only SIGNOFF PASS from `signoff run` is signed off.
 
 To run the tests, which `.ci/run` calls as well:
 
@@ -71,9 +72,12 @@ To run the whole channel on transistors through the test-charge sequence at typi
 
 | Command | What it does |
 |---|---|
-| `make test` | measurement, post-script and sequencer tests |
+| `make test` | draws the test-charge generator, then runs the measurement, post-script, bench and sequencer tests |
+| `make layout` | draws `build/layout/lonket_testcharge.gds` from the kit's PCells |
+| `make layout-picture` | remakes `doc/lonket_testcharge.png` from the drawn block |
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make sequence` | the sequence bench at tt |
 | `make crossings` | pulse, dac, startup, stability and noise once at each crossing corner, outside CI, and writes `records/crossings.md` |
 | `make cases` | remakes the ngspice-written test inputs in `tests/cases` from `tests/cases/wrdata_cases.cir` |
 | `make gmid` | remakes the gm/ID tables in `sizing/tables`, with `PDK_ROOT` set |
+| `make stability-cases` | remakes the operating points and logs in `tests/cases` that the stability bench's tests read |
