@@ -7,8 +7,8 @@ XMref fold_a vrest tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd
 XMtail tail vbtail vdd vdd sg13_lv_pmos w=1280u l=4u ng=64 ad=243.2p as=249.2p pd=1304u ps=1345u $ 320 uA, 64 fingers of the bias diode; 4 um long so the diode's 1/f is not copied 64 times
 
 * folding sinks, 175 uA each
-XMsa fold_a vbsink vss vss sg13_lv_nmos w=490u l=3u ng=35 ad=93.1p as=97.3p pd=503.3u ps=531.9u $ gm/ID 15 at 85 C keeps vdss near 0.15 V; 3 um long for 1/f; 35 fingers of the 2-finger replica at 10 uA
-XMsb fold_b vbsink vss vss sg13_lv_nmos w=490u l=3u ng=35 ad=93.1p as=97.3p pd=503.3u ps=531.9u $ matches XMsa
+XMsa fold_a vbsink vss vss sg13_lv_nmos w=490u l=3u ng=35 ad=95.2p as=95.2p pd=517.6u ps=517.6u $ gm/ID 15 at 85 C keeps vdss near 0.15 V; 3 um long for 1/f; 35 fingers of the 2-finger replica at 10 uA
+XMsb fold_b vbsink vss vss sg13_lv_nmos w=490u l=3u ng=35 ad=95.2p as=95.2p pd=517.6u ps=517.6u $ matches XMsa
 
 * nMOS cascodes, 15 uA, weak inversion
 XMca mir vbncas fold_a vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u $ gm/ID near 27, vdss near its weak-inversion floor; 6 times the replica XMnc
