@@ -39,11 +39,11 @@ Each figure below is the worst over the tt, slow and fast corners (or the one co
 | enc_e | at most 1000 e rms | 900 | fast | schematic, .noise estimate |
 | enc_stretch_e | at most 700 e rms (stretch) | 900, not met | fast | schematic, .noise estimate |
 | phase_margin_deg | at least 55 deg | 79.0 | fast | schematic |
-| reset_pm_deg | at least 55 deg | 64.5 | fast | schematic |
-| boost_n_pm_deg | at least 55 deg | 66.6 | slow | schematic |
+| reset_pm_deg | at least 55 deg | 64.4 | fast | schematic |
+| boost_n_pm_deg | at least 55 deg | 66.5 | slow | schematic |
 | boost_p_pm_deg | at least 55 deg | 77.9 | fast | schematic |
 | startup_rest_v | 0.25 to 0.35 V | 0.321 | fast (0.307 at slow) | schematic |
-| residual_pct | at most 1 % at 1.08 V | 0.043 | fast | schematic amplifier, extracted DAC |
+| residual_pct | at most 1 % at 1.08 V | 0.045 | fast | schematic amplifier, extracted DAC |
 | dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.122 | slow | extracted |
 | dac_inl_lsb | at most 1 LSB at 1.08 V | 0.088 | slow | extracted |
 | dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.122 | slow | extracted |
