@@ -5,9 +5,9 @@ BENCH ?= pulse
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all venv rtl gmid test bench sequence signoff layout layout-picture stability-cases clean
+.PHONY: all venv rtl model gmid test bench sequence signoff layout layout-picture stability-cases clean
 
-all: rtl layout
+all: rtl layout model
 
 PACKAGES := numpy scipy matplotlib pytest gdstk klayout
 
@@ -26,6 +26,13 @@ $(BUILD)/rtl/sequencer_tb.vvp: rtl/lonket_sequencer.sv tests/cases/sequencer_tb.
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ tests/cases/sequencer_tb.sv rtl/lonket_sequencer.sv
 
+# compile the behavioural model for ngspice
+model: $(BUILD)/model/lonket_channel.osdi
+
+$(BUILD)/model/lonket_channel.osdi: model/lonket_channel.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
 # draw the test-charge generator from the kit's PCells
 layout: venv
 	$(PYTHON) layout/lonket_testcharge.py
@@ -42,7 +49,7 @@ gmid: venv
 stability-cases: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) tests/stability_cases.py
 
-test: venv rtl layout
+test: venv rtl layout model
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example make bench BENCH=noise CORNER=slow

@@ -1,0 +1,99 @@
+// Lonket channel behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac);
+    inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac;
+    electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac;
+    electrical bottom, charge, lagged, noise;
+
+    // test-charge DAC, bit weights as fractions of vref
+    parameter real weight0 = 1.0 / 128 from (0:inf);
+    parameter real weight1 = 2.0 / 128 from (0:inf);
+    parameter real weight2 = 4.0 / 128 from (0:inf);
+    parameter real weight3 = 8.0 / 128 from (0:inf);
+    parameter real weight4 = 16.0 / 128 from (0:inf);
+    parameter real weight5 = 32.0 / 128 from (0:inf);
+    parameter real weight6 = 64.0 / 128 from (0:inf);
+    parameter real dac_offset = 0.0;
+
+    // injection
+    parameter real c_inj = 2.0e-12 from (0:inf);
+    parameter real q_switch = 0.0;
+    parameter real r_switch = 2.0e3 from (0:inf);
+
+    // charge amplifier
+    parameter real charge_gain = 1.246e11 from (0:inf);
+    parameter real rise_time = 40e-9 from (0:inf);
+    parameter real decay_rate = 260.0 from (0:inf);
+    parameter real decay_voltage = 0.026 from (0:inf);
+    parameter real v_rest = 0.3;
+    parameter real r_input = 100.0 from (0:inf);
+    parameter real reset_offset = 0.75e-3;
+    parameter real reset_time = 50e-9 from (0:inf);
+
+    // noise at the 1 us CR-RC
+    parameter real enc = 850.0 from [0:inf);
+    parameter real shaper_tau = 1e-6 from (0:inf);
+
+    // logic input edge width
+    parameter real logic_width = 0.02 from (0:inf);
+
+    real threshold, bit0, bit1, bit2, bit3, bit4, bit5, bit6;
+    real on_ground, resetting, level, excess, i_charge, density;
+
+    analog function real asserted;
+        input value, threshold, width;
+        real value, threshold, width;
+        asserted = 0.5 * (1 + tanh((value - threshold) / (2 * width)));
+    endfunction
+
+    analog begin
+        // inputs from logic at half supply
+        threshold = V(vdd, vss) / 2;
+        bit0 = asserted(V(b0, vss), threshold, logic_width);
+        bit1 = asserted(V(b1, vss), threshold, logic_width);
+        bit2 = asserted(V(b2, vss), threshold, logic_width);
+        bit3 = asserted(V(b3, vss), threshold, logic_width);
+        bit4 = asserted(V(b4, vss), threshold, logic_width);
+        bit5 = asserted(V(b5, vss), threshold, logic_width);
+        bit6 = asserted(V(b6, vss), threshold, logic_width);
+        on_ground = asserted(V(inj, vss), threshold, logic_width);
+        resetting = asserted(V(rst, vss), threshold, logic_width);
+
+        // DAC level
+        level = dac_offset + V(vref, vss) * (weight0 * bit0 + weight1 * bit1 + weight2 * bit2
+                + weight3 * bit3 + weight4 * bit4 + weight5 * bit5 + weight6 * bit6);
+        V(vdac, vss) <+ level;
+
+        // bottom plate, on vdac while inj is low and on vss while it is high
+        I(bottom, vss) <+ ((1 - on_ground) * (V(bottom, vss) - level) + on_ground * V(bottom, vss)) / r_switch;
+
+        // Charge that raises the output. The input sits at v_rest, so the
+        // injection capacitor moves charge as its bottom plate moves.
+        I(in, vss) <+ (V(in, vss) - v_rest) / r_input;
+        i_charge = (v_rest - V(in, vss)) / r_input - c_inj * ddt(V(bottom, vss)) + q_switch * ddt(on_ground);
+
+        // Integrator in output volts:
+        //   dv/dt = G i - D (1 - exp(-v / Vd)) - s_rst v / t_rst - V_rst ds_rst/dt
+        // The feedback device with its gate follower discharges at a fixed
+        // current for large steps and like a resistor for small ones. The
+        // reset switch leaves V_rst behind as it opens.
+        excess = V(charge, vss);
+        I(charge, vss) <+ ddt(excess) - charge_gain * i_charge
+                + decay_rate * (1 - limexp(-excess / decay_voltage))
+                + resetting * excess / reset_time
+                + reset_offset * ddt(resetting);
+
+        // output settling, 10 to 90 % in rise_time
+        I(lagged, vss) <+ V(lagged, vss) - excess + rise_time / ln(9.0) * ddt(V(lagged, vss));
+
+        // Output noise. White noise of density S gives S / (8 tau) rms after
+        // the CR-RC, and one electron peaks at G q / e there.
+        density = 8 * shaper_tau * pow(enc * `P_Q * charge_gain / `M_E, 2);
+        I(noise, vss) <+ V(noise, vss) + white_noise(density, "amplifier");
+
+        V(out, vss) <+ v_rest + V(lagged, vss) + V(noise, vss);
+    end
+endmodule
