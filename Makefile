@@ -63,7 +63,7 @@ sequence:
 signoff:
 	signoff run signoff/lonket.toml
 
-.PHONY: cases crossings
+.PHONY: cases crossings yield
 
 # remake the ngspice-written inputs of the wrdata tests
 WRDATA_CASES := tran_pairs tran_scale_written tran_single ac_complex ac_two_complex ac_single
@@ -81,6 +81,10 @@ cases:
 # each short bench once at the crossings, outside CI
 crossings: venv
 	$(PYTHON) -m lonket.crossings
+
+# DAC linearity yield over 200 seeds on the model, outside CI
+yield: venv model
+	$(PYTHON) -m lonket.yields
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,30 @@
+// Model bench logic
+
+`timescale 1ns/1ps
+
+module model_top (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test,
+    output logic [6:0] code,
+    output logic       rst,
+    output logic       inj,
+    output logic       busy
+);
+
+    // Codes 7 to 127 in steps of 15, one strobe each
+    lonket_sequencer sequencer (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .test         (test),
+        .start_code   (7'd7),
+        .code_step    (7'd15),
+        .code_count   (8'd9),
+        .strobe_count (4'd1),
+        .code         (code),
+        .rst          (rst),
+        .inj          (inj),
+        .busy         (busy)
+    );
+
+endmodule

@@ -1,0 +1,171 @@
+"""Model bench fits"""
+
+import math
+
+import numpy as np
+import pytest
+
+from lonket import measure, model
+
+VREF = 0.8
+
+
+def ladder_levels(weights, offset):
+    return np.array([offset + VREF * sum(w for w, b in zip(weights, model.code_bits(code)) if b)
+                     for code in range(model.CODES)])
+
+
+# DAC weights
+def test_weights_recovered():
+    weights = np.array([1.01, 1.98, 4.02, 7.97, 16.03, 31.95, 64.05]) / 128
+    fitted, offset, worst = model.fit_weights(ladder_levels(weights, 2e-4), VREF)
+    assert np.allclose(fitted, weights, rtol=1e-9)
+    assert offset == pytest.approx(2e-4, abs=1e-12)
+    assert worst < 1e-12
+
+
+def test_weights_reject_reversed_ladder():
+    weights = -np.array([2.0 ** bit for bit in range(7)]) / 128
+    with pytest.raises(ValueError, match="not positive"):
+        model.fit_weights(ladder_levels(weights, 0.8), VREF)
+
+
+def test_weights_reject_short_sweep():
+    with pytest.raises(ValueError, match="expected 128"):
+        model.fit_weights(np.linspace(0, 0.8, 64), VREF)
+
+
+# injection
+def held_waveform(plates, capacitance, switch_charge):
+    """Plate, inj and held input of steps every 6 us, charge drawn at each inj rise."""
+    time = np.arange(0.0, 6e-6 * len(plates) + 3e-6, 10e-9)
+    plate = np.zeros_like(time)
+    inject = np.full_like(time, 1.2)
+    held = np.full_like(time, 0.3)
+    level = 0.3
+    for index, value in enumerate(plates):
+        low, rise = 6e-6 * index + 1e-6, 6e-6 * index + 4e-6
+        plate[time >= low] = value
+        inject[(time >= low) & (time < rise)] = 0.0
+        level -= (capacitance * value + switch_charge) / model.HOLD_CAPACITANCE
+        held[time >= rise + 5e-9] = level
+    return time, plate, inject, held
+
+
+def test_injection_recovered():
+    plates = [0.01, 0.2, 0.45, 0.79]
+    time, plate, inject, held = held_waveform(plates, 2.0e-12, -1e-15)
+    levels, charges = model.injected_charges(time, plate, inject, held)
+    assert np.allclose(levels, plates)
+    assert charges[-1] == pytest.approx(2.0e-12 * 0.79 - 1e-15, rel=1e-6)
+    capacitance, switch, worst = model.fit_injection(levels, charges)
+    assert capacitance == pytest.approx(2.0e-12, rel=1e-6)
+    assert switch == pytest.approx(-1e-15, rel=1e-4)
+
+
+def test_injection_rejects_falling_charge():
+    with pytest.raises(ValueError, match="falls"):
+        model.fit_injection([0.1, 0.4, 0.7], [0.7e-12, 0.4e-12, 0.1e-12])
+
+
+def test_injection_needs_three_levels():
+    with pytest.raises(ValueError, match="three"):
+        model.fit_injection([0.1, 0.4], [0.2e-12, 0.8e-12])
+
+
+# decay law
+def test_decay_trace_limits():
+    time = np.array([0.0, 10e-6])
+    # small signal: exponential with Vd / D
+    small = model.decay_trace(time, 0.0, 1e-4, 250.0, 0.025)
+    assert small[1] / small[0] == pytest.approx(math.exp(-10e-6 * 250.0 / 0.025), rel=1e-3)
+    # large signal: fixed slope D
+    large = model.decay_trace(time, 0.0, 0.2, 250.0, 0.025)
+    assert (large[0] - large[1]) / 10e-6 == pytest.approx(250.0, rel=1e-3)
+
+
+def test_decay_fit_recovered():
+    windows = []
+    for start, first in ((0.0125, 16e-6), (0.2, 31e-6)):
+        grid = np.linspace(first, first + 20e-6, 60)
+        windows.append((grid, model.decay_trace(grid, first, start, 290.0, 0.024)))
+    rate, voltage, worst = model.fit_decay(windows)
+    assert rate == pytest.approx(290.0, rel=1e-3)
+    assert voltage == pytest.approx(0.024, rel=1e-3)
+    assert worst < 1e-3
+
+
+def amplifier_waveform(gain, offset, rise, rate, voltage, rest=0.31):
+    """Output of the model's law for the amplifier run, on a 1 ns grid."""
+    step = 1e-9
+    time = np.arange(0.0, model.AMPLIFIER_STOP, step)
+    excess = np.zeros_like(time)
+    lagged = np.zeros_like(time)
+    tau = rise / math.log(9.0)
+    value = lag = 0.0
+    for index, instant in enumerate(time):
+        if instant >= model.RELEASE_TIME and time[index - 1] < model.RELEASE_TIME:
+            value += offset
+        for moment, charge in ((model.SMALL_TIME, model.SMALL_CHARGE), (model.FULL_TIME, model.FULL_CHARGE)):
+            if instant >= moment and time[index - 1] < moment:
+                value += gain * charge
+        if instant > model.RELEASE_TIME:
+            value -= step * rate * (1.0 - math.exp(-value / voltage))
+        lag += (value - lag) * step / tau
+        excess[index], lagged[index] = value, lag
+    return time, rest + lagged
+
+
+def test_amplifier_figures_recovered():
+    time, csa = amplifier_waveform(1.25e11, 2.8e-3, 40e-9, 290.0, 0.024)
+    figures = model.amplifier_figures(time, csa)
+    assert figures["v_rest"] == pytest.approx(0.31, abs=1e-9)
+    assert figures["charge_gain"] == pytest.approx(1.25e11, rel=2e-3)
+    assert figures["small_gain"] == pytest.approx(1.25e11, rel=5e-3)
+    assert figures["reset_offset"] == pytest.approx(2.8e-3, rel=2e-2)
+    assert figures["rise_time"] == pytest.approx(40e-9, rel=5e-2)
+    assert figures["decay_rate"] == pytest.approx(290.0, rel=2e-2)
+    assert figures["decay_voltage"] == pytest.approx(0.024, rel=2e-2)
+
+
+def test_amplifier_figures_reject_falling_output():
+    time, csa = amplifier_waveform(1.25e11, 0.0, 40e-9, 290.0, 0.024)
+    with pytest.raises(ValueError):
+        model.amplifier_figures(time, 0.62 - csa)
+
+
+# noise
+def test_noise_enc_of_white_output_noise():
+    gain = 1.25e11
+    freq = np.logspace(1, 9, 1601)
+    density = np.full_like(freq, 2e-7)
+    transfer = gain / (2 * math.pi * freq)
+    expected = math.sqrt(density[0] ** 2 / (8 * model.SHAPER_TAU)) / (measure.ELEMENTARY_CHARGE * gain / math.e)
+    assert model.noise_enc(freq, density, density / transfer) == pytest.approx(expected, rel=1e-2)
+
+
+def test_noise_enc_rejects_zero_input_noise():
+    freq = np.logspace(1, 9, 101)
+    with pytest.raises(ValueError, match="zero"):
+        model.noise_enc(freq, np.ones_like(freq), np.zeros_like(freq))
+
+
+# peak error
+def test_peak_error_picks_largest_in_both_orders():
+    transistors = np.array([4.0e-3, 40e-3, 72e-3])
+    for model_peaks, where in ((np.array([3.9e-3, 40.1e-3, 72e-3]), 0), (np.array([4.0e-3, 40e-3, 70e-3]), 2)):
+        worst, errors = model.peak_error_pct(transistors, model_peaks)
+        assert worst == pytest.approx(errors[where])
+        assert np.argmax(errors) == where
+    worst, _ = model.peak_error_pct(transistors, np.array([4.1e-3, 40e-3, 72e-3]))
+    assert worst == pytest.approx(2.5)
+
+
+def test_peak_error_rejects_unequal_lengths():
+    with pytest.raises(ValueError, match="peaks"):
+        model.peak_error_pct([1e-3, 2e-3], [1e-3])
+
+
+def test_peak_error_rejects_negative_peak():
+    with pytest.raises(ValueError, match="not positive"):
+        model.peak_error_pct([1e-3, -2e-3], [1e-3, 2e-3])
