@@ -56,7 +56,7 @@ sequence:
 signoff:
 	signoff run signoff/lonket.toml
 
-.PHONY: cases crossings
+.PHONY: cases crossings flow
 
 # remake the ngspice-written inputs of the wrdata tests
 WRDATA_CASES := tran_pairs tran_scale_written tran_single ac_complex ac_two_complex ac_single
@@ -74,6 +74,10 @@ cases:
 # each short bench once at the crossings, outside CI
 crossings: venv
 	$(PYTHON) -m lonket.crossings
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	python3 -m lonket.flow
 
 clean:
 	rm -rf $(BUILD)

@@ -56,11 +56,11 @@ Three rows of the project's own hold what the normalised residual, DNL and INL c
 | sequence_slope_mv | 0.541 to 0.597 mV a code at 1.08 V | 0.5741 | slow | schematic amplifier, extracted DAC |
 | gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Both planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Both planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. The sequencer's OpenROAD flow figures (setup and hold slack at the slow and fast corners, and the router's violations) are in `doc/flow.rst`, from `signoff sim signoff/lonket.toml flow` and not yet from a whole CI run.
 
 ## Setup
 
-The machine provides `signoff` (the sign-off command), ngspice, Icarus Verilog, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python environment is made by `make venv`. Only SIGNOFF PASS from `signoff run` is signed off.
+The machine provides `signoff` (the sign-off command), ngspice, Icarus Verilog, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. The Python environment is made by `make venv`. Only SIGNOFF PASS from `signoff run` is signed off.
 
 To run the tests, which `.ci/run` calls as well:
 
@@ -72,11 +72,12 @@ To run the whole channel on transistors through the test-charge sequence at typi
 
 | Command | What it does |
 |---|---|
-| `make test` | draws the test-charge generator, then runs the measurement, post-script, bench and sequencer tests |
+| `make test` | draws the test-charge generator, then runs the measurement, post-script, bench, sequencer and flow-report tests |
 | `make layout` | draws `build/layout/lonket_testcharge.gds` from the kit's PCells |
 | `make layout-picture` | remakes `doc/lonket_testcharge.png` from the drawn block |
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make sequence` | the sequence bench at tt |
+| `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners, in `build/flow` (doc/flow.rst) |
 | `make crossings` | pulse, dac, startup, stability and noise once at each crossing corner, outside CI, and writes `records/crossings.md` |
 | `make cases` | remakes the ngspice-written test inputs in `tests/cases` from `tests/cases/wrdata_cases.cir` |
 | `make gmid` | remakes the gm/ID tables in `sizing/tables`, with `PDK_ROOT` set |
