@@ -101,8 +101,9 @@ as ``LONKET_SDC`` as well.
 Results
 -------
 
-These figures come from ``signoff sim signoff/lonket.toml flow`` on this machine. The flow took 216 s (3 min 38 s
-for the whole command), of which detailed routing took 116 s.
+These figures come from ``signoff sim signoff/lonket.toml flow`` on this machine, which gave the same figures in
+two runs. The flow took 216 s and 196 s (3 min 38 s and 3 min 17 s for the whole command), of which detailed routing
+took 116 s and 104 s.
 
 ==================  ==========  ==========  ========  ===========
 Figure              slow        fast        Printed   Limit
