@@ -63,7 +63,7 @@ sequence:
 signoff:
 	signoff run signoff/lonket.toml
 
-.PHONY: cases crossings yield
+.PHONY: cases crossings yield flow
 
 # remake the ngspice-written inputs of the wrdata tests
 WRDATA_CASES := tran_pairs tran_scale_written tran_single ac_complex ac_two_complex ac_single
@@ -85,6 +85,10 @@ crossings: venv
 # DAC linearity yield over 200 seeds on the model, outside CI
 yield: venv model
 	$(PYTHON) -m lonket.yields
+
+# the sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	python3 -m lonket.flow
 
 clean:
 	rm -rf $(BUILD)
