@@ -20,22 +20,22 @@ The sequence bench is too long for these runs (about 4 minutes a corner at tt, w
 
 | Row | Limit | ss_hot | ff_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| gain_typ | at least 118.75, at most 131.25 mV/pC | 124.508 mV/pC, met (typical only) | 124.574 mV/pC, met (typical only) | 124.44 mV/pC, met (typical only) | 138.453 mV/pC, missed (typical only) | 113.209 mV/pC, missed (typical only) |
-| gain_corners | at least 106.25, at most 143.75 mV/pC | 124.508 mV/pC, met | 124.574 mV/pC, met | 124.44 mV/pC, met | 138.453 mV/pC, met | 113.209 mV/pC, met |
-| rise_ns | at most 50 ns | 44.46 ns, met | 34.2 ns, met | 40.61 ns, met | 34.79 ns, met | 38.87 ns, met |
-| decay_us | at least 50 us | 130.428 us, met | 102.408 us, met | 111.446 us, met | 156.792 us, met | 120.821 us, met |
+| gain_typ | at least 118.75, at most 131.25 mV/pC | 124.538 mV/pC, met (typical only) | 124.802 mV/pC, met (typical only) | 124.446 mV/pC, met (typical only) | 138.431 mV/pC, missed (typical only) | 113.188 mV/pC, missed (typical only) |
+| gain_corners | at least 106.25, at most 143.75 mV/pC | 124.538 mV/pC, met | 124.802 mV/pC, met | 124.446 mV/pC, met | 138.431 mV/pC, met | 113.188 mV/pC, met |
+| rise_ns | at most 50 ns | 44.47 ns, met | 34.23 ns, met | 40.61 ns, met | 34.78 ns, met | 38.87 ns, met |
+| decay_us | at least 50 us | 130.428 us, met | 102.408 us, met | 111.441 us, met | 156.792 us, met | 120.821 us, met |
 | power_mw | at most 0.5 mW | 0.431934 mW, met (typical only) | 0.434283 mW, met (typical only) | 0.443067 mW, met (typical only) | 0.427861 mW, met (typical only) | 0.443897 mW, met (typical only) |
 | dac_dnl_lsb | at most 0.5 LSB | 0.12608 LSB, met | 0.1152 LSB, met | 0.11764 LSB, met | 0.12656 LSB, met | 0.1162 LSB, met |
 | dac_inl_lsb | at most 1 LSB | 0.08632 LSB, met | 0.07979 LSB, met | 0.07748 LSB, met | 0.09436 LSB, met | 0.07582 LSB, met |
 | dac_dnl_stretch_lsb | at most 0.25 LSB | 0.12608 LSB, met (stretch) | 0.1152 LSB, met (stretch) | 0.11764 LSB, met (stretch) | 0.12656 LSB, met (stretch) | 0.1162 LSB, met (stretch) |
 | dac_lsb_mv | at least 6.24375, at most 6.25625 mV | 6.248841 mV, met | 6.248853 mV, met | 6.248344 mV, met | 6.248699 mV, met | 6.248393 mV, met |
-| startup_rest_v | at least 0.25, at most 0.35 V | 0.337781 V, met | 0.285329 V, met | 0.328744 V, met | 0.279108 V, met | 0.342114 V, met |
-| phase_margin_deg | at least 55 deg | 79.76 deg, met | 82.14 deg, met | 81.2 deg, met | 79.38 deg, met | 84.09 deg, met |
-| reset_pm_deg | at least 55 deg | 64.61 deg, met | 62.46 deg, met | 66.87 deg, met | 59.82 deg, met | 69.95 deg, met |
-| boost_n_pm_deg | at least 55 deg | 80.67 deg, met | 72.77 deg, met | 82.37 deg, met | 73.06 deg, met | 85.25 deg, met |
+| startup_rest_v | at least 0.25, at most 0.35 V | 0.337781 V, met | 0.285328 V, met | 0.328744 V, met | 0.279109 V, met | 0.342114 V, met |
+| phase_margin_deg | at least 55 deg | 79.75 deg, met | 82.13 deg, met | 81.19 deg, met | 79.37 deg, met | 84.08 deg, met |
+| reset_pm_deg | at least 55 deg | 64.57 deg, met | 62.43 deg, met | 66.84 deg, met | 59.78 deg, met | 69.92 deg, met |
+| boost_n_pm_deg | at least 55 deg | 80.64 deg, met | 72.73 deg, met | 82.35 deg, met | 73.02 deg, met | 85.23 deg, met |
 | boost_p_pm_deg | at least 55 deg | 79.92 deg, met | 77.89 deg, met | 79.64 deg, met | 77.67 deg, met | 80.73 deg, met |
-| enc_e | at most 1000 e rms | 940.31 e rms, met | 729.63 e rms, met | 937.14 e rms, met | 677.98 e rms, met | 970.48 e rms, met |
-| enc_stretch_e | at most 700 e rms | 940.31 e rms, missed (stretch) | 729.63 e rms, missed (stretch) | 937.14 e rms, missed (stretch) | 677.98 e rms, met (stretch) | 970.48 e rms, missed (stretch) |
+| enc_e | at most 1000 e rms | 940.32 e rms, met | 729.63 e rms, met | 937.14 e rms, met | 677.98 e rms, met | 970.49 e rms, met |
+| enc_stretch_e | at most 700 e rms | 940.32 e rms, missed (stretch) | 729.63 e rms, missed (stretch) | 937.14 e rms, missed (stretch) | 677.98 e rms, met (stretch) | 970.49 e rms, missed (stretch) |
 
 ## Runs that failed
 
