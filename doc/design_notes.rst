@@ -132,3 +132,15 @@ Attempt 4 was made because attempt 3 missed at a crossing. With ff transistors, 
 Reset loop margin and rest level at two crossings
 -------------------------------------------------
 After ENC attempt 4 the crossings (``make crossings``) showed two misses. The reset loop had 52.2 degrees at ss transistors with bcs passives, 1.08 V and -20 C, because the bcs cmim shrank the 5.8 pF output capacitor and the loop crossed near the folding-node pole. The rest level was 0.354 V at ff transistors with wcs passives, 1.08 V and 85 C, because the rest generator's 53 kOhm rppd carries most of its voltage. The output capacitor became 7 pF with about 550 Ohm of rppd in series, whose zero near 40 MHz lifts the reset loop to 59.8 degrees or more at every corner and crossing, and the rest resistor became 49 kOhm, which puts the rest between 0.279 V and 0.342 V (``signoff sim signoff/lonket.toml stability`` and ``startup`` at each corner, and the same benches on ``build/crossings/crossings.toml`` at each crossing). Note that the lower rest takes 8 mV from the sinks at fast, which keep 17 mV over vdss, and the larger output capacitor raises the rise time to 44.5 ns at ss, 1.08 V and 85 C against the 50 ns limit.
+
+Model charge read low from the hold current
+-------------------------------------------
+The first model fit held the test-charge generator's output with a voltage source and integrated its current over each step. That read the injection capacitance as 1.986 pF with a 3 fC bow over the codes, and the model's shaper peaks came out 0.7 % under the transistors' across the whole range. The output is now held by a 100 nF capacitor, whose voltage step gives the charge by conservation, and the fit reads 2.0018 pF, linear to within 0.002 fC (model bench at tt).
+
+Model reset offset taken at the wrong edge rate
+-----------------------------------------------
+The fit's amplifier run first opened the reset switch through 1 kOhm with a 5 ns ramp and read an offset of 3.19 mV, while the kit buffers of the sequence open it in about 0.1 ns and leave 2.81 mV. The offset's shaper tail crosses the baseline window, so the model's code-7 peak was 4.8 % under the transistors' (limit 2 %). The fit now drives rst through the same kit buffer, and the worst error over the codes fell to 0.14 % (model bench at tt).
+
+Model gain biased by the decay
+------------------------------
+The small and full steps were read 0.5 us and 0.3 us after their pulses, so the decay took 0.7 % off the small one (124.04 against 124.90 mV/pC). Each step is now traced back to its pulse along the fitted decay law, which the model follows as well, and the two gains agree within 0.2 %.

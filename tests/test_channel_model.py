@@ -1,0 +1,80 @@
+"""Compiled channel model against its own equations"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lonket import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build/model/lonket_channel.osdi"
+
+CARD = ".model chan lonket_channel charge_gain=1.25e11 c_inj=2e-12 enc=900 reset_offset=2e-3 " \
+       "decay_rate=290 decay_voltage=0.024 rise_time=40n"
+
+
+def simulate(folder, body, control):
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is missing; make model builds it")
+    deck = folder / "model.sp"
+    deck.write_text(f"Lonket model test\n{CARD}\nVdd vdd 0 1.2\nVref vref 0 0.8\nVz z 0 0\n"
+                    f"{body}\n.control\npre_osdi {OSDI}\nset num_threads=1\nset wr_vecnames\n"
+                    f"set wr_singlescale\nset numdgt=12\n{control}\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    return folder
+
+
+def test_charge_step_and_reset_offset(tmp_path):
+    body = """Vb6 b6 0 1.2
+Vinj inj 0 pwl(0 1.2 1u 1.2 1.0002u 0 20u 0 20.0002u 1.2)
+Vrst rst 0 pwl(0 1.2 15u 1.2 15.0002u 0)
+Cdet in 0 10p
+N1 vdd 0 vref z z z z z z b6 inj rst in out vdac chan"""
+    simulate(tmp_path, body, "tran 2n 21u\nwrdata out.txt v(out) v(vdac)")
+    vectors = measure.read_wrdata(tmp_path / "out.txt")
+    time = np.real(next(iter(vectors.values())))
+    out = np.real(vectors["v(out)"])
+    assert np.real(vectors["v(vdac)"])[-1] == pytest.approx(0.4, rel=1e-9)
+
+    # offset appears as rst opens, the step as inj rises
+    rest = np.interp(14.9e-6, time, out)
+    assert rest == pytest.approx(0.3, abs=1e-6)
+    assert np.interp(15.5e-6, time, out) - rest == pytest.approx(2e-3, rel=0.02)
+    step = np.interp(20.3e-6, time, out) - np.interp(19.9e-6, time, out)
+    assert step == pytest.approx(1.25e11 * 2e-12 * 0.4, rel=0.005)
+
+
+def test_noise_gives_its_enc(tmp_path):
+    body = """Vinj inj 0 1.2
+Vrst rst 0 0
+Cdet in 0 10p
+Inoise 0 in dc 0 ac 1
+N1 vdd 0 vref z z z z z z z inj rst in out vdac chan"""
+    simulate(tmp_path, body, "noise v(out) Inoise dec 20 10 1g\nsetplot noise1\n"
+                             "wrdata noise.txt onoise_spectrum inoise_spectrum")
+    vectors = measure.read_wrdata(tmp_path / "noise.txt")
+    freq = np.real(next(iter(vectors.values())))
+    enc = model.noise_enc(freq, vectors["onoise_spectrum"], vectors["inoise_spectrum"])
+    assert enc == pytest.approx(900.0, rel=0.01)
+
+
+def test_small_signal_decay(tmp_path):
+    body = """Vinj inj 0 1.2
+Vrst rst 0 0
+Cdet in 0 10p
+Ipulse in 0 pulse(0 2u 1u 1n 1n 4n 1)
+N1 vdd 0 vref z z z z z z z inj rst in out vdac chan"""
+    simulate(tmp_path, body, "tran 10n 31u\nwrdata out.txt v(out)")
+    vectors = measure.read_wrdata(tmp_path / "out.txt")
+    time = np.real(next(iter(vectors.values())))
+    excess = np.real(vectors["v(out)"]) - 0.3
+    early, late = np.interp(1.1e-6, time, excess), np.interp(30e-6, time, excess)
+    assert early == pytest.approx(1.25e11 * 10e-15, rel=0.01)
+    expected = model.decay_trace(np.array([30e-6]), 1.1e-6, early, 290.0, 0.024)[0]
+    assert late == pytest.approx(expected, rel=0.01)
+    # near exponential at a twentieth of Vd, with Vd / D of 83 us
+    assert 28.9e-6 / math.log(early / late) == pytest.approx(0.024 / 290, rel=0.05)
