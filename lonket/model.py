@@ -473,6 +473,16 @@ def amplifier_figures(time, csa):
     }
 
 
+def feedback_current(decay_rate, charge_gain):
+    """Current of the feedback device at large steps, from the slope it gives."""
+    return measure._positive(decay_rate, "decay_rate") / measure._positive(charge_gain, "charge_gain")
+
+
+def pileup_rate(current):
+    """Rate of full-scale events that the feedback current can carry away."""
+    return measure._positive(current, "current") / FULL_CHARGE
+
+
 def noise_enc(freq, total, referred):
     freq = measure.vector(np.real(freq), "frequency")
     total = measure.vector(np.abs(total), "total")
@@ -606,6 +616,9 @@ def main():
     print(f"switch_charge_fc = {parameters['q_switch'] * 1e15:.4f}")
     print(f"reset_offset_mv = {parameters['reset_offset'] * 1e3:.4f}")
     print(f"decay_small_us = {parameters['decay_voltage'] / parameters['decay_rate'] * 1e6:.2f}")
+    current = feedback_current(parameters["decay_rate"], parameters["charge_gain"])
+    print(f"feedback_current_na = {current * 1e9:.3f}")
+    print(f"pileup_rate_khz = {pileup_rate(current) * 1e-3:.3f}")
     print(f"model_enc_e = {parameters['enc']:.1f}")
     return 0
 

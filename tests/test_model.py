@@ -169,3 +169,16 @@ def test_peak_error_rejects_unequal_lengths():
 def test_peak_error_rejects_negative_peak():
     with pytest.raises(ValueError, match="not positive"):
         model.peak_error_pct([1e-3, -2e-3], [1e-3, 2e-3])
+
+
+# pile-up
+def test_feedback_current_and_pileup_rate():
+    # 2 nA on 8 pF falls 250 V/s, and carries away 1.26 k full-scale events a second
+    current = model.feedback_current(250.0, 1.0 / 8e-12)
+    assert current == pytest.approx(2e-9)
+    assert model.pileup_rate(current) == pytest.approx(2e-9 / 1.59e-12)
+
+
+def test_pileup_rejects_zero_gain():
+    with pytest.raises(ValueError):
+        model.feedback_current(250.0, 0.0)
