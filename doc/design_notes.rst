@@ -132,3 +132,7 @@ Attempt 4 was made because attempt 3 missed at a crossing. With ff transistors, 
 Reset loop margin and rest level at two crossings
 -------------------------------------------------
 After ENC attempt 4 the crossings (``make crossings``) showed two misses. The reset loop had 52.2 degrees at ss transistors with bcs passives, 1.08 V and -20 C, because the bcs cmim shrank the 5.8 pF output capacitor and the loop crossed near the folding-node pole. The rest level was 0.354 V at ff transistors with wcs passives, 1.08 V and 85 C, because the rest generator's 53 kOhm rppd carries most of its voltage. The output capacitor became 7 pF with about 550 Ohm of rppd in series, whose zero near 40 MHz lifts the reset loop to 59.8 degrees or more at every corner and crossing, and the rest resistor became 49 kOhm, which puts the rest between 0.279 V and 0.342 V (``signoff sim signoff/lonket.toml stability`` and ``startup`` at each corner, and the same benches on ``build/crossings/crossings.toml`` at each crossing). Note that the lower rest takes 8 mV from the sinks at fast, which keep 17 mV over vdss, and the larger output capacitor raises the rise time to 44.5 ns at ss, 1.08 V and 85 C against the 50 ns limit.
+
+Shaper peak read high at a 50 ns time step
+------------------------------------------
+With the transient step limited to 50 ns, one strobe of the channel model at code 127 peaked 0.089 mV higher than the same strobe at 5 ns, which is 0.12 % (a deck of the model and the shaper with PWL sources on rst and inj). Gear integration of the CR-RC shaper reads high at that step. The logic bench, whose peak tolerance is 0.143 mV, limits its step to 20 ns, where the same strobe is 0.016 mV high and a 60 us cut of the bench runs about 10 % longer.

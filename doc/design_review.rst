@@ -29,7 +29,7 @@ Review of the plan
      - Test falls during a reset phase at code 127. Up to 1.59 pC is injected as a false event, and a finished run leaves ``out`` at 0.495 V, so a full-scale pulse within 0.8 ms peaks above 0.6 V, outside the mirror's headroom at slow, 1.08 V.
      - serious
      - every exit, the normal end included, goes through a closing reset with inj high under rst
-     - ``tests/test_sequencer.py`` now, logic_failures once its bench exists (pending)
+     - ``tests/test_sequencer.py`` and logic_failures (``doc/logic.rst``)
    * - R4
      - enc_e at fast, 85 C, with the plan's budget counted consistently is 997 to 1180 e (limit 1000 e).
      - serious
@@ -122,7 +122,7 @@ Review of the first landing
      - An exit from test on the cycle after the reset opens injects a full charge, up to 1.59 pC.
      - minor
      - none, because the closing reset clears the charge before readout resumes (raising rst first would avoid the pulse)
-     - mode sequences of ``tests/test_sequencer.py``
+     - mode sequences of ``tests/test_sequencer.py``, and the logic bench's exit on edge 21 of a strobe, whose charge step and closing reset logic_failures judges
    * - L9
      - The DAC worst-pick test moved single points symmetrically, so a one-sided MSB step was never tried. The peak-vertex correction of the test signal (about 6e-6 of the peak) was under the test's tolerance of 1e-5, so a sign flip in the parabola passed. The sequence post script's two edge filters each hid the other's removal. The stability bench's own code had no test.
      - minor

@@ -78,6 +78,8 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make sequence` | the sequence bench at tt |
 | `make crossings` | pulse, dac, startup, stability and noise once at each crossing corner, outside CI, and writes `records/crossings.md` |
+| `make logic` | the sequencer's logic bench around the channel model and its reset test in Icarus, described in `doc/logic.rst` |
+| `make logic-cases` | remakes the waveform tables in `tests/cases` that the logic checks' tests read |
 | `make cases` | remakes the ngspice-written test inputs in `tests/cases` from `tests/cases/wrdata_cases.cir` |
 | `make gmid` | remakes the gm/ID tables in `sizing/tables`, with `PDK_ROOT` set |
 | `make stability-cases` | remakes the operating points and logs in `tests/cases` that the stability bench's tests read |
