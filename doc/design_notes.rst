@@ -144,3 +144,7 @@ The fit's amplifier run first opened the reset switch through 1 kOhm with a 5 ns
 Model gain biased by the decay
 ------------------------------
 The small and full steps were read 0.5 us and 0.3 us after their pulses, so the decay took 0.7 % off the small one (124.04 against 124.90 mV/pC). Each step is now traced back to its pulse along the fitted decay law, which the model follows as well, and the two gains agree within 0.2 %.
+
+Shaper peak read high at a 50 ns time step
+------------------------------------------
+With the transient step limited to 50 ns, one strobe of the channel model at code 127 peaked 0.089 mV higher than the same strobe at 5 ns, which is 0.12 % (a deck of the model and the shaper with PWL sources on rst and inj). Gear integration of the CR-RC shaper reads high at that step. The logic bench, whose peak tolerance is 0.143 mV, limits its step to 20 ns, where the same strobe is 0.016 mV high and a 60 us cut of the bench runs about 10 % longer.
