@@ -63,6 +63,26 @@ sequence:
 signoff:
 	signoff run signoff/lonket.toml
 
+.PHONY: plots plot-pulse plot-enc plot-peak plot-dac
+
+# datasheet curves, each from its own signoff sim runs under build/plots
+YIELD_CSV ?= build/yield/yield.csv
+PLOT := PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) -m
+
+plots: plot-pulse plot-enc plot-peak plot-dac
+
+plot-pulse: venv layout model
+	$(PLOT) lonket.plot_pulse
+
+plot-enc: venv layout model
+	$(PLOT) lonket.plot_enc
+
+plot-peak: venv layout model
+	$(PLOT) lonket.plot_peak
+
+plot-dac: venv layout model
+	$(PLOT) lonket.plot_dac --yield $(YIELD_CSV)
+
 .PHONY: cases crossings
 
 # remake the ngspice-written inputs of the wrdata tests

@@ -28,7 +28,8 @@ Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 
 * detector, a unit test current for the transfer
-Cdetector in 0 10p
+.param cdetector=10p
+Cdetector in 0 {cdetector}
 Inoise 0 in dc 0 ac 1
 
 Xchannel vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel

@@ -94,5 +94,13 @@ echo "full_decay_us = $&full_decay_us"
 echo "decay_us = $&decay_us"
 echo "rest_out_v = $&small_base"
 echo "shaped_peak_mv = $&shaped_peak_mv"
+
+* write both outputs for the datasheet's pulse plot
+let csa = v(out)
+let shaper = v(shaped)
+set numdgt=9
+set wr_vecnames
+set wr_singlescale
+wrdata pulse.txt csa shaper
 .endc
 .end

@@ -1,0 +1,264 @@
+Lonket readout channel datasheet
+================================
+
+Lonket is one readout channel for a multi-anode photomultiplier, delivered as analog IP on IHP SG13G2 with sg13_lv
+devices only. A charge-sensitive amplifier (CSA) with gain-boosted folded cascodes and an 8 pF cap_cmim feedback
+capacitor turns the anode charge into a voltage step of about 125 mV/pC at ``out``, which you feed to a 1 us CR-RC
+shaper of your own. A 7-bit R-2R DAC and a 2 pF injection capacitor put a known charge on the input (12.5 fC a code,
+1.59 pC at full scale), so that a production tester can measure each channel's gain and linearity without light.
+The sequencer ``lonket_sequencer`` steps the DAC and drives the reset and injection strobes from a 2 MHz clock.
+
+This draft states the figures of the last CI run. Rows that are not met or not built yet are listed under Pending.
+
+Block diagram
+-------------
+
+::
+
+     iref 5 uA -> lonket_bias --bias bus--> lonket_csa --> out (to your 1 us CR-RC shaper)
+                                               ^ in <- detector anode (10 pF)
+     vref 0.8 V -> lonket_dac -> lonket_inject (2 pF) -+
+     clk, rst_n, test -> lonket_sequencer -> b0 to b6, rst, inj
+
+The analog channel is the subcircuit ``lonket_channel`` in ``netlist/lonket_channel.spice``. It contains the bias
+generator, the CSA and the test-charge generator ``lonket_testcharge`` (DAC and injection switch), which is the drawn
+block. The sequencer is SystemVerilog (``rtl/lonket_sequencer.sv``) and is synthesised with your digital logic.
+
+.. image:: lonket_testcharge.png
+   :width: 400
+
+The test-charge generator takes 200.7 um by 209.3 um. Its floorplan and ports are described in ``doc/layout.rst``.
+
+Ports
+-----
+
+Every logic input of ``lonket_channel`` switches near half the supply and must be driven by a standard cell (the
+benches use ``sg13g2_buf_1``) with real edges.
+
+==========  ===========  =========  =========  ===============================================================
+Port        Direction    Minimum    Maximum    Function
+==========  ===========  =========  =========  ===============================================================
+vdd         supply       1.08 V     1.32 V     Analog and logic supply
+vss         supply       0 V        0 V        Ground
+iref        input        5 uA       5 uA       Bias reference current into the pin, from a source of at least
+                                               20 MOhm (only 5 uA is simulated)
+vref        input        0.8 V      0.8 V      DAC reference with a source impedance under 58 Ohm (only 0.8 V
+                                               is simulated)
+rst_n       input        0 V        vdd        Low holds the bias filters in their fast start-up state
+in          input        0 pC       1.59 pC    Detector anode, which rests near 0.3 V, and the charge drawn
+                                               from it in one pulse
+out         output       0.25 V     0.58 V     CSA output into 1 pF, rests at 0.25 to 0.35 V and rises Q/Cf
+rst         input        0 V        vdd        High closes the reset switch across Cf
+inj         input        0 V        vdd        Low puts the injection capacitor on the DAC output, the rising
+                                               edge injects the charge
+b0 to b6    input        0 V        vdd        DAC code, b0 is the LSB
+==========  ===========  =========  =========  ===============================================================
+
+The maximum at ``out`` is the top of the rest band plus 1.59 pC at the highest gain that the corners allow
+(143.75 mV/pC).
+
+Operating conditions
+--------------------
+
+=====================  ========================  ==================================================
+Condition              Range                     Default for the figures
+=====================  ========================  ==================================================
+Supply (vdd)           1.08 to 1.32 V            1.2 V
+Temperature            -20 to 85 C               27 C
+Reference current      5 uA                      5 uA, 20 MOhm and 2 pF source
+DAC reference          0.8 V                     0.8 V through 10 Ohm
+Detector               10 pF                     10 pF, 5 ns current pulse
+Output load            1 pF                      1 pF input of a 1 us CR-RC shaper
+Sequencer clock        2 MHz                     2 MHz, 3 ns edges
+=====================  ========================  ==================================================
+
+Unless a figure names another, it is taken at the typical corner with these defaults. The corners are:
+
+======  ===========  ======  ===========  ========
+Corner  Transistors  Supply  Temperature  Passives
+======  ===========  ======  ===========  ========
+tt      tt           1.2 V   27 C         typical
+slow    ss           1.08 V  -20 C        wcs
+fast    ff           1.32 V  85 C         bcs
+======  ===========  ======  ===========  ========
+
+The DAC, residual and charge-scale figures are taken at 1.08 V at each corner. The crossings of these ranges (slow
+transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors) are recorded in
+``records/crossings.md``.
+
+Operation
+---------
+
+In readout, ``rst`` is low and ``inj`` is high, so the injection capacitor's bottom plate sits on vss and the DAC's
+resistor noise never reaches the input. A charge Q drawn from ``in`` raises ``out`` by Q/Cf within about 40 ns. The
+feedback device then returns the output to rest, with a time constant of about 100 us for small pulses. For a large
+step it carries a near-constant current, so the return takes longer (see Pile-up rate).
+
+After power-up, hold ``rst_n`` low while the supply settles. The start-up bench ramps vdd in 10 us, releases ``rst_n``
+at 20 us and finds the output at rest 100 us later. The sequencer keeps ``rst`` high for 40 clock cycles after
+``rst_n`` rises.
+
+Modes
+~~~~~
+
+=================================================  ====  ==============  ==========  =====================
+Mode                                               test  rst             inj         Injection capacitor
+=================================================  ====  ==============  ==========  =====================
+rst_n low, and 40 cycles after it rises            x     1               1           vss
+Readout                                            0     0               1           vss
+Test, reset phase                                  1     1               1, then 0   vss, then vdac
+Test, inject phase                                 1     0               0, then 1   vdac, then vss
+Closing reset, after the last strobe or test low   x     1 for 4 cycles  1           vss
+=================================================  ====  ==============  ==========  =====================
+
+The injection capacitor returns to vdac only while ``rst`` is high, and ``rst`` and ``inj`` never change on the same
+clock edge. Every exit from test goes through the closing reset, so readout resumes at rest with no charge left on
+Cf. The DAC code changes only while ``rst`` is high, and the closing reset parks it at code 0.
+
+Sequencer
+~~~~~~~~~
+
+The sequencer's configuration inputs are static. They are sampled when a run starts, which happens when ``test``
+has been seen high (two flip-flops synchronise it) and the sequencer is armed. A finished run starts again only
+after ``test`` has been low.
+
+================  =====  ===============================================================================
+Input             Width  Function
+================  =====  ===============================================================================
+start_code        7      Code of the first strobes
+code_step         7      Added to the code after each code's strobes. The sum wraps at 128, so keep
+                         start_code + (code_count - 1) x code_step at or below 127.
+code_count        8      Number of codes in a run (0 starts no run)
+strobe_count      4      Strobes at each code (0 starts no run)
+================  =====  ===============================================================================
+
+================  =========  =======================================================================
+Output            Direction  Function
+================  =========  =======================================================================
+code[6:0]         output     DAC code, to b0 to b6
+rst               output     Reset strobe, to rst
+inj               output     Injection strobe, to inj
+busy              output     High from the start of a run to the end of its closing reset
+================  =========  =======================================================================
+
+Each strobe takes 28 cycles (14 us at 2 MHz). Counted in clock edges from the edge that raises ``rst``:
+
+====  ============================================================================
+Edge  Event
+====  ============================================================================
+0     ``rst`` rises
+1     ``code`` takes its new value (first strobe of a code only)
+2     ``inj`` falls, the injection capacitor charges to vdac
+20    ``rst`` falls
+22    ``inj`` rises and injects code x 12.5 fC, and the shaper peaks about 1 us later
+28    next strobe, or the closing reset of 4 cycles
+====  ============================================================================
+
+At the next injection the shaper's response to the reset step has decayed to 0.05 % of the step. Codes 7 to 127 in
+steps of 15 with two strobes each (the sequence bench) take 18 strobes, 252 us, and 2 us of closing reset.
+
+Results
+-------
+
+The released datasheet takes every figure from one run of ``signoff run signoff/lonket.toml``. Until then, the
+table holds the figures of the last CI run in a fresh clone (``bash .ci/run``). Each is the worst over tt, slow and
+fast, or at the corner that its row names. The From column says which netlist gave it, the schematic (the CSA and the bias
+generator, with estimated wire loads), the extracted layout (the drawn test-charge generator) or the Verilog-A
+model. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows gate nothing.
+
+====================  =====================================  =============  ======  ======================================
+Row                   Limit                                  Figure         Corner  From
+====================  =====================================  =============  ======  ======================================
+gain_typ              118.75 to 131.25 mV/pC                 124.6          tt      schematic
+gain_corners          106.25 to 143.75 mV/pC                 138.5          fast    schematic
+rise_ns               at most 50 ns                          39.9           fast    schematic
+decay_us              at least 50 us                         101.5          fast    schematic
+power_mw              at most 0.5 mW                         0.484          tt      schematic
+enc_e                 at most 1000 e rms                     900            fast    schematic, .noise estimate
+enc_stretch_e         at most 700 e rms (stretch)            900, not met   fast    schematic, .noise estimate
+phase_margin_deg      at least 55 deg                        79.0           fast    schematic
+reset_pm_deg          at least 55 deg                        64.4           fast    schematic
+boost_n_pm_deg        at least 55 deg                        66.5           slow    schematic
+boost_p_pm_deg        at least 55 deg                        77.9           fast    schematic
+startup_rest_v        0.25 to 0.35 V                         0.321          fast    schematic
+residual_pct          at most 1 % at 1.08 V                  0.045          fast    schematic CSA, extracted DAC
+dac_dnl_lsb           at most 0.5 LSB at 1.08 V              0.122          slow    extracted
+dac_inl_lsb           at most 1 LSB at 1.08 V                0.088          slow    extracted
+dac_dnl_stretch_lsb   at most 0.25 LSB at 1.08 V (stretch)   0.122          slow    extracted
+dac_lsb_mv            6.24375 to 6.25625 mV at 1.08 V        6.2483         fast    extracted
+sequence_slope_mv     0.541 to 0.597 mV a code at 1.08 V     0.5741         slow    schematic CSA, extracted DAC
+gradient_dnl_lsb      at most 0.04 LSB                       0.0061         tt      drawn unit positions
+model_peak_error_pct  at most 2 %                            pending        all     model
+====================  =====================================  =============  ======  ======================================
+
+The ENC is an estimate from .noise weighted by the CR-RC response, because ngspice's devices are silent in a
+transient. The test-charge generator passes the kit's DRC deck and matches its schematic in LVS
+(``signoff run signoff/lonket_testcharge.toml``).
+
+Pile-up rate
+------------
+
+At large signals the feedback device carries a near-constant current I_f, the replica current of its gate follower
+(about 1.9 nA by design). A step of charge Q then returns to rest in about
+
+    t_return = Q / I_f
+
+and events of charge Q at a sustained rate f pile up, with the output drifting toward the top of its range, when
+f Q exceeds I_f. The highest sustained rate is
+
+    f_max = I_f / Q
+
+==============================================  =======================================================
+Quantity                                        Value
+==============================================  =======================================================
+I_f, feedback current of the final design       pending
+t_return for 1.59 pC                            pending
+f_max for 1.59 pC                               pending
+==============================================  =======================================================
+
+Curves
+------
+
+Each curve is drawn by its own make target, which runs the bench through ``signoff sim`` and names that run along the
+bottom of the picture. ``make plots`` draws all four in about 25 minutes, one ngspice run at a time.
+
+.. image:: pulse.png
+   :width: 640
+
+The CSA output and the shaper output for 1.59 pC from the 10 pF detector at tt, slow and fast (``make plot-pulse``).
+The shaper peaks 72.8 mV at tt, 66.3 mV at slow and 80.8 mV at fast, following the cmim corner of Cf.
+
+.. image:: enc_detector.png
+   :width: 640
+
+ENC against detector capacitance at tt (``make plot-enc``, the noise bench with its ``cdetector`` parameter). It
+rises by about 30 e rms a picofarad, from 586 e rms at 2 pF to 1130 e rms at 20 pF, and at tt the 1000 e rms
+limit holds up to about 16 pF.
+
+.. image:: peak_code.png
+   :width: 640
+
+Shaper peak of each strobe against code and the residual of the mean peaks from their line fit, in percent of the
+peak span, for the whole channel running the sequencer at tt and 1.08 V (``make plot-peak``). The peaks rise
+0.5741 mV a code, from 3.80 mV at code 7 to 72.69 mV at code 127, and the largest residual is 0.040 % against the
+1 % limit.
+
+.. image:: dac_linearity.png
+   :width: 640
+
+DNL and INL of the extracted DAC at tt and 1.08 V, the nominal run and the spread of 30 mismatch samples
+(``make plot-dac``). The right panel shows the DNL and INL yield of the model over 200 seeds, read from
+``build/yield/yield.csv``, and says so plainly when no yield run has been made.
+
+Pending
+-------
+
+The following rows and parts are not met or not built yet (``signoff/pending``):
+
+- model_peak_error_pct and the model's 200-seed DNL and INL yield, because the Verilog-A model is not judged yet.
+- logic_failures and logic_unknown_outputs, from the sequencer's self-checking bench and its reset test in Icarus.
+- flow_setup_slack_ns, flow_hold_slack_ns and flow_route_violations, from the stock OpenROAD flow on the sequencer.
+- The pile-up rate, from the feedback current of the final design.
+- The results table, from one run of ``signoff run signoff/lonket.toml`` on the released netlists.
+
+The stretch row enc_stretch_e (700 e rms) is not met at any corner and stays printed.

@@ -12,6 +12,7 @@ Lonket is a photomultiplier readout channel, delivered as IP on IHP SG13G2 (sg13
 ## Ports
 
 The channel is `lonket_channel` in `netlist/lonket_channel.spice`.
+The datasheet, `doc/datasheet.rst`, gives every port's levels, the operating conditions, the modes, the sequencer's timing and the curves.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -75,6 +76,11 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | `make test` | draws the test-charge generator, then runs the measurement, post-script, bench and sequencer tests |
 | `make layout` | draws `build/layout/lonket_testcharge.gds` from the kit's PCells |
 | `make layout-picture` | remakes `doc/lonket_testcharge.png` from the drawn block |
+| `make plots` | runs the benches for the datasheet's four curves and draws them into `doc/` (about 25 minutes) |
+| `make plot-pulse` | `doc/pulse.png`, the pulse bench at tt, slow and fast (about 14 minutes) |
+| `make plot-enc` | `doc/enc_detector.png`, the noise bench at tt on 2 to 20 pF (under a minute) |
+| `make plot-peak` | `doc/peak_code.png`, the sequence bench at tt (about 8 minutes) |
+| `make plot-dac` | `doc/dac_linearity.png`, the dac bench at tt with its 30 samples (under 2 minutes), and the model's yield from `build/yield/yield.csv` (`YIELD_CSV=` names another file) |
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make sequence` | the sequence bench at tt |
 | `make crossings` | pulse, dac, startup, stability and noise once at each crossing corner, outside CI, and writes `records/crossings.md` |
