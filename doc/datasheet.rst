@@ -8,8 +8,6 @@ shaper of your own. A 7-bit R-2R DAC and a 2 pF injection capacitor put a known 
 1.59 pC at full scale), so that a production tester can measure each channel's gain and linearity without light.
 The sequencer ``lonket_sequencer`` steps the DAC and drives the reset and injection strobes from a 2 MHz clock.
 
-This draft states the figures of the last CI run. Rows that are not met or not built yet are listed under Pending.
-
 Block diagram
 -------------
 
@@ -91,8 +89,9 @@ Operation
 
 In readout, ``rst`` is low and ``inj`` is high, so the injection capacitor's bottom plate sits on vss and the DAC's
 resistor noise never reaches the input. A charge Q drawn from ``in`` raises ``out`` by Q/Cf within about 40 ns. The
-feedback device then returns the output to rest, with a time constant of about 100 us for small pulses. For a large
-step it carries a near-constant current, so the return takes longer (see Pile-up rate).
+feedback device then returns the output to rest. For a small pulse this is nearly exponential (the pulse bench
+reads a decay constant of 101 to 122 us over the corners), and for a large step the device carries a near-constant
+current, so the return takes longer (see Pile-up rate).
 
 After power-up, hold ``rst_n`` low while the supply settles. The start-up bench ramps vdd in 10 us, releases ``rst_n``
 at 20 us and finds the output at rest 100 us later. The sequencer keeps ``rst`` high for 40 clock cycles after
@@ -160,46 +159,58 @@ steps of 15 with two strobes each (the sequence bench) take 18 strobes, 252 us, 
 Results
 -------
 
-The released datasheet takes every figure from one run of ``signoff run signoff/lonket.toml``. Until then, the
-table holds the figures of the last CI run in a fresh clone (``bash .ci/run``). Each is the worst over tt, slow and
-fast, or at the corner that its row names. The From column says which netlist gave it, the schematic (the CSA and the bias
-generator, with estimated wire loads), the extracted layout (the drawn test-charge generator) or the Verilog-A
-model. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows gate nothing.
+Every figure below comes from one run of ``signoff run signoff/lonket.toml`` on this release, which ended with every
+row met (the whole CI run, ``bash .ci/run`` in a fresh clone, repeats it). Each is the worst over tt, slow and fast,
+or at the corner that its row names. The From column says which netlist gave it: the schematic (the CSA and the bias
+generator, with estimated wire loads), the extracted layout (the drawn test-charge generator), the Verilog-A model or
+the sequencer's RTL and routed layout. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows gate
+nothing.
 
-====================  =====================================  =============  ======  ======================================
-Row                   Limit                                  Figure         Corner  From
-====================  =====================================  =============  ======  ======================================
-gain_typ              118.75 to 131.25 mV/pC                 124.6          tt      schematic
-gain_corners          106.25 to 143.75 mV/pC                 138.5          fast    schematic
-rise_ns               at most 50 ns                          39.9           fast    schematic
-decay_us              at least 50 us                         101.5          fast    schematic
-power_mw              at most 0.5 mW                         0.484          tt      schematic
-enc_e                 at most 1000 e rms                     900            fast    schematic, .noise estimate
-enc_stretch_e         at most 700 e rms (stretch)            900, not met   fast    schematic, .noise estimate
-phase_margin_deg      at least 55 deg                        79.0           fast    schematic
-reset_pm_deg          at least 55 deg                        64.4           fast    schematic
-boost_n_pm_deg        at least 55 deg                        66.5           slow    schematic
-boost_p_pm_deg        at least 55 deg                        77.9           fast    schematic
-startup_rest_v        0.25 to 0.35 V                         0.321          fast    schematic
-residual_pct          at most 1 % at 1.08 V                  0.045          fast    schematic CSA, extracted DAC
-dac_dnl_lsb           at most 0.5 LSB at 1.08 V              0.122          slow    extracted
-dac_inl_lsb           at most 1 LSB at 1.08 V                0.088          slow    extracted
-dac_dnl_stretch_lsb   at most 0.25 LSB at 1.08 V (stretch)   0.122          slow    extracted
-dac_lsb_mv            6.24375 to 6.25625 mV at 1.08 V        6.2483         fast    extracted
-sequence_slope_mv     0.541 to 0.597 mV a code at 1.08 V     0.5741         slow    schematic CSA, extracted DAC
-gradient_dnl_lsb      at most 0.04 LSB                       0.0061         tt      drawn unit positions
-model_peak_error_pct  at most 2 %                            pending        all     model
-====================  =====================================  =============  ======  ======================================
+======================  =====================================  =============  ======  ======================================
+Row                     Limit                                  Figure         Corner  From
+======================  =====================================  =============  ======  ======================================
+gain_typ                118.75 to 131.25 mV/pC                 124.6          tt      schematic
+gain_corners            106.25 to 143.75 mV/pC                 138.5          fast    schematic
+rise_ns                 at most 50 ns                          39.9           fast    schematic
+decay_us                at least 50 us                         101.5          fast    schematic
+power_mw                at most 0.5 mW                         0.484          tt      schematic
+enc_e                   at most 1000 e rms                     900            fast    schematic, .noise estimate
+enc_stretch_e           at most 700 e rms (stretch)            900, not met   fast    schematic, .noise estimate
+phase_margin_deg        at least 55 deg                        79.0           fast    schematic
+reset_pm_deg            at least 55 deg                        64.4           fast    schematic
+boost_n_pm_deg          at least 55 deg                        66.55          slow    schematic
+boost_p_pm_deg          at least 55 deg                        77.9           fast    schematic
+startup_rest_v          0.25 to 0.35 V                         0.321          fast    schematic
+residual_pct            at most 1 % at 1.08 V                  0.045          fast    schematic CSA, extracted DAC
+dac_dnl_lsb             at most 0.5 LSB at 1.08 V              0.122          slow    extracted
+dac_inl_lsb             at most 1 LSB at 1.08 V                0.088          slow    extracted
+dac_dnl_stretch_lsb     at most 0.25 LSB at 1.08 V (stretch)   0.122          slow    extracted
+dac_lsb_mv              6.24375 to 6.25625 mV at 1.08 V        6.2483         fast    extracted
+sequence_slope_mv       0.541 to 0.597 mV a code at 1.08 V     0.5741         tt      schematic CSA, extracted DAC
+model_peak_error_pct    at most 2 %                            0.19           tt      model against schematic CSA and
+                                                                                      extracted DAC
+logic_failures          0 checks                               0              (RTL)   model, sequencer RTL
+logic_unknown_outputs   0 outputs                              0              (RTL)   sequencer RTL in Icarus
+flow_setup_slack_ns     at least 0 ns                          396.3          slow    routed sequencer
+flow_hold_slack_ns      at least 0 ns                          0.115          fast    routed sequencer
+flow_route_violations   0                                      0                      routed sequencer
+======================  =====================================  =============  ======  ======================================
 
 The ENC is an estimate from .noise weighted by the CR-RC response, because ngspice's devices are silent in a
-transient. The test-charge generator passes the kit's DRC deck and matches its schematic in LVS
-(``signoff run signoff/lonket_testcharge.toml``).
+transient. The flow's slacks are the worst of its slow and fast library corners with a 5 % derate at 2 MHz
+(``doc/flow.rst``). The test-charge generator passes the kit's DRC deck with no violation, matches its schematic in
+LVS, and keeps the DNL under a 1 % sheet-resistance gradient at 0.006 LSB (limit 0.04 LSB), all from
+``signoff run signoff/lonket_testcharge.toml``.
+
+The model's DNL and INL yield over 200 mismatch seeds at 1.08 V is 100 % against the 0.5 LSB and 1 LSB limits and
+against the 0.25 LSB stretch, with the worst seed at 0.175 LSB DNL and 0.087 LSB INL (``make yield``, recorded in
+``records/yield.md``). The model, its fit and its equations are described in ``doc/model.rst``.
 
 Pile-up rate
 ------------
 
 At large signals the feedback device carries a near-constant current I_f, the replica current of its gate follower
-(about 1.9 nA by design). A step of charge Q then returns to rest in about
+(the replica branch carries about 1.9 nA). A step of charge Q then returns to rest in about
 
     t_return = Q / I_f
 
@@ -208,13 +219,18 @@ f Q exceeds I_f. The highest sustained rate is
 
     f_max = I_f / Q
 
-==============================================  =======================================================
-Quantity                                        Value
-==============================================  =======================================================
-I_f, feedback current of the final design       pending
-t_return for 1.59 pC                            pending
-f_max for 1.59 pC                               pending
-==============================================  =======================================================
+The model bench fits the large-step slope of the output after a full-scale pulse at each corner and prints I_f and
+f_max for 1.59 pC (same signoff run):
+
+======  ====================  =================  ==================
+Corner  I_f                   t_return, 1.59 pC  f_max, 1.59 pC
+======  ====================  =================  ==================
+tt      2.31 nA               0.69 ms            1.45 kHz
+slow    2.97 nA               0.54 ms            1.87 kHz
+fast    2.83 nA               0.56 ms            1.78 kHz
+======  ====================  =================  ==================
+
+I_f, taken from the output's slope, is above the 1.9 nA of the replica branch. For events smaller than full scale, f_max grows as 1/Q.
 
 Curves
 ------
@@ -250,15 +266,8 @@ DNL and INL of the extracted DAC at tt and 1.08 V, the nominal run and the sprea
 (``make plot-dac``). The right panel shows the DNL and INL yield of the model over 200 seeds, read from
 ``build/yield/yield.csv``, and says so plainly when no yield run has been made.
 
-Pending
--------
+Open items
+----------
 
-The following rows and parts are not met or not built yet (``signoff/pending``):
-
-- model_peak_error_pct and the model's 200-seed DNL and INL yield, because the Verilog-A model is not judged yet.
-- logic_failures and logic_unknown_outputs, from the sequencer's self-checking bench and its reset test in Icarus.
-- flow_setup_slack_ns, flow_hold_slack_ns and flow_route_violations, from the stock OpenROAD flow on the sequencer.
-- The pile-up rate, from the feedback current of the final design.
-- The results table, from one run of ``signoff run signoff/lonket.toml`` on the released netlists.
-
-The stretch row enc_stretch_e (700 e rms) is not met at any corner and stays printed.
+Every row of the specification is met, and ``signoff/pending`` holds no row. The stretch row enc_stretch_e
+(700 e rms) is not met at any corner (753 e at slow to 900 e at fast) and stays printed.

@@ -1,0 +1,101 @@
+Behavioural model
+=================
+
+``model/lonket_channel.va`` is a Verilog-A model of the whole channel: the test-charge DAC, the injection capacitor,
+the charge amplifier with its rise, decay and reset offset, and its noise. OpenVAF compiles it for ngspice::
+
+    make model
+
+which writes ``build/model/lonket_channel.osdi``. Load it with ``pre_osdi`` in a deck's control section (or an
+``osdi`` line in ``.spiceinit``) and place it as::
+
+    .model chan lonket_channel charge_gain=1.246e11
+    N1 vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj rst in out vdac chan
+
+The ports are those of ``lonket_channel`` less ``iref`` and ``rst_n``, plus ``vdac``, the DAC output. The model is
+continuous in time, so it runs in any transient, AC or noise analysis.
+
+Equations
+---------
+
+Logic inputs switch at half the supply through a tanh of 20 mV width. The DAC output is
+
+    vdac = dac_offset + vref (weight0 b0 + ... + weight6 b6)
+
+and the bottom plate of the injection capacitor follows vdac while ``inj`` is low and vss while it is high, through
+``r_switch``. The input ``in`` is held at ``v_rest`` through ``r_input``. The charge that raises the output is the
+current drawn from ``in``, plus c_inj times the fall of the bottom plate, plus ``q_switch`` at each rise of ``inj``.
+The output excess v above ``v_rest`` obeys
+
+    dv/dt = G i - D (1 - exp(-v / Vd)) - s_rst v / t_rst - V_rst ds_rst/dt
+
+where G is ``charge_gain``, D is ``decay_rate``, Vd is ``decay_voltage``, s_rst is the state of ``rst`` and V_rst is
+``reset_offset``. The feedback device's gate follower keeps its source-gate voltage fixed, so it discharges large
+steps at the fixed current D/G and small ones with a time constant of Vd/D. The reset switch leaves V_rst on the
+output as it opens. A single pole sets the 10 to 90 % rise time. White noise at the output, of density
+8 tau (ENC q G / e)^2, gives ``enc`` electrons rms after a CR-RC shaper of time constant ``shaper_tau``.
+
+Parameters
+----------
+
+=================  ============  ==========================================================================
+Parameter          Default       Meaning
+=================  ============  ==========================================================================
+weight0 to 6       2^i / 128     DAC bit weights, as fractions of vref
+dac_offset         0 V           DAC output at code 0
+c_inj              2 pF          Injection capacitance
+q_switch           0 C           Charge added by the injection switch at each rise of ``inj``
+r_switch           2 kOhm        Bottom-plate switch resistance
+charge_gain        1.246e11 V/C  Output step per charge drawn from the input
+rise_time          40 ns         Output rise, 10 to 90 %
+decay_rate         260 V/s       Output slope of a large step
+decay_voltage      26 mV         Output excess below which the decay turns exponential
+v_rest             0.3 V         Rest level of ``in`` and ``out``
+r_input            100 Ohm       Input resistance to the virtual ground
+reset_offset       0.75 mV       Output offset left as the reset switch opens
+reset_time         50 ns         Time constant of the closed reset switch
+enc                850 e         Equivalent noise charge at the CR-RC shaper
+shaper_tau         1 us          Shaper time constant that ``enc`` refers to
+logic_width        20 mV         Transition width of the logic inputs
+=================  ============  ==========================================================================
+
+The defaults are round values of the design at typical. For a corner, take the fitted values that the model bench
+writes to ``parameters.txt`` in its run folder.
+
+Model bench
+-----------
+
+The model bench (``python3 -m lonket.model``, run by signoff at every corner) fits the model to block simulations of
+the transistors and then compares the two over the sequencer's codes::
+
+    signoff sim signoff/lonket.toml model --corner tt
+
+============  ===================================================================================================
+Run           What it gives
+============  ===================================================================================================
+levels        The extracted test-charge generator at all 128 codes, fitted by least squares to the bit weights
+              and offset
+inject        The same block with its output held by a 100 nF capacitor, stepped at 19 codes through kit buffers.
+              The capacitor's steps give the charge, and a line through them gives c_inj and q_switch
+amplifier     The channel with ``rst`` opened through a kit buffer, then 0.1 pC and 1.59 pC from the 10 pF detector.
+              The level under ``rst`` is the rest. The decay after both pulses is fitted to D and Vd, and each step
+              and the reset offset are traced back along that fit to their instants
+noise         .noise of the channel in readout, weighted by the CR-RC response, for ``enc``
+compare       The channel and the fitted model side by side, both driven by the sequencer in d_cosim through the
+              same kit buffers, codes 7 to 127 in steps of 15, each with its own shaper
+============  ===================================================================================================
+
+Both sides take each peak above the same baseline window, 0.25 us to 0.02 us before the step, because the reset
+offset's shaper tail is still moving there. The bench prints ``peak_error_pct``, the largest difference between
+model and transistor peaks as a percentage of the transistors' peak, and the fitted charge gain, injection
+capacitance, switch charge, reset offset, small-signal decay constant, feedback current, pile-up rate and ENC.
+A corner takes about six minutes, four and a half of them in the compare run.
+
+Yield
+-----
+
+``make yield`` runs the model's DAC over all 128 codes for 200 seeds at 1.08 V and writes ``records/yield.md`` and
+``build/yield/yield.csv``. It first draws the ladder's unit resistor 1000 times on the kit's mismatch library and takes
+its sigma about each run's mean. Each seed then draws the ladder's 22 units from that spread, solves the ladder for its
+bit weights and gives them to the model. Switch mismatch and the layout's gradient are not drawn; the gradient bench
+of ``signoff/lonket_testcharge.toml`` holds the latter. The run takes a few seconds.

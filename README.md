@@ -41,13 +41,19 @@ Each figure below is the worst over the tt, slow and fast corners (or the one co
 | enc_stretch_e | at most 700 e rms (stretch) | 900, not met | fast | schematic, .noise estimate |
 | phase_margin_deg | at least 55 deg | 79.0 | fast | schematic |
 | reset_pm_deg | at least 55 deg | 64.4 | fast | schematic |
-| boost_n_pm_deg | at least 55 deg | 66.5 | slow | schematic |
+| boost_n_pm_deg | at least 55 deg | 66.55 | slow | schematic |
 | boost_p_pm_deg | at least 55 deg | 77.9 | fast | schematic |
 | startup_rest_v | 0.25 to 0.35 V | 0.321 | fast (0.307 at slow) | schematic |
 | residual_pct | at most 1 % at 1.08 V | 0.045 | fast | schematic amplifier, extracted DAC |
 | dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.122 | slow | extracted |
 | dac_inl_lsb | at most 1 LSB at 1.08 V | 0.088 | slow | extracted |
 | dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.122 | slow | extracted |
+| model_peak_error_pct | at most 2 % | 0.19 | tt | model against schematic amplifier and extracted DAC |
+| logic_failures | 0 checks | 0 | RTL | sequencer RTL around the model |
+| logic_unknown_outputs | 0 outputs | 0 | RTL | sequencer RTL in Icarus |
+| flow_setup_slack_ns | at least 0 ns | 396.3 | slow library | routed sequencer |
+| flow_hold_slack_ns | at least 0 ns | 0.115 | fast library | routed sequencer |
+| flow_route_violations | 0 | 0 | | routed sequencer |
 
 Three rows of the project's own hold what the normalised residual, DNL and INL cannot see: the charge scale and the placement of the ladder units.
 
@@ -57,7 +63,9 @@ Three rows of the project's own hold what the normalised residual, DNL and INL c
 | sequence_slope_mv | 0.541 to 0.597 mV a code at 1.08 V | 0.5741 | slow | schematic amplifier, extracted DAC |
 | gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Both planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. The sequencer's OpenROAD flow figures (setup and hold slack at the slow and fast corners, and the router's violations) are in `doc/flow.rst`, from `signoff sim signoff/lonket.toml flow` and not yet from a whole CI run.
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Four planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, a mistyped feedback capacitor length by gain_corners, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet would be listed in `signoff/pending`, which CI prints.
+
+The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst` and the drawn block in `doc/layout.rst`.
 
 ## Setup
 
@@ -74,6 +82,8 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | Command | What it does |
 |---|---|
 | `make test` | draws the test-charge generator, then runs the measurement, post-script, bench, sequencer and flow-report tests |
+| `make model` | compiles `model/lonket_channel.va` with OpenVAF into `build/model/lonket_channel.osdi` (doc/model.rst) |
+| `make yield` | the model's DAC over all 128 codes for 200 mismatch seeds, outside CI, and writes `records/yield.md` (a few seconds) |
 | `make layout` | draws `build/layout/lonket_testcharge.gds` from the kit's PCells |
 | `make layout-picture` | remakes `doc/lonket_testcharge.png` from the drawn block |
 | `make plots` | runs the benches for the datasheet's four curves and draws them into `doc/` (about 25 minutes) |
