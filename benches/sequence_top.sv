@@ -2,7 +2,9 @@
 
 `timescale 1ns/1ps
 
-module sequence_top (
+module sequence_top #(
+    parameter int STROBES = 2
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
@@ -12,7 +14,7 @@ module sequence_top (
     output logic       busy
 );
 
-    // Codes 7 to 127 in steps of 15, two strobes each
+    // Codes 7 to 127 in steps of 15, STROBES strobes each
     lonket_sequencer sequencer (
         .clk          (clk),
         .rst_n        (rst_n),
@@ -20,7 +22,7 @@ module sequence_top (
         .start_code   (7'd7),
         .code_step    (7'd15),
         .code_count   (8'd9),
-        .strobe_count (4'd2),
+        .strobe_count (4'(STROBES)),
         .code         (code),
         .rst          (rst),
         .inj          (inj),

@@ -15,7 +15,7 @@ from lonket import measure, post_sequence
 ROOT = Path(__file__).resolve().parent.parent
 UPPER_CELLS = "netlist/lonket_channel.spice"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-TOP = "benches/model_top.sv"
+TOP = "benches/sequence_top.sv"
 SEQUENCER = "rtl/lonket_sequencer.sv"
 
 CODES = 128
@@ -332,7 +332,7 @@ Cdetector in 0 10p
 Cmodel_detector model_in 0 10p
 {shaper("model_out", "md")}
 .control
-shell iverilog -g2012 -s model_top -o model_top.vvp {ROOT / TOP} {ROOT / SEQUENCER}
+shell iverilog -g2012 -s sequence_top -Psequence_top.STROBES=1 -o model_top.vvp {ROOT / TOP} {ROOT / SEQUENCER}
 save tr_shaped md_shaped inj rst b0 b1 b2 b3 b4 b5 b6
 tran 10n {COMPARE_STOP:.6g} 0 50n
 let transistors = v(tr_shaped)
