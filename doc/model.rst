@@ -73,14 +73,15 @@ the transistors and then compares the two over the sequencer's codes::
 ============  ===================================================================================================
 Run           What it gives
 ============  ===================================================================================================
-levels        The extracted test-charge generator at all 128 codes, fitted by least squares to the bit weights
-              and offset
+levels        The dac bench's deck, the extracted test-charge generator at all 128 codes, fitted by least
+              squares to the bit weights and offset
 inject        The same block with its output held by a 100 nF capacitor, stepped at 19 codes through kit buffers.
               The capacitor's steps give the charge, and a line through them gives c_inj and q_switch
 amplifier     The channel with ``rst`` opened through a kit buffer, then 0.1 pC and 1.59 pC from the 10 pF detector.
               The level under ``rst`` is the rest. The decay after both pulses is fitted to D and Vd, and each step
               and the reset offset are traced back along that fit to their instants
-noise         .noise of the channel in readout, weighted by the CR-RC response, for ``enc``
+noise         The noise bench's deck and post script, .noise of the channel in readout weighted by the CR-RC
+              response, for ``enc``
 compare       The channel and the fitted model side by side, both driven by the sequencer in d_cosim through the
               same kit buffers, codes 7 to 127 in steps of 15, each with its own shaper
 ============  ===================================================================================================

@@ -1,6 +1,5 @@
 """Behavioural model against the transistors"""
 
-import math
 import os
 import re
 import subprocess
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from lonket import measure, post_sequence
+from lonket import measure, post_dac, post_noise, post_sequence
 
 ROOT = Path(__file__).resolve().parent.parent
 UPPER_CELLS = "netlist/lonket_channel.spice"
@@ -23,7 +22,6 @@ CODE_BITS = 7
 START_CODE = 7
 CODE_STEP = 15
 CODE_COUNT = 9
-SHAPER_TAU = 1e-6
 
 # detector pulses of the amplifier run, 5 ns of charge each
 SMALL_CHARGE = 0.1e-12
@@ -117,38 +115,17 @@ C{prefix}_rc {prefix}_shaped 0 1p
 """
 
 
-def levels_deck(header, netlist):
-    bits = "\n".join(
-        f"Bbit{bit} d{bit} 0 v = {{vdd}} * (floor(floor(v(code)+0.5)/{2 ** bit}) - "
-        f"2*floor(floor(v(code)+0.5)/{2 ** (bit + 1)}))\nRb{bit} d{bit} b{bit} 1k"
-        for bit in range(CODE_BITS))
-    return f"""Lonket model fit, DAC levels
-.include {header}
-.include {netlist}
-Vdd vdd 0 {{vdd}}
-Vref vref_source 0 {{vref}}
-Rref vref_source vref 10
-
-* code as a voltage, split into bits
-Vcode code 0 0
-{bits}
-
-* bottom plate on vdac, input held at its rest
-Vinj inj_source 0 0
-Rinj inj_source inj 1k
-Vin in 0 0.3
-Rin in qout 1k
-Xtc vdd 0 vref b0 b1 b2 b3 b4 b5 b6 inj vdac qout lonket_testcharge
-
-.control
-dc Vcode 0 {CODES - 1} 1
-let levels = v(vdac)
-set wr_vecnames
-set wr_singlescale
-wrdata levels.txt levels
-.endc
-.end
-"""
+def from_bench(name, includes):
+    """Return a bench deck of the project with its netlist include swapped for the given files."""
+    path = ROOT / "benches" / name
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".include ../netlist/")]
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} netlist includes, expected one")
+    lines[found[0]:found[0] + 1] = [f".include {item}" for item in includes]
+    return "\n".join(lines) + "\n"
 
 
 def pwl(points):
@@ -249,31 +226,6 @@ set numdgt=12
 set wr_vecnames
 set wr_singlescale
 wrdata amplifier.txt csa
-.endc
-.end
-"""
-
-
-def noise_deck(header, netlist, cells):
-    return f"""Lonket model fit, noise
-.include {header}
-.include {netlist}
-.include {cells}
-{supplies()}
-Vrst rst_source 0 0
-Rrst rst_source rst 1k
-Cdetector in 0 10p
-Inoise 0 in dc 0 ac 1
-{channel_lines()}Cshaper out 0 1p
-
-.control
-noise v(out) Inoise dec 20 10 1g
-setplot noise1
-let total = onoise_spectrum
-let referred = inoise_spectrum
-set wr_vecnames
-set wr_singlescale
-wrdata noise.txt total referred
 .endc
 .end
 """
@@ -483,16 +435,6 @@ def pileup_rate(current):
     return measure._positive(current, "current") / FULL_CHARGE
 
 
-def noise_enc(freq, total, referred):
-    freq = measure.vector(np.real(freq), "frequency")
-    total = measure.vector(np.abs(total), "total")
-    referred = measure.vector(np.abs(referred), "referred")
-    if np.any(referred <= 0.0):
-        raise ValueError("input-referred noise is zero somewhere")
-    gain = measure.charge_gain_from_transfer(freq, total / referred, SHAPER_TAU)
-    return measure.enc_electrons(freq, total, gain, SHAPER_TAU)
-
-
 def expected_codes():
     return [START_CODE + CODE_STEP * index for index in range(CODE_COUNT)]
 
@@ -549,13 +491,12 @@ def run(folder):
     vref = corner_value("vref")
     cells = folder / "channel.spice"
     cells.write_text(upper_cells())
-    for stale in ("levels.txt", "inject.txt", "amplifier.txt", "noise.txt", "compare.txt"):
+    for stale in (post_dac.LEVELS_FILE, "inject.txt", "amplifier.txt", post_noise.SPECTRA_FILE, "compare.txt"):
         (folder / stale).unlink(missing_ok=True)
 
-    # DAC levels
-    simulate(folder, "levels", levels_deck(header, netlist))
-    _, columns = read_columns(folder / "levels.txt", ["levels"])
-    weights, dac_offset, dac_fit = fit_weights(columns["levels"], vref)
+    # DAC levels, from the dac bench's deck
+    simulate(folder, "levels", from_bench("dac.sp", [header, netlist]))
+    weights, dac_offset, dac_fit = fit_weights(post_dac.read_levels(folder / post_dac.LEVELS_FILE), vref)
     print(f"model: bit weights {np.round(weights * 128, 5).tolist()} of vref/128, offset "
           f"{dac_offset * 1e6:.2f} uV, worst level off the fit {dac_fit * 1e6:.2f} uV", file=sys.stderr)
 
@@ -580,9 +521,8 @@ def run(folder):
           file=sys.stderr)
 
     # noise
-    simulate(folder, "noise", noise_deck(header, netlist, cells))
-    freq, columns = read_columns(folder / "noise.txt", ["total", "referred"])
-    enc = noise_enc(freq, columns["total"], columns["referred"])
+    simulate(folder, "noise", from_bench("noise.sp", [header, netlist, cells]))
+    enc = post_noise.figures(post_noise.read_raw_ascii(folder / post_noise.SPECTRA_FILE))["enc_e"]
     print(f"model: ENC {enc:.1f} e", file=sys.stderr)
 
     # model against transistors over the sequencer's codes

@@ -58,7 +58,10 @@ N1 vdd 0 vref z z z z z z z inj rst in out vdac chan"""
                              "wrdata noise.txt onoise_spectrum inoise_spectrum")
     vectors = measure.read_wrdata(tmp_path / "noise.txt")
     freq = np.real(next(iter(vectors.values())))
-    enc = model.noise_enc(freq, vectors["onoise_spectrum"], vectors["inoise_spectrum"])
+    total = np.abs(vectors["onoise_spectrum"])
+    gain = measure.charge_gain_from_transfer(freq, total / np.abs(vectors["inoise_spectrum"]), 1e-6)
+    assert gain == pytest.approx(1.25e11, rel=0.01)
+    enc = measure.enc_electrons(freq, total, gain, 1e-6)
     assert enc == pytest.approx(900.0, rel=0.01)
 
 

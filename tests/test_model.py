@@ -134,20 +134,17 @@ def test_amplifier_figures_reject_falling_output():
         model.amplifier_figures(time, 0.62 - csa)
 
 
-# noise
-def test_noise_enc_of_white_output_noise():
-    gain = 1.25e11
-    freq = np.logspace(1, 9, 1601)
-    density = np.full_like(freq, 2e-7)
-    transfer = gain / (2 * math.pi * freq)
-    expected = math.sqrt(density[0] ** 2 / (8 * model.SHAPER_TAU)) / (measure.ELEMENTARY_CHARGE * gain / math.e)
-    assert model.noise_enc(freq, density, density / transfer) == pytest.approx(expected, rel=1e-2)
+# bench decks
+def test_bench_deck_takes_the_given_files():
+    text = model.from_bench("noise.sp", ["/run/header.spice", "/run/netlist.spice"])
+    assert ".include /run/header.spice\n.include /run/netlist.spice\n" in text
+    assert "../netlist" not in text
+    assert text.startswith("Lonket equivalent noise charge\n")
 
 
-def test_noise_enc_rejects_zero_input_noise():
-    freq = np.logspace(1, 9, 101)
-    with pytest.raises(ValueError, match="zero"):
-        model.noise_enc(freq, np.ones_like(freq), np.zeros_like(freq))
+def test_bench_deck_rejects_missing_bench():
+    with pytest.raises(model.BenchError, match="no such file"):
+        model.from_bench("nokit.sp", [])
 
 
 # peak error
