@@ -269,5 +269,6 @@ DNL and INL of the extracted DAC at tt and 1.08 V, the nominal run and the sprea
 Open items
 ----------
 
-Every row of the specification is met, and ``signoff/pending`` holds no row. The stretch row enc_stretch_e
-(700 e rms) is not met at any corner (753 e at slow to 900 e at fast) and stays printed.
+Every row of the specification that gates the release is met. The stretch row enc_stretch_e (700 e rms) is not met
+at any corner (753 e at slow to 900 e at fast). It stays printed, and ``signoff/pending`` lists it with its best
+figures.

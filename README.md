@@ -63,7 +63,7 @@ Three rows of the project's own hold what the normalised residual, DNL and INL c
 | sequence_slope_mv | 0.541 to 0.597 mV a code at 1.08 V | 0.5741 | slow | schematic amplifier, extracted DAC |
 | gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Four planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, a mistyped feedback capacitor length by gain_corners, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet would be listed in `signoff/pending`, which CI prints.
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Four planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, a mistyped feedback capacitor length by gain_corners, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. It holds one row, the ENC stretch row, which gates nothing and is not met at any corner (best 753 e at slow, 900 e at fast).
 
 The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst` and the drawn block in `doc/layout.rst`.
 
