@@ -1,6 +1,9 @@
 Lonket equivalent noise charge
 .include ../netlist/lonket_channel.spice
 
+* detector capacitance and wafer-test compensation
+.param cdet=10p wafer=0
+
 * supply and references
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 0.5
@@ -28,11 +31,14 @@ Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 
 * detector, a unit test current for the transfer
-.param cdetector=10p
-Cdetector in 0 {cdetector}
+Cdetector in 0 {cdet}
 Inoise 0 in dc 0 ac 1
 
-Xchannel vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* wafer-test compensation, clear unless the run sets it
+Vwafer wafer_source 0 {wafer*vdd}
+Rwafer wafer_source wafer 1k
+
+Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 * shaper input load
 Cshaper out 0 1p

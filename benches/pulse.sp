@@ -1,6 +1,9 @@
 Lonket detector pulse response
 .include ../netlist/lonket_channel.spice
 
+* detector capacitance and wafer-test compensation
+.param cdet=10p wafer=0
+
 * supply and references
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 0.5
@@ -28,11 +31,15 @@ Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 
 * detector, 0.1 pC at 3 us and 1.59 pC at 40 us
-Cdetector in 0 10p
+Cdetector in 0 {cdet}
 Ismall in 0 pulse(0 20u 3u 1n 1n 4n 1)
 Ifull in 0 pulse(0 318u 40u 1n 1n 4n 1)
 
-Xchannel vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* wafer-test compensation, clear unless the run sets it
+Vwafer wafer_source 0 {wafer*vdd}
+Rwafer wafer_source wafer 1k
+
+Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 * CR-RC shaper, 1 us, behind its 1 pF input
 Cshaper out 0 1p

@@ -2,6 +2,9 @@ Lonket whole-channel test-charge sequence
 .include ../netlist/lonket_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* detector capacitance and wafer-test compensation
+.param cdet=10p wafer=0
+
 * supply, ramped from zero
 Vsupply supply 0 PWL(0 0 2u {vdd})
 Rsupply supply vdd 2
@@ -52,8 +55,12 @@ Xbufrst rst rst_l vdd 0 sg13g2_buf_1
 Xbufinj inj inj_l vdd 0 sg13g2_buf_1
 
 * channel with its detector
-Xchannel vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
-Cdetector in 0 10p
+* wafer-test compensation, clear unless the run sets it
+Vwafer wafer_source 0 PWL(0 0 2u {wafer*vdd})
+Rwafer wafer_source wafer 1k
+
+Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Cdetector in 0 {cdet}
 
 * shaper input, then a buffered 1 us CR and RC
 Cshaper out 0 1p

@@ -1,6 +1,9 @@
 Lonket start-up from a supply ramp
 .include ../netlist/lonket_channel.spice
 
+* detector capacitance and wafer-test compensation
+.param cdet=10p wafer=0
+
 * supply ramp from zero and references
 Vsupply vdd_source 0 pwl(0 0 10u {vdd})
 Rsupply vdd_source vdd 0.5
@@ -28,10 +31,14 @@ Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 
 * detector and shaper input
-Cdetector in 0 10p
+Cdetector in 0 {cdet}
 Cshaper out 0 1p
 
-Xchannel vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* wafer-test compensation, clear unless the run sets it
+Vwafer wafer_source 0 pwl(0 0 10u {wafer*vdd})
+Rwafer wafer_source wafer 1k
+
+Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 .control
 set num_threads=1

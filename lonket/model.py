@@ -196,7 +196,8 @@ Rb3 code_source b3 1k
 Rb4 code_source b4 1k
 Rb5 code_source b5 1k
 Rb6 code_source b6 1k
-Xchannel vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Vwafer wafer 0 0
+Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 """
 
 
@@ -275,8 +276,9 @@ Xbuf6 b6 d6 vdd 0 sg13g2_buf_1
 Xbufrst rst rst_l vdd 0 sg13g2_buf_1
 Xbufinj inj inj_l vdd 0 sg13g2_buf_1
 
-* transistors
-Xchannel vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* transistors, wafer-test compensation clear
+Vwafer wafer 0 0
+Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cdetector in 0 10p
 {shaper("out", "tr")}
 * model, reading the reference before its buffer

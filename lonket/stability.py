@@ -267,10 +267,11 @@ def control_block(devices):
     return "\n".join(lines)
 
 
-def bench_deck(header, cells, devices):
+def bench_deck(header, cells, devices, detector="10p", wafer=0.0):
     return f"""Lonket loop gains by Tian's method
 .include {header}
 .include {cells}
+.param cdet={detector} wafer={wafer:g}
 .csparam rst_high={{vdd}}
 
 * supply through package and bond wire, decoupled on the board
@@ -308,10 +309,14 @@ Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 
 * detector and shaper input
-Cdetector in 0 10p
+Cdetector in 0 {{cdet}}
 Cshaper out 0 1p
 
-Xchan vdd 0 iref vref rst_n in out rst inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* wafer-test compensation, clear unless the run sets it
+Vwafer wafer_source 0 {{wafer*vdd}}
+Rwafer wafer_source wafer 1k
+
+Xchan vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 {control_block(devices)}
 .end
@@ -489,7 +494,9 @@ def run(folder):
     cells = folder / "loops.spice"
     cells.write_text(break_loops(text) + upper_cells())
     deck = folder / "stability.sp"
-    deck.write_text(bench_deck(header, cells, devices))
+    detector = os.environ.get("SIGNOFF_CDET", "10p")
+    wafer = float(os.environ.get("SIGNOFF_WAFER", "0"))
+    deck.write_text(bench_deck(header, cells, devices, detector, wafer))
     stale = [result_file(loop, injection) for loop, _, _ in LOOPS for injection in ("voltage", "current")]
     for name in stale + [point_file(point) for point in POINTS]:
         (folder / name).unlink(missing_ok=True)

@@ -1,5 +1,5 @@
 * Lonket charge amplifier
-.subckt lonket_csa vdd vss in out rst vrest vbtail vbsink vbncas vbnref vbnano vbclamp
+.subckt lonket_csa vdd vss in out rst wafer vrest vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * input pair, 160 uA a side
 XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.8 mS; 400 um2 sets the 1/f line, and a longer pair lost more on capacitance
@@ -52,6 +52,11 @@ XCgn gn gnz cap_cmim w=15.7u l=15.7u $ 0.37 pF, dominant pole of the nMOS boost 
 XRgn gnz vss vss rppd w=0.5u l=41u $ about 21 kOhm, zero near the boost loop's crossover
 XCgp gp vdd cap_cmim w=16u l=16u $ 0.39 pF puts the pMOS boost loop near 26 MHz
 XCgpa gpa vdd cap_cmim w=16u l=16u $ matches XCgp
+
+* wafer-test compensation, clear in readout
+XCwaf out waf cap_cmim w=82u l=82u $ 10 pF holds the reset loop's crossover under the folding pole with a bare pad
+XMwaf waf wafer vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ on-resistance gives the series zero; source on vss, so it does not move with out
+XCwwaf waf vss cparasitic c=60f $ Metal5 plate of the cmim to the substrate
 
 * bias decoupling
 XCdt vbtail vdd cap_cmim w=115u l=115u $ 20 pF
