@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan, the first transistor landing and the revised plan were each reviewed against the specification. Every finding below is stated as a failing case (the condition, the figure and the limit), with its severity, its fix or the reason for none, and the test or run that covers it. No limit was eased. Where the covering row or part is not built yet, it stands in ``signoff/pending``.
+The plan, the first transistor landing, the revised plan, the signed-off channel and the plan's steps beyond the specification were each reviewed against the specification. The signed-off channel was also run as a user would run it, and its checks were run against planted slips. Every finding below is stated as a failing case (the condition, the figure and the limit), with its severity, its fix or the reason for none, and the test or run that covers it. No limit was eased. Where the covering row or part is not built yet, it stands in ``signoff/pending``. Findings that the next work package covers (the programmable feedback current, overload recovery, the rest filter in each channel and the bias sized for four channels) say so.
 
 Review of the plan
 ------------------
@@ -171,3 +171,130 @@ Review of the revised plan
      - minor
      - the model carries the offset from a block simulation, and model and transistors use the same baseline window. The datasheet's pile-up rate is computed from the final feedback current.
      - model_peak_error_pct (pending, the model is not built)
+
+Review of the built channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With a 0.3 pF pad in place of the detector and the 2 pF injection capacitor still on ``in`` (wafer test, where the test charge is used), reset_pm_deg is 21.9 degrees at tt, 38.1 degrees at fast and 5.1 degrees at slow, phase_margin_deg is 29.9 degrees at slow and boost_n_pm_deg 40.8 degrees (limit 55 degrees). A 2 pF detector gives 14.6 degrees on the reset loop at slow. Both loops are compensated by the load on ``out``, most of which is the input capacitance seen through the reset switch or Cf.
+     - serious
+     - a static ``wafer`` port switches about 10 pF of cap_cmim onto ``out`` through an nMOS switch whose on-resistance gives a series zero, and the readout compensation is unchanged
+     - stability rows of the project's own at the bare pad with ``wafer`` set and at 22 pF with it clear, at every corner and crossing, and the residual and slope rows of the bare-pad sequence
+   * - M2
+     - At fast the boosted output cascode XMcb is 4.8 mV over vdss and the sinks 17 and 21 mV, and XMsa is 5.3 mV over vdss at ff, 1.08 V, 85 C. Over 30 mismatch samples XMcb falls below vdss in 4 at fast and XMsa in 2 at ff, 1.08 V, 85 C, and no row ran the amplifier's operating point under mismatch.
+     - moderate
+     - every device of the output stack must stay at or above vdss in each of 30 mismatch samples at every corner
+     - the stability bench's saturation check over 30 mismatch samples at every corner and crossing
+   * - M3
+     - At slow the feedback follower's replica sink XMfbs has 24 mV across it against a vdss of 95 mV (14.6 mV at tt), and the rest filter's XMfls 37 mV against 94 mV. The replica carries 1.7 nA at rest and the feedback device 2.97 nA at large signal, so the decay and the pile-up rate depend on the amplitude and the rest level.
+     - moderate
+     - the nano-ampere replica sinks are held to the same saturation check as the output stack, and the datasheet states the amplitude dependence (M6)
+     - the stability bench's saturation check over 30 mismatch samples, which covers the replica sinks, and decay_us after a small and a full-scale pulse
+   * - M4
+     - The stability bench broke neither the input-side pMOS boost loop (gpa, 82.8 to 84.1 degrees) nor the mirror's diode loop (2.5 dB of DC gain, 50 to 52 degrees), so a change that made either unstable would pass.
+     - moderate
+     - both loops broken and their margins printed
+     - the stability bench's boost_pa and mirror loops
+   * - M5
+     - enc_e is 973 e at ss, 1.08 V, 85 C with wcs passives and 962 e at tt, 1.08 V, 85 C (limit 1000 e), and neither crossing was in the crossings record. power_mw is 0.484 mW at tt and 0.490 mW with the bench reference current drawn from vdd (limit 0.5 mW). At fast the nMOS boost loop crosses at 18.7 MHz against the main loop's 14.2 MHz. A 2x overload at slow takes ``out`` to 0.667 V with the pMOS boost amplifier railed, and it returns in 1.2 ms. Each has under 5 % left before extraction of the amplifier.
+     - minor
+     - enc_e held to 950 e by a row of the project's own so that the extracted amplifier keeps room, the crossings ss_wcs, tt_hot and tt_wcs added, and the overload left to U1
+     - the enc_e margin row at tt, slow and fast, and ``make crossings`` (``records/crossings.md``)
+   * - M6
+     - XCout's comment puts the reset loop's crossover under the nMOS boost loop's, which it is not. XMsc's comment says the sink replica sees the folding voltage, but at fast the sinks carry 2.4 % more than designed and the cascode branch 20.5 uA rather than 15 uA. The README gives the charge slope at slow and the datasheet at tt. The datasheet's ENC curve from 2 to 20 pF implies use at 2 pF, where the channel without the wafer compensation is not stable, and its pile-up rate does not name the feedback current behind it.
+     - minor
+     - comments and documents corrected, each figure with the run that gives it, and the power stated with the reference current drawn from vdd
+     - the corrected comments in ``netlist/lonket_csa.spice``, ``README.md`` and ``doc/datasheet.rst``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - No fixed compensation holds 55 degrees from a bare pad to 22 pF and still meets rise_ns, enc_e and power_mw. At the bare pad the input holds about 5 pF, and at tt the reset loop crosses near 46 MHz, at the folding pole (about 1.3 pF against the cascodes' 0.43 mS, near 50 MHz). Pulling it to 26.5 MHz takes 16.7 pF on ``out`` (rise about 64 ns at fast, limit 50 ns), 0.58 of the input gm (enc_e 1150 to 1230 e), twice the cascode current (0.52 to 0.54 mW) or 9.7 pF on ``in`` (about 1190 e).
+     - serious
+     - the switched compensation of M1, set only at wafer test, and the plan's pole figures replaced by the built ones
+     - the stability rows of M1 at the bare pad with ``wafer`` set and at 22 pF with it clear, every corner, and the bare-pad sequence's residual and slope rows
+   * - Q2
+     - At ss, 1.08 V, -20 C, eight times the replica current raises the follower's Vsg by about 75 mV on a replica sink already 71 mV short of vdss, so the current settles near 3.5 nA, 15 % of its setting, with a decay near 50 us.
+     - serious
+     - the feedback current set by copies of the feedback device, each with its own follower and replica sink at the density of rate 0, and rows on the current ratio and a decay floor rather than an absolute rate
+     - the next work package (programmable feedback current), its rows at rate 3
+   * - Q3
+     - At 85 C four reference inputs of about 0.5 nA on one 2.5 nA rest filter lift vrest 18 mV above vraw rather than 5.6 mV, so the highest rest (0.342 V at ff, wcs, 1.08 V, 85 C) becomes about 0.355 V, outside the 0.25 to 0.35 V of startup_rest_v. A step on a shared vrest reaches each other channel's ``out`` multiplied by 1 + Cin/Cf = 2.84, so 0.2 mV gives 0.29 % against a crosstalk bound of 0.1 %.
+     - serious
+     - each channel filters a shared vraw itself
+     - the next work package (rest filter in each channel), the tile's start-up and crosstalk rows
+   * - Q4
+     - At tt with four channels and rst_n released 20 us after the supply, the shared vbtail carries about 340 pF pulled by 5 uA and settles near 58 us. vraw is near 0 V at the release, and every output reads about 0 V at 120 us.
+     - serious
+     - the vbtail diode branch scaled with the channel count (about 20 uA for four), and the datasheet states the release time
+     - the next work package (bias sized for four channels), start-up at slow with the tile's loads
+   * - Q5
+     - The programmable feedback current needs devices inside lonket_csa, and the per-channel filter and the bias sizing change lonket_bias. Made after the blocks are drawn, each change fails LVS and reopens the extracted rows.
+     - serious
+     - every port change (wafer, rate, the filter's move, the bias sizing) is made on schematics before lonket_csa and lonket_bias are drawn, so each block is drawn once
+     - the order of the work
+
+The channel in use
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At 5 times full scale (7.95 pC in 5 ns) at tt and slow, ``out`` sits at the supply for about 1 ms, ``gp`` collapses to 0 V and ``in`` falls to -0.13 V, and a normal event in that time is lost. The feedback device removes the charge at its large-signal current (2.2 to 3.0 nA), so nothing bounds the time.
+     - serious
+     - an overload comparator on ``out`` makes the sequencer close the reset switch for a few cycles in readout and set a flag, and the boost amplifiers' outputs are kept off their rails
+     - the next work package (overload recovery), a row on a normal event shortly after an overload and the logic bench's overload sequence
+   * - U2
+     - Full-scale events of 1.59 pC at 2 kHz at tt lift the baseline by about 60 mV an event to +550 mV, and the amplitude falls. At 5 kHz ``out`` reaches the supply from the 8th event. decay_us reads the small-signal decay (119 us at tt), while a full-scale step takes about 0.7 ms to return.
+     - serious
+     - the programmable feedback current with its average-current and rate rows, and a pile-up table in the datasheet for each setting
+     - the next work package (programmable feedback current), its rows at rate 3
+
+The checks under mutation
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - An injection capacitor drawn and netlisted 5 % small (XC1 at 1.90 pF, LVS clean) gives sequence_slope_mv 0.5445, 0.5446 and 0.5442 mV a code at tt, slow and fast against 0.541 to 0.597 mV, and a residual of 0.038 %. The band is 5 % wide and centred 0.9 % under the measured 0.574 mV, while the corners spread the slope by 0.1 %.
+     - serious
+     - sequence_slope_mv narrowed to the spread of the capacitor ratio and the droop, and centred on the computed slope
+     - sequence_slope_mv and a planted fault with the injection capacitor 5 % small
+   * - K2
+     - A reset switch ten times weaker (XMrst 3 um wide rather than 30 um, about 670 Ohm) gives reset_pm_deg 62.0 degrees at tt and 59.3 degrees at fast, and the pulse and start-up benches do not change.
+     - serious
+     - a row of the project's own holds the reset switch's on-resistance, taken from the stability bench's operating point
+     - that row and a planted fault with the reset switch ten times weaker
