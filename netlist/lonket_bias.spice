@@ -3,11 +3,11 @@
 
 * reference stack, 5 uA
 XMrefc iref iref vbnref vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode, sets the mirrors' drain voltage
-XMref vbnref vbnref vss vss sg13_lv_nmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 8 um long, so its 1/f is small in every copy
+XMref vbnref vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ 8 um long, so its 1/f is small in every copy
 
 * tail bias
 XMtc vbtail iref tn vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode
-XMtn tn vbnref vss vss sg13_lv_nmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ copies 5 uA
+XMtn tn vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ copies 5 uA
 XMtp vbtail vbtail vdd vdd sg13_lv_pmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ one finger of the tail, 5 uA
 
 * rest reference, 2.5 uA branches
@@ -15,11 +15,11 @@ XMrp va vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.6
 XMrd va va vr vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ dense diode, nearer strong inversion than XMrf
 XRrest vr vss vss rppd w=0.5u l=97u $ about 49 kOhm; with the two Vgs terms it holds vraw within 0.28 to 0.35 V at every corner and crossing, wcs passives at 85 C the highest
 XMrf vdd va vraw vss sg13_lv_nmos w=30u l=2u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ sparse follower; its Vgs difference to XMrd rises with temperature, as vdss does
-XMrs vraw vbnref vss vss sg13_lv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 2.5 uA
+XMrs vraw vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ 2.5 uA
 
 * nMOS cascode bias from a replica of the folding stack
 XMrf2 vdd va fold vss sg13_lv_nmos w=1.9u l=2u ad=0.646p as=0.646p pd=4.48u ps=4.48u $ denser than XMrf, so fold sits about 0.14 V (more when hot) below vraw
-XMns fold vbnref vss vss sg13_lv_nmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ 5 uA, the follower's 2.5 uA and the replica's
+XMns fold vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ 5 uA, the follower's 2.5 uA and the replica's
 XMnp vbncas vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 2.5 uA
 XMnc vbncas vbncas fold vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ density of XMca, so the folding nodes sit at fold
 
@@ -38,9 +38,9 @@ XMop vbnano vbtail vdd vdd sg13_lv_pmos w=1u l=25u ad=0.34p as=0.34p pd=2.68u ps
 XMod vbnano vbnano vss vss sg13_lv_nmos w=10u l=10u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u $ 1 um fingers like the nano-ampere sinks
 
 * rest filter
-XMfl vrest gfl vraw vraw sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ conducts 2.5 nA either way, several times the gate leakage of the reference input
-XMflr gfl gfl vraw vraw sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ replica of XMfl
-XMfls gfl vbnano vss vss sg13_lv_nmos w=1u l=40u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2.5 nA
+XMfl vrest gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ conducts 2.5 nA either way, several times the gate leakage of the reference input
+XMflr gfl gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfl
+XMfls gfl vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 2.5 nA
 XCfl vrest vss cap_cmim w=230u l=230u $ 80 pF holds the filter noise down
 
 * fast start while rst_n is low

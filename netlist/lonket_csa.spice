@@ -32,14 +32,14 @@ XMcl vdd vbclamp gn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=
 
 * pMOS cascode boost amplifiers, 2.5 uA each
 XMbp gp xb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u $ deep weak inversion, so xb sits one small Vsg below vdd and leaves the output cascode room at slow
-XMbpl gp vbnref vss vss sg13_lv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ half the 5 uA reference diode
+XMbpl gp vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ half the 5 uA reference diode
 XMbpa gpa xa vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u $ copy of XMbp on the input side, so xa and xb sit at one level
-XMbpla gpa vbnref vss vss sg13_lv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches XMbpl
+XMbpla gpa vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ matches XMbpl
 
 * feedback device and gate follower, 1.9 nA replica
-XMfb in gfb out out sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ deep weak inversion; 10 um by 4 um gave less noise at 85 C than 20 um by 2 um, and wider or shorter devices more
-XMfbr gfb gfb out out sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ replica of XMfb; n-well on out keeps Vsg fixed
-XMfbs gfb vbnano vss vss sg13_lv_nmos w=1u l=58u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1.9 nA at fast, 2.2 nA at ss and 85 C, so the replica stays over 1.8 nA when hot
+XMfb in gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ deep weak inversion; 10 um by 4 um gave less noise at 85 C than 20 um by 2 um, and wider or shorter devices more
+XMfbr gfb gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfb; n-well on out keeps Vsg fixed
+XMfbs gfb vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 1.9 nA at fast, 2.2 nA at ss and 85 C, so the replica stays over 1.8 nA when hot
 
 * feedback capacitor and reset switch
 XCf in out cap_cmim w=73u l=73u $ 8 pF; top plate on in
