@@ -13,7 +13,9 @@ from lonket import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 AMPLIFIER = "lonket_csa"
-UPPER_CELLS = ["netlist/lonket_testcharge.spice", "netlist/lonket_channel.spice"]
+# Every leaf block, the drawn test-charge generator included, comes from
+# $SIGNOFF_NETLIST, so only the channel level is added.
+UPPER_CELLS = ["netlist/lonket_channel.spice"]
 CHANNEL_PATH = "xchan.xcsa"
 POINTS_PER_DECADE = 50
 FIRST_HZ = 10e-3
@@ -21,7 +23,10 @@ LAST_HZ = 10e9
 SWEEP = f"dec {POINTS_PER_DECADE} {FIRST_HZ:g} {LAST_HZ:g}"
 
 # Each break lists (instance, terminal index, node the terminal leaves, node it
-# moves to). The probe's plus side is the moved node on the amplifier side.
+# moves to). The probe's plus side is the node on the driving side. Both mirror
+# gates move, so the mirror break also opens the mirror's path to out. With
+# XMpa's gate moved alone, the main loop holds mir and the diode loop shows
+# only 2.5 dB at DC at tt.
 BREAKS = {
     "main": {
         "terminals": [("XMcb", 1, "out", "out_amp"), ("XMpcb", 1, "out", "out_amp")],
@@ -38,6 +43,16 @@ BREAKS = {
         "amplifier": "gp",
         "rest": "gp_gate",
     },
+    "boost_pa": {
+        "terminals": [("XMpca", 2, "gpa", "gpa_gate")],
+        "amplifier": "gpa",
+        "rest": "gpa_gate",
+    },
+    "mirror": {
+        "terminals": [("XMpa", 2, "mir", "mir_gate"), ("XMpb", 2, "mir", "mir_gate")],
+        "amplifier": "mir",
+        "rest": "mir_gate",
+    },
 }
 
 # loop name, break used, level of rst
@@ -45,30 +60,87 @@ LOOPS = [
     ("main", "main", "low"),
     ("boost_n", "boost_n", "low"),
     ("boost_p", "boost_p", "low"),
+    ("boost_pa", "boost_pa", "low"),
+    ("mirror", "mirror", "low"),
     ("reset", "main", "high"),
 ]
+BOOST_LOOPS = ("boost_n", "boost_p", "boost_pa")
 
-# Each loop's gain at the lowest frequency must reach its floor. With its
-# output cascode in triode the first cut gave 44.5 dB on the main loop and
-# 12.6 dB on the nMOS boost loop, against more than 68 dB and 17 dB at every
-# corner and crossing once every device is saturated.
-DC_GAIN_FLOORS_DB = {"main": 55.0, "boost_n": 15.0, "boost_p": 15.0, "reset": 55.0}
+# Each loop's gain at the lowest frequency must reach its floor, which a
+# broken operating point falls under. With its output cascode in triode the
+# first cut gave 44.5 dB on the main loop and 12.6 dB on the nMOS boost loop,
+# against more than 68 dB and 17 dB at every corner and crossing once every
+# device is saturated. A loop that never reaches one, the mirror's included,
+# has lost its operating point, so its missing crossing fails the run.
+DC_GAIN_FLOORS_DB = {
+    "main": 55.0,
+    "boost_n": 15.0,
+    "boost_p": 15.0,
+    # 36.9 to 40.5 dB at tt, slow and fast; 2.2 dB at slow in a what-if with
+    # XMpca a tenth as wide, which rails the amplifier with its load in triode
+    "boost_pa": 30.0,
+    # 35.6 to 37.7 dB at tt, slow and fast, set by XMca's drain resistance over
+    # the folding sink; 29.8 dB at tt and 30.4 dB at fast in a what-if with the
+    # folding level 70 to 80 mV low and the sinks 30 to 57 mV under vdss
+    "mirror": 32.0,
+    "reset": 55.0,
+}
 
-# Devices of the amplifier that must be saturated, with the extra margin
-# that each aims for. A device under its aim is printed, not failed.
+# Devices that must be saturated, with the extra margin that each aims for. A
+# device under its aim is printed, not failed. Bias devices are named under
+# the bias instance. Left out by design: the pseudo-resistors XMfb and
+# xbias.XMfl, which sit near zero Vds; the switches XMrst, XMwaf and
+# xbias.XMsw; the rst_n inverter xbias.XMip, xbias.XMin, which switches rail
+# to rail; and the gn clamp XMcl, which is off in readout.
 SATURATED = {
+    # input pair and tail
     "XMin": 0.0, "XMref": 0.0, "XMtail": 0.05,
+
+    # folding sinks, cascodes and mirror
     "XMsa": 0.05, "XMsb": 0.05, "XMca": 0.0, "XMcb": 0.0,
     "XMpa": 0.05, "XMpb": 0.05, "XMpca": 0.0, "XMpcb": 0.0,
+
+    # boost amplifiers
     "XMbnt": 0.0, "XMbna": 0.0, "XMbnb": 0.0, "XMbnla": 0.0, "XMbnlb": 0.0,
     "XMbp": 0.0, "XMbpl": 0.0, "XMbpa": 0.0, "XMbpla": 0.0,
+
+    # feedback follower and its nano-ampere sink
+    "XMfbr": 0.0, "XMfbs": 0.0,
+
+    # bias reference, tail and rest reference
+    "xbias.XMrefc": 0.0, "xbias.XMref": 0.0,
+    "xbias.XMtc": 0.0, "xbias.XMtn": 0.0, "xbias.XMtp": 0.0,
+    "xbias.XMrp": 0.0, "xbias.XMrd": 0.0, "xbias.XMrf": 0.0, "xbias.XMrs": 0.0,
+
+    # bias cascode, sink and clamp replicas
+    "xbias.XMrf2": 0.0, "xbias.XMns": 0.0, "xbias.XMnp": 0.0, "xbias.XMnc": 0.0,
+    "xbias.XMsp": 0.0, "xbias.XMsc": 0.0, "xbias.XMsn": 0.0,
+    "xbias.XMcp": 0.0, "xbias.XMct": 0.0, "xbias.XMcd": 0.0,
+
+    # nano-ampere bias and the rest filter's follower and sink
+    "xbias.XMop": 0.0, "xbias.XMod": 0.0, "xbias.XMflr": 0.0, "xbias.XMfls": 0.0,
 }
+OUTPUT_STACK = ("XMsb", "XMcb", "XMpcb", "XMpb")
+NANO_SINKS = ("XMfbs", "xbias.XMfls")
+FEEDBACK_SINK = "XMfbs"
+
+# The reset switch's on-resistance is 1/gds with rst high, once out and in
+# have settled together.
+RESET_SWITCH = "XMrst"
+SWITCH_FILE = "switch_high.txt"
+SWITCH_MAX_VDS = 5e-3
+
+# cell under each channel instance, where a bare device name is the amplifier's
+BLOCKS = {"xcsa": AMPLIFIER, "xbias": "lonket_bias"}
 QUANTITIES = ("vds", "vdss", "ids", "gm", "gds")
 MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
-# The output is held this far above its rest for the full-scale point, by the
-# main probe's DC value, so the loop still sets every other node.
+# The full-scale point holds out this far above in by a source in series with
+# the feedback device's drain. The feedback device then carries no DC current,
+# so out, the cascode drains and the feedback replica sit where a full-scale
+# pulse puts them, while the loop still sets every other node.
 FULL_SCALE_V = 0.2
+FULL_SCALE_HOLD = {"terminals": [("XMfb", 1, "in", "in_held")], "plus": "in_held", "minus": "in"}
 POINTS = {"rest": 0.0, "full": FULL_SCALE_V}
 
 # The first Newton step of an operating point can meet a singular matrix
@@ -165,10 +237,11 @@ def break_loops(netlist):
     if start is None or end is None:
         raise BenchError(f"no complete .subckt {AMPLIFIER} in the cell netlist")
 
-    # move the broken terminals
+    # move the broken terminals and the feedback device's drain
     body = lines[start + 1:end]
-    for name, spec in BREAKS.items():
-        for instance, terminal, old, new in spec["terminals"]:
+    moves = [(name, spec["terminals"]) for name, spec in BREAKS.items()]
+    for name, terminals in moves + [("full-scale", FULL_SCALE_HOLD["terminals"])]:
+        for instance, terminal, old, new in terminals:
             rows = [row for row, line in enumerate(body)
                     if line.split() and line.split()[0].lower() == instance.lower()]
             if len(rows) != 1:
@@ -184,6 +257,7 @@ def break_loops(netlist):
     for name, spec in BREAKS.items():
         probes.append(f"Vprobe_{name} {spec['amplifier']} {spec['rest']} dc 0 ac 0")
         probes.append(f"Iprobe_{name} 0 {spec['amplifier']} dc 0 ac 0")
+    probes.append(f"Vfull {FULL_SCALE_HOLD['plus']} {FULL_SCALE_HOLD['minus']} dc 0")
     return "\n".join(lines[:start + 1] + body + probes + lines[end:]) + "\n"
 
 
@@ -211,8 +285,24 @@ def result_file(loop, injection):
     return f"{loop}_{injection}.txt"
 
 
-def device_vector(instance, model, quantity):
-    return f"@n.{CHANNEL_PATH}.{instance.lower()}.{MODELS[model]}[{quantity}]"
+def split_label(label):
+    """Return (instance under the channel, device) of a device label such as xbias.XMref."""
+    block, _, device = label.rpartition(".")
+    block = block.lower() or "xcsa"
+    if block not in BLOCKS or not device:
+        raise BenchError(f"device {label!r} is not under a known block")
+    return block, device
+
+
+def device_key(label):
+    """Return the vector prefix of a device label, xmin or xbias_xmref."""
+    block, device = split_label(label)
+    return device.lower() if block == "xcsa" else f"{block}_{device.lower()}"
+
+
+def device_vector(label, model, quantity):
+    block, device = split_label(label)
+    return f"@n.xchan.{block}.{device.lower()}.{MODELS[model]}[{quantity}]"
 
 
 def point_file(point):
@@ -221,22 +311,31 @@ def point_file(point):
 
 def point_lines(devices):
     """Return control lines that write every device's quantities at each operating point."""
-    main_dc = f"@v.{CHANNEL_PATH}.vprobe_main[dc]"
+    hold = f"@v.{CHANNEL_PATH}.vfull[dc]"
     lines = []
     for point, offset in POINTS.items():
-        lines += [f"* {point} point", f"alter {main_dc} = {offset:g}", "op"]
+        lines += [f"* {point} point", f"alter {hold} = {offset:g}", "op"]
         names = []
-        for instance, model in devices.items():
+        for label, model in devices.items():
             for quantity in QUANTITIES:
-                name = f"{instance.lower()}_{quantity}"
-                lines.append(f"let {name} = {device_vector(instance, model, quantity)}")
+                name = f"{device_key(label)}_{quantity}"
+                lines.append(f"let {name} = {device_vector(label, model, quantity)}")
                 names.append(name)
         lines.append(f"wrdata {point_file(point)} " + " ".join(names))
-    lines.append(f"alter {main_dc} = 0")
+    lines.append(f"alter {hold} = 0")
     return lines
 
 
-def control_block(devices):
+def switch_lines(model):
+    """Return control lines that write the reset switch's quantities at the present point."""
+    lines = []
+    for quantity in QUANTITIES:
+        lines.append(f"let {device_key(RESET_SWITCH)}_{quantity} = {device_vector(RESET_SWITCH, model, quantity)}")
+    names = " ".join(f"{device_key(RESET_SWITCH)}_{quantity}" for quantity in QUANTITIES)
+    return lines + [f"wrdata {SWITCH_FILE} {names}"]
+
+
+def control_block(devices, switch_model):
     lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = sorted({vector for name in BREAKS for vector in probe_vectors(name)})
     lines.append("save " + " ".join(saved) + " v(out) v(in)")
@@ -248,6 +347,7 @@ def control_block(devices):
     for loop, name, rst in LOOPS:
         if rst != level:
             lines += ["alter @vrst[dc] = $&rst_high", "op", "wrdata rest_high.txt v(out) v(in)"]
+            lines += switch_lines(switch_model)
             level = rst
         voltage, current = probe_vectors(name)
         vsource = f"@v.{CHANNEL_PATH}.vprobe_{name}[acmag]"
@@ -267,7 +367,7 @@ def control_block(devices):
     return "\n".join(lines)
 
 
-def bench_deck(header, cells, devices, detector="10p", wafer=0.0):
+def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0):
     return f"""Lonket loop gains by Tian's method
 .include {header}
 .include {cells}
@@ -318,7 +418,7 @@ Rwafer wafer_source wafer 1k
 
 Xchan vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
-{control_block(devices)}
+{control_block(devices, switch_model)}
 .end
 """
 
@@ -371,25 +471,34 @@ def check_log(text, accepted=ACCEPTED_SINGULAR_PREFIX):
     return nodes
 
 
-def saturated_devices(netlist):
-    """Return {instance: model} of every device in SATURATED, as the amplifier cell declares it."""
+def cell_devices(netlist):
+    """Return {cell: {instance: model}} of every subcircuit in the netlist, instances in lower case."""
+    cells = {}
     body = None
     for line in netlist.splitlines():
         tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == AMPLIFIER:
-            body = {}
-        elif body is not None and tokens and tokens[0].lower() == ".ends":
-            break
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt":
+            body = cells.setdefault(tokens[1], {})
+        elif tokens and tokens[0].lower() == ".ends":
+            body = None
         elif body is not None and len(tokens) >= 6 and tokens[0][0] in "xX":
             body[tokens[0].lower()] = tokens[5]
-    if body is None:
-        raise BenchError(f"no .subckt {AMPLIFIER} in the cell netlist")
+    return cells
+
+
+def saturated_devices(netlist, labels=SATURATED):
+    """Return {label: model} of every listed device, as its cell declares it."""
+    cells = cell_devices(netlist)
     devices = {}
-    for instance in SATURATED:
-        model = body.get(instance.lower())
+    for label in labels:
+        block, device = split_label(label)
+        cell = BLOCKS[block]
+        if cell not in cells:
+            raise BenchError(f"no .subckt {cell} in the cell netlist")
+        model = cells[cell].get(device.lower())
         if model not in MODELS:
-            raise BenchError(f"{AMPLIFIER} has no MOS instance {instance}")
-        devices[instance] = model
+            raise BenchError(f"{cell} has no MOS instance {device}")
+        devices[label] = model
     return devices
 
 
@@ -416,26 +525,71 @@ def read_points(path):
 
 
 def saturation_margins(table, devices=SATURATED):
-    """Return [(instance, margin, aim)] with margin = vds - vdss in V, for every listed device."""
+    """Return [(label, margin, aim)] with margin = vds - vdss in V, for every listed device."""
     rows = []
-    for instance, aim in devices.items():
-        values = table.get(instance.lower())
+    for label, aim in devices.items():
+        values = table.get(device_key(label))
         if values is None or not all(quantity in values for quantity in QUANTITIES):
-            raise BenchError(f"no complete operating point for {instance}")
-        rows.append((instance, values["vds"] - values["vdss"], aim))
+            raise BenchError(f"no complete operating point for {label}")
+        rows.append((label, values["vds"] - values["vdss"], aim))
     return rows
 
 
 def worst_margin(rows):
-    """Return the smallest margin of [(instance, margin, aim)] rows."""
+    """Return the smallest margin of [(label, margin, aim)] rows."""
     if not rows:
         raise BenchError("no device margins to judge")
     return min(margin for _, margin, _ in rows)
 
 
+def group_margin(rows, group):
+    """Return the smallest margin of the devices in group, each of which must have a row."""
+    margins = {label: margin for label, margin, _ in rows}
+    missing = [label for label in group if label not in margins]
+    if missing or not group:
+        raise BenchError(f"no margin for {', '.join(missing) or 'an empty group'}")
+    return min(margins[label] for label in group)
+
+
+def feedback_currents(tables, sink=FEEDBACK_SINK):
+    """Return the feedback replica's current at rest and at full scale in A, and full over rest."""
+    currents = []
+    for point in POINTS:
+        values = tables.get(point, {}).get(device_key(sink))
+        if values is None or "ids" not in values:
+            raise BenchError(f"no current for {sink} at the {point} point")
+        if not values["ids"] > 0.0:
+            raise BenchError(f"{sink} carries {values['ids']:.3g} A at the {point} point")
+        currents.append(values["ids"])
+    rest, full = currents
+    return rest, full, full / rest
+
+
+def switch_resistance(table, switch=RESET_SWITCH):
+    """Return 1/gds of the closed reset switch in Ohm."""
+    values = table.get(device_key(switch))
+    if values is None or not all(quantity in values for quantity in QUANTITIES):
+        raise BenchError(f"no complete operating point for {switch} with rst high")
+    if abs(values["vds"]) > SWITCH_MAX_VDS:
+        raise BenchError(f"{switch} has {values['vds'] * 1e3:.2f} mV across it with rst high, "
+                         f"so 1/gds is not its on-resistance")
+    if not values["gds"] > 0.0:
+        raise BenchError(f"{switch} has a gds of {values['gds']:.3g} S with rst high")
+    return 1.0 / values["gds"]
+
+
+def loop_summary(figures):
+    """Return the lowest boost crossover over the main loop's, and the lowest margin of every loop."""
+    missing = [loop for loop, _, _ in LOOPS if loop not in figures]
+    if missing:
+        raise BenchError(f"no figures for the {', '.join(missing)} loop")
+    boost = min(figures[loop][1] for loop in BOOST_LOOPS)
+    return boost / figures["main"][1], min(figures[loop][0] for loop, _, _ in LOOPS)
+
+
 def saturation_failures(point, rows):
-    return [f"{instance} out of saturation at the {point} point, Vds {margin * 1e3:+.1f} mV from vdss"
-            for instance, margin, _ in rows if margin < 0.0]
+    return [f"{label} out of saturation at the {point} point, Vds {margin * 1e3:+.1f} mV from vdss"
+            for label, margin, _ in rows if margin < 0.0]
 
 
 def gain_failures(figures, floors=DC_GAIN_FLOORS_DB):
@@ -480,7 +634,15 @@ def loop_gain(folder, loop, name):
     return freq, tian_loop_gain(voltage_v, voltage_i, current_v, current_i)
 
 
+def scaled(value, unit):
+    """Return a current or conductance in micro units, or in nano units under one micro."""
+    if abs(value) >= 1e-6:
+        return f"{value * 1e6:8.3f} u{unit}"
+    return f"{value * 1e9:8.3f} n{unit}"
+
+
 def run(folder):
+    """Simulate the bench in folder; return [(figure, value, format)] and the failures."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not Path(header).is_file():
@@ -491,18 +653,20 @@ def run(folder):
     # write the broken copy and the deck
     text = Path(netlist).read_text()
     devices = saturated_devices(text)
+    switch_model = saturated_devices(text, [RESET_SWITCH])[RESET_SWITCH]
     cells = folder / "loops.spice"
     cells.write_text(break_loops(text) + upper_cells())
     deck = folder / "stability.sp"
     detector = os.environ.get("SIGNOFF_CDET", "10p")
     wafer = float(os.environ.get("SIGNOFF_WAFER", "0"))
-    deck.write_text(bench_deck(header, cells, devices, detector, wafer))
+    deck.write_text(bench_deck(header, cells, devices, switch_model, detector, wafer))
     stale = [result_file(loop, injection) for loop, _, _ in LOOPS for injection in ("voltage", "current")]
-    for name in stale + [point_file(point) for point in POINTS]:
+    for name in stale + [point_file(point) for point in POINTS] + [SWITCH_FILE]:
         (folder / name).unlink(missing_ok=True)
 
     # simulate every injection in one ngspice run
-    print(f"stability: running ngspice on {deck}", file=sys.stderr)
+    print(f"stability: running ngspice on {deck}, detector {detector}, wafer {wafer:g}, "
+          f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}", file=sys.stderr)
     with open(folder / LOG_FILES[0], "w") as output, open(folder / LOG_FILES[1], "w") as errors:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                 stderr=errors).returncode
@@ -518,19 +682,30 @@ def run(folder):
 
     # saturation margins at rest and at full scale
     failures = []
-    worst = math.inf
+    tables = {}
+    margins = {"saturation": [], "output_stack": [], "nano_sink": []}
     for point in POINTS:
-        table = read_points(folder / point_file(point))
+        table = tables[point] = read_points(folder / point_file(point))
         rows = saturation_margins(table)
         print(f"stability: {point} point, Vds minus vdss of each device", file=sys.stderr)
-        for instance, margin, aim in rows:
-            values = table[instance.lower()]
+        for label, margin, aim in rows:
+            values = table[device_key(label)]
             note = "  under its aim" if 0.0 <= margin < aim else ""
-            print(f"stability:   {instance:7s} {margin * 1e3:+7.1f} mV  vds {values['vds']:.3f} V  "
-                  f"id {values['ids'] * 1e6:8.3f} uA  gm/id {values['gm'] / values['ids']:5.1f}  "
-                  f"gds {values['gds'] * 1e6:8.3f} uS{note}", file=sys.stderr)
+            print(f"stability:   {label:13s} {margin * 1e3:+7.1f} mV  vds {values['vds']:.3f} V  "
+                  f"id {scaled(values['ids'], 'A')}  gm/id {values['gm'] / values['ids']:5.1f}  "
+                  f"gds {scaled(values['gds'], 'S')}{note}", file=sys.stderr)
         failures += saturation_failures(point, rows)
-        worst = min(worst, worst_margin(rows))
+        stack, nano = group_margin(rows, OUTPUT_STACK), group_margin(rows, NANO_SINKS)
+        print(f"stability: {point} point, output stack {stack * 1e3:+.1f} mV, nano-ampere sinks "
+              f"{nano * 1e3:+.1f} mV", file=sys.stderr)
+        margins["saturation"].append(worst_margin(rows))
+        margins["output_stack"].append(stack)
+        margins["nano_sink"].append(nano)
+    rest, full, ratio = feedback_currents(tables)
+    print(f"stability: feedback replica {rest * 1e9:.3f} nA at rest, {full * 1e9:.3f} nA at full scale",
+          file=sys.stderr)
+    switch = switch_resistance(read_points(folder / SWITCH_FILE))
+    print(f"stability: reset switch {switch:.2f} Ohm with rst high", file=sys.stderr)
 
     # combine the injections
     figures = {}
@@ -544,21 +719,32 @@ def run(folder):
         print(f"stability: {loop} loop crosses at {ugf / 1e6:.2f} MHz, margin {margin:.1f} deg, "
               f"DC gain {low_db:.1f} dB (floor {DC_GAIN_FLOORS_DB[loop]:g} dB)", file=sys.stderr)
     failures += gain_failures(figures)
-    return figures, worst, failures
+    boost_over_main, worst_pm = loop_summary(figures)
+
+    # figures in print order
+    results = []
+    for loop, (margin, ugf, low_db) in figures.items():
+        results += [(f"{loop}_pm_deg", margin, ".2f"), (f"{loop}_ugf_mhz", ugf / 1e6, ".3f"),
+                    (f"{loop}_dc_db", low_db, ".2f")]
+    results += [("boost_over_main", boost_over_main, ".3f"), ("worst_pm_deg", worst_pm, ".2f")]
+    for group, values in margins.items():
+        results.append((f"{group}_margin_mv", min(values) * 1e3, ".1f"))
+        if group != "saturation":
+            results += [(f"{group}_margin_{point}_mv", value * 1e3, ".1f") for point, value in zip(POINTS, values)]
+    results += [("feedback_rest_na", rest * 1e9, ".3f"), ("feedback_full_na", full * 1e9, ".3f"),
+                ("feedback_full_ratio", ratio, ".4f"), ("reset_switch_ohm", switch, ".2f")]
+    return results, failures
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures, worst, failures = run(folder.resolve())
+        results, failures = run(folder.resolve())
     except (BenchError, ValueError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
-    for loop, (margin, ugf, low_db) in figures.items():
-        print(f"{loop}_pm_deg = {margin:.2f}")
-        print(f"{loop}_ugf_mhz = {ugf / 1e6:.3f}")
-        print(f"{loop}_dc_db = {low_db:.2f}")
-    print(f"saturation_margin_mv = {worst * 1e3:.1f}")
+    for name, value, form in results:
+        print(f"{name} = {value:{form}}")
 
     # a margin counts only where the operating point holds
     for failure in failures:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Stability bench cases"""
 
+import re
 import shutil
 import subprocess
 import sys
@@ -28,7 +29,7 @@ params = {vref = 0.8}
 
 
 def simulate(config, corner):
-    command = ["signoff", "sim", str(config), "stability", "--corner", corner]
+    command = ["signoff", "sim", "-j", "1", "--samples", "0", str(config), "stability", "--corner", corner]
     print("stability cases: running " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, check=False)
     name = Path(config).name.removesuffix(".toml")
@@ -54,14 +55,21 @@ def main():
     crossing = WORK / "crossing.toml"
     crossing.write_text(CROSSING)
 
-    # operating points at fast, where the margins are smallest
-    fast = simulate("signoff/lonket.toml", "fast")
-    origin = "`signoff sim signoff/lonket.toml stability --corner fast`"
-    for point in ("rest", "full"):
-        keep(fast / f"devices_{point}.txt", CASES / f"stability_fast_devices_{point}.txt", origin)
+    # operating points at fast, where the output stack has least margin, and at
+    # slow, where the nano-ampere sinks have least
+    for corner in ("fast", "slow"):
+        folder = simulate("signoff/lonket.toml", corner)
+        origin = f"`signoff sim signoff/lonket.toml stability --corner {corner}`"
+        for point in ("rest", "full"):
+            keep(folder / f"devices_{point}.txt", CASES / f"stability_{corner}_devices_{point}.txt", origin)
+        keep(folder / "switch_high.txt", CASES / f"stability_{corner}_switch_high.txt", origin)
 
-    # logs with accepted singular-matrix notes
+    # logs with accepted singular-matrix notes; keep the old ones if the run
+    # no longer names two nodes in one note, which the log tests need
     cross = simulate(crossing.relative_to(ROOT), "ff_wcs")
+    text = (cross / "stability.log").read_text(errors="replace") + (cross / "stability.err").read_text(errors="replace")
+    if not re.search(r"singular matrix:\s*check nodes \S+ and \S+", text):
+        sys.exit(f"stability cases: {cross} names no singular matrix on two nodes, so the kept logs stay as they are")
     origin = "`signoff sim` of the bench at ff, 1.2 V, 27 C, resistors and capacitors wcs"
     keep(cross / "stability.log", CASES / "stability_ff_wcs.log", origin + ", OSDI debug lines dropped",
          drop_debug=True)

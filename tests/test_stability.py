@@ -153,8 +153,13 @@ def test_probe_vectors_of_unequal_length_fail():
 
 
 CELL = """.subckt lonket_csa vdd vss in out rst
+XMca mir vbncas fold_a vss sg13_lv_nmos w=48u l=0.5u
 XMcb out gn fold_b vss sg13_lv_nmos w=80u l=0.5u
+XMpa xa mir vdd vdd sg13_lv_pmos w=18u l=1u
+XMpb xb mir vdd vdd sg13_lv_pmos w=18u l=1u
+XMpca mir gpa xa xa sg13_lv_pmos w=40u l=0.5u
 XMpcb out gp xb vdd sg13_lv_pmos w=60u l=0.5u
+XMfb in gfb out out sg13_lv_pmos w=10u l=4u
 XCf in out cap_cmim w=73u l=73u
 .ends lonket_csa
 """
@@ -172,11 +177,48 @@ def test_break_moves_terminals_onto_probes():
     assert lines.index("Vprobe_boost_p gp gp_gate dc 0 ac 0") < lines.index(".ends lonket_csa")
 
 
+def test_mirror_and_input_boost_breaks():
+    print("checking the mirror and input-side boost breaks in a small amplifier cell")
+    lines = stability.break_loops(CELL).splitlines()
+
+    # both mirror gates leave mir; the drains that drive it stay
+    assert "XMpa xa mir_gate vdd vdd sg13_lv_pmos w=18u l=1u" in lines
+    assert "XMpb xb mir_gate vdd vdd sg13_lv_pmos w=18u l=1u" in lines
+    assert "XMca mir vbncas fold_a vss sg13_lv_nmos w=48u l=0.5u" in lines
+    assert "XMpca mir gpa_gate xa xa sg13_lv_pmos w=40u l=0.5u" in lines
+    assert "Vprobe_mirror mir mir_gate dc 0 ac 0" in lines
+    assert "Iprobe_mirror 0 mir dc 0 ac 0" in lines
+    assert "Vprobe_boost_pa gpa gpa_gate dc 0 ac 0" in lines
+    assert "Iprobe_boost_pa 0 gpa dc 0 ac 0" in lines
+
+    # the full-scale hold sits in series with the feedback device's drain
+    assert "XMfb in_held gfb out out sg13_lv_pmos w=10u l=4u" in lines
+    assert "Vfull in_held in dc 0" in lines
+
+
+def test_every_probe_is_closed_at_dc():
+    print("checking that every probe and the full-scale hold are 0 V or 0 A at DC")
+    lines = [line.split() for line in stability.break_loops(CELL).splitlines()]
+    sources = [tokens for tokens in lines if tokens and tokens[0][0] in "VI"]
+    assert len(sources) == 2 * len(stability.BREAKS) + 1
+    for tokens in sources:
+        assert tokens[3:5] == ["dc", "0"], " ".join(tokens)
+
+    # one node a break, so each loop opens at one point
+    for name, spec in stability.BREAKS.items():
+        moved = {new for _, _, _, new in spec["terminals"]}
+        assert moved == {spec["rest"]} or moved == {spec["amplifier"]}, name
+
+
 @pytest.mark.parametrize("old, new", [
     ("XMcb out gn", "XMcx out gn"),
     ("XMpcb out gp", "XMpcb out gq"),
     (".ends lonket_csa", "* no end"),
     ("XMcb out gn", "XMcb out gn fold_b vss sg13_lv_nmos\nXMcb out gn"),
+    ("XMpb xb mir", "XMpb xb mirx"),
+    ("XMpa xa mir", "XMpx xa mir"),
+    ("XMpca mir gpa", "XMpca mir gpx"),
+    ("XMfb in gfb", "XMfb inx gfb"),
 ])
 def test_missing_break_point_fails(old, new):
     print(f"checking a cell with {old!r} changed to {new!r}")
@@ -188,10 +230,24 @@ def test_missing_break_point_fails(old, new):
 CASES = Path(__file__).resolve().parent / "cases"
 FAST_REST = CASES / "stability_fast_devices_rest.txt"
 FAST_FULL = CASES / "stability_fast_devices_full.txt"
+SLOW_REST = CASES / "stability_slow_devices_rest.txt"
+SLOW_FULL = CASES / "stability_slow_devices_full.txt"
+SLOW_SWITCH = CASES / "stability_slow_switch_high.txt"
+NETLISTS = Path(__file__).resolve().parent.parent / "netlist"
 
 
 def crossing_log():
     return "\n".join((CASES / name).read_text() for name in ("stability_ff_wcs.log", "stability_ff_wcs.err"))
+
+
+def raw_columns(path):
+    """Return {column: value} of a kept device file, read without the bench's code."""
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {name: float(value) for name, value in zip(lines[0][1:], lines[1][1:])}
+
+
+def cell_text():
+    return (NETLISTS / "lonket_csa.spice").read_text() + (NETLISTS / "lonket_bias.spice").read_text()
 
 
 @pytest.mark.parametrize("path", [FAST_REST, FAST_FULL])
@@ -206,9 +262,53 @@ def test_kept_operating_point_is_saturated(path):
     assert 0.0 < margins["XMcb"] < 0.05 if path is FAST_REST else margins["XMcb"] > 0.1
 
 
+@pytest.mark.parametrize("path", [FAST_REST, SLOW_REST])
+def test_bias_margins_come_from_their_own_columns(path):
+    print(f"checking the bias devices' margins of {path.name} against the raw columns")
+    raw = raw_columns(path)
+    margins = {label: margin for label, margin, _ in stability.saturation_margins(stability.read_points(path))}
+    bias = [label for label in stability.SATURATED if label.startswith("xbias.")]
+    assert len(bias) == 23
+    for label in bias:
+        key = "xbias_" + label.split(".")[1].lower()
+        assert margins[label] == pytest.approx(raw[key + "_vds"] - raw[key + "_vdss"], abs=1e-12)
+
+    # the amplifier and the bias each have an XMref of their own
+    assert margins["XMref"] == pytest.approx(raw["xmref_vds"] - raw["xmref_vdss"], abs=1e-12)
+    assert abs(margins["XMref"] - margins["xbias.XMref"]) > 0.1
+
+
+def test_slow_nano_sinks_fail():
+    print("checking that the slow rest point fails on the sinks under vdss, and on nothing else")
+    raw = raw_columns(SLOW_REST)
+    rows = stability.saturation_margins(stability.read_points(SLOW_REST))
+    expected = sorted(label for label in stability.SATURATED
+                      if raw[stability.device_key(label) + "_vds"] < raw[stability.device_key(label) + "_vdss"])
+    failures = stability.saturation_failures("rest", rows)
+    assert sorted(message.split()[0] for message in failures) == expected == ["XMfbs", "xbias.XMfls"]
+    assert stability.group_margin(rows, stability.NANO_SINKS) == pytest.approx(
+        min(raw["xmfbs_vds"] - raw["xmfbs_vdss"], raw["xbias_xmfls_vds"] - raw["xbias_xmfls_vdss"]), abs=1e-12)
+
+
+@pytest.mark.parametrize("label, key, margin", [("XMfbs", "xmfbs", -0.0708), ("xbias.XMfls", "xbias_xmfls", -0.0564)])
+def test_nano_sink_under_vdss_fails(label, key, margin):
+    print(f"checking the fast rest point with {label} {margin * 1e3:g} mV under vdss")
+    table = stability.read_points(FAST_REST)
+    for values in table.values():
+        values["vds"] = max(values["vds"], values["vdss"] + 0.01)
+    table[key]["vds"] = table[key]["vdss"] + margin
+    rows = stability.saturation_margins(table)
+    assert stability.saturation_failures("rest", rows) == [
+        f"{label} out of saturation at the rest point, Vds {margin * 1e3:+.1f} mV from vdss"]
+    assert stability.group_margin(rows, stability.NANO_SINKS) == pytest.approx(margin)
+    assert stability.group_margin(rows, stability.OUTPUT_STACK) >= 0.01 - 1e-12
+
+
 def test_device_out_of_saturation_fails():
     print("checking the fast rest point with the output cascode's Vds under its vdss")
     table = stability.read_points(FAST_REST)
+    for values in table.values():
+        values["vds"] = max(values["vds"], values["vdss"] + 0.01)
     table["xmcb"]["vds"] = table["xmcb"]["vdss"] - 0.02
     failures = stability.saturation_failures("rest", stability.saturation_margins(table))
     assert len(failures) == 1
@@ -226,11 +326,126 @@ def test_worst_margin_in_both_orders(first, second):
     assert stability.worst_margin(rows) <= 0.01 + 1e-12
 
 
+@pytest.mark.parametrize("group, first, second", [
+    ("OUTPUT_STACK", "xmsb", "xmpb"), ("OUTPUT_STACK", "xmpb", "xmsb"),
+    ("OUTPUT_STACK", "xmcb", "xmpcb"), ("NANO_SINKS", "xmfbs", "xbias_xmfls"),
+    ("NANO_SINKS", "xbias_xmfls", "xmfbs"),
+])
+def test_group_margin_in_both_orders(group, first, second):
+    print(f"checking the {group} margin with {first} at 5 mV and {second} at 2 mV")
+    table = stability.read_points(FAST_REST)
+    for values in table.values():
+        values["vds"] = values["vdss"] + 0.2
+    table[first]["vds"] = table[first]["vdss"] + 0.005
+    table[second]["vds"] = table[second]["vdss"] + 0.002
+    table["xmin"]["vds"] = table["xmin"]["vdss"] + 0.001
+    rows = stability.saturation_margins(table)
+    assert stability.group_margin(rows, getattr(stability, group)) == pytest.approx(0.002)
+    assert stability.worst_margin(rows) == pytest.approx(0.001)
+
+
+def test_group_margin_needs_every_member():
+    print("checking a group whose device has no margin")
+    rows = stability.saturation_margins(stability.read_points(FAST_REST))
+    with pytest.raises(stability.BenchError, match="XMpb"):
+        stability.group_margin([row for row in rows if row[0] != "XMpb"], stability.OUTPUT_STACK)
+
+
 def test_pmos_margin_uses_magnitudes():
     print("checking that a pMOS margin is Vds minus vdss as the model reports them")
     table = stability.read_points(FAST_REST)
     assert table["xmpb"]["vds"] > 0.0 and table["xmpb"]["vdss"] > 0.0
     assert table["xmsb"]["vds"] > 0.0 and table["xmsb"]["vdss"] > 0.0
+    assert table["xbias_xmtp"]["vds"] > 0.0 and table["xbias_xmtp"]["vdss"] > 0.0
+
+
+def test_feedback_currents_from_kept_points():
+    print("checking the feedback replica's current at the slow rest and full-scale points")
+    rest, full = raw_columns(SLOW_REST)["xmfbs_ids"], raw_columns(SLOW_FULL)["xmfbs_ids"]
+    tables = {"rest": stability.read_points(SLOW_REST), "full": stability.read_points(SLOW_FULL)}
+    assert stability.feedback_currents(tables) == pytest.approx((rest, full, full / rest), rel=1e-12)
+
+    # the sink is in triode at rest, so full scale draws far more
+    assert 1e-9 < rest < 2.5e-9 and full / rest > 1.3
+
+
+@pytest.mark.parametrize("rest, full, ratio", [(1.7e-9, 2.97e-9, 1.7470588), (2.97e-9, 1.7e-9, 0.5723906)])
+def test_feedback_ratio_in_both_orders(rest, full, ratio):
+    print(f"checking a replica of {rest * 1e9:g} nA at rest and {full * 1e9:g} nA at full scale")
+    tables = {point: {"xmfbs": {"ids": current}, "xbias_xmfls": {"ids": 5e-9}}
+              for point, current in (("rest", rest), ("full", full))}
+    assert stability.feedback_currents(tables) == pytest.approx((rest, full, ratio), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["no full point", "no device", "no current", "zero current"])
+def test_garbled_feedback_current_fails(case):
+    print(f"checking the feedback replica's current with {case}")
+    tables = {"rest": {"xmfbs": {"ids": 2e-9}}, "full": {"xmfbs": {"ids": 2.1e-9}}}
+    if case == "no full point":
+        del tables["full"]
+    elif case == "no device":
+        tables["full"] = {"xmfbr": {"ids": 2.1e-9}}
+    elif case == "no current":
+        del tables["rest"]["xmfbs"]["ids"]
+    else:
+        tables["rest"]["xmfbs"]["ids"] = 0.0
+    with pytest.raises(stability.BenchError):
+        stability.feedback_currents(tables)
+
+
+def test_switch_resistance_from_kept_point():
+    print("checking the reset switch's on-resistance at the slow point with rst high")
+    raw = raw_columns(SLOW_SWITCH)
+    ohm = stability.switch_resistance(stability.read_points(SLOW_SWITCH))
+    assert ohm == pytest.approx(1.0 / raw["xmrst_gds"], rel=1e-12)
+    assert 40.0 < ohm < 100.0
+    assert abs(raw["xmrst_vds"]) < 1e-3
+
+
+@pytest.mark.parametrize("gds, ohm", [(0.015, 66.6667), (0.0015, 666.667)])
+def test_switch_resistance_known_answer(gds, ohm):
+    print(f"checking a switch with {gds:g} S")
+    values = {"vds": 1e-6, "vdss": 0.2, "ids": 1e-12, "gm": 1e-9, "gds": gds}
+    assert stability.switch_resistance({"xmrst": values}) == pytest.approx(ohm, rel=1e-5)
+
+
+@pytest.mark.parametrize("change", ["open", "negative", "no gds", "no switch", "not closed"])
+def test_garbled_switch_fails(change):
+    print(f"checking a switch point with {change}")
+    values = {"vds": 1e-6, "vdss": 0.2, "ids": 1e-12, "gm": 1e-9, "gds": 0.015}
+    if change == "open":
+        values["gds"] = 0.0
+    elif change == "negative":
+        values["gds"] = -0.015
+    elif change == "no gds":
+        del values["gds"]
+    elif change == "not closed":
+        values["vds"] = -0.02
+    table = {} if change == "no switch" else {"xmrst": values}
+    with pytest.raises(stability.BenchError):
+        stability.switch_resistance(table)
+
+
+def test_deck_holds_full_scale_and_reads_the_closed_switch():
+    print("checking the control lines of the full-scale point and of the switch")
+    lines = stability.control_block(stability.saturated_devices(cell_text()), "sg13_lv_nmos").splitlines()
+    hold = lines.index("alter @v.xchan.xcsa.vfull[dc] = 0.2")
+    assert lines[hold + 1] == "op"
+    assert lines.index("alter @v.xchan.xcsa.vfull[dc] = 0") < min(
+        number for number, line in enumerate(lines) if line.startswith("ac "))
+    assert "let xbias_xmfls_vds = @n.xchan.xbias.xmfls.nsg13_lv_nmos[vds]" in lines
+    assert "let xmfbs_ids = @n.xchan.xcsa.xmfbs.nsg13_lv_nmos[ids]" in lines
+
+    # the switch is read after rst goes high and before the reset loop's runs
+    high = lines.index("alter @vrst[dc] = $&rst_high")
+    switch = lines.index("wrdata switch_high.txt xmrst_vds xmrst_vdss xmrst_ids xmrst_gm xmrst_gds")
+    assert high < switch < lines.index("* reset loop")
+
+
+def test_missing_switch_point_fails(tmp_path):
+    print("checking a missing switch file")
+    with pytest.raises(stability.BenchError):
+        stability.read_points(tmp_path / stability.SWITCH_FILE)
 
 
 @pytest.mark.parametrize("change", ["missing device", "missing quantity", "not a number", "two rows"])
@@ -327,15 +542,91 @@ def test_each_floor_is_its_own(main, boost):
 
 
 def test_missing_loop_fails():
-    print("checking a loop with no figure")
+    print("checking loops with no figure")
     figures = {name: (60.0, 20e6, 80.0) for name in ("main", "boost_n", "boost_p")}
-    assert stability.gain_failures(figures) == ["reset loop has no figure"]
+    assert stability.gain_failures(figures) == [
+        "boost_pa loop has no figure", "mirror loop has no figure", "reset loop has no figure"]
+
+
+@pytest.mark.parametrize("loop, gain, fails", [
+    ("mirror", 35.5, False), ("mirror", 29.8, True), ("boost_pa", 36.9, False), ("boost_pa", 2.2, True),
+])
+def test_new_loop_floors(loop, gain, fails):
+    print(f"checking the {loop} loop at {gain} dB against its floor")
+    figures = {name: (60.0, 20e6, floor + 10.0) for name, floor in stability.DC_GAIN_FLOORS_DB.items()}
+    figures[loop] = (60.0, 20e6, gain)
+    failures = stability.gain_failures(figures)
+    assert [message.split()[0] for message in failures] == ([loop] if fails else [])
+
+
+def six_loops(margins, crossings):
+    names = [loop for loop, _, _ in stability.LOOPS]
+    return {name: (margin, ugf, 40.0) for name, margin, ugf in zip(names, margins, crossings)}
+
+
+@pytest.mark.parametrize("crossings, ratio", [
+    ((16e6, 24e6, 26e6, 30e6, 70e6, 28e6), 1.5),
+    ((16e6, 30e6, 26e6, 20e6, 70e6, 28e6), 1.25),
+    ((20e6, 30e6, 18e6, 26e6, 10e6, 28e6), 0.9),
+])
+def test_boost_over_main(crossings, ratio):
+    print(f"checking the lowest boost crossover over the main loop's, expecting {ratio}")
+    boost_over_main, _ = stability.loop_summary(six_loops((80.0,) * 6, crossings))
+    assert boost_over_main == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("margins, worst", [
+    ((81.0, 78.0, 79.0, 83.0, 52.0, 64.0), 52.0),
+    ((50.0, 78.0, 79.0, 83.0, 52.0, 64.0), 50.0),
+    ((81.0, 78.0, 79.0, 83.0, 62.0, 54.0), 54.0),
+])
+def test_worst_margin_of_every_loop(margins, worst):
+    print(f"checking the lowest margin of six loops, expecting {worst} deg")
+    _, worst_pm = stability.loop_summary(six_loops(margins, (20e6,) * 6))
+    assert worst_pm == worst
+
+
+def test_loop_summary_needs_every_loop():
+    print("checking a summary with the mirror loop missing")
+    figures = six_loops((80.0,) * 6, (20e6,) * 6)
+    del figures["mirror"]
+    with pytest.raises(stability.BenchError, match="mirror"):
+        stability.loop_summary(figures)
 
 
 def test_saturated_devices_need_every_instance():
-    print("checking a cell that lacks a device of the list")
-    cell = Path(__file__).resolve().parent.parent / "netlist" / "lonket_csa.spice"
-    text = cell.read_text()
-    assert set(stability.saturated_devices(text)) == set(stability.SATURATED)
+    print("checking cells that lack a device of the list")
+    text = cell_text()
+    devices = stability.saturated_devices(text)
+    assert set(devices) == set(stability.SATURATED)
+    assert devices["XMin"] == "sg13_lv_pmos" and devices["xbias.XMref"] == "sg13_lv_nmos"
     with pytest.raises(stability.BenchError, match="XMbpla"):
         stability.saturated_devices(text.replace("XMbpla ", "XMbplx ", 1))
+    with pytest.raises(stability.BenchError, match="lonket_bias has no MOS instance XMfls"):
+        stability.saturated_devices(text.replace("XMfls ", "XMflx ", 1))
+    with pytest.raises(stability.BenchError, match="no .subckt lonket_bias"):
+        stability.saturated_devices((NETLISTS / "lonket_csa.spice").read_text())
+
+
+def test_bias_devices_are_probed_under_the_bias():
+    print("checking the vectors of an amplifier and a bias device of one name")
+    assert stability.device_vector("XMref", "sg13_lv_pmos", "vds") == "@n.xchan.xcsa.xmref.nsg13_lv_pmos[vds]"
+    assert stability.device_vector("xbias.XMref", "sg13_lv_nmos", "vds") == \
+        "@n.xchan.xbias.xmref.nsg13_lv_nmos[vds]"
+    assert stability.device_key("xbias.XMref") == "xbias_xmref"
+    with pytest.raises(stability.BenchError):
+        stability.split_label("xtest.XM1")
+
+
+def test_switches_and_pseudo_resistors_are_left_out():
+    print("checking that switches, pseudo-resistors, the inverter and the clamp are not listed")
+    left_out = {"XMfb", "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl"}
+    assert not left_out & set(stability.SATURATED)
+
+    # every other MOS of both cells is listed
+    cells = stability.cell_devices(cell_text())
+    every = {label for cell, prefix in ((stability.AMPLIFIER, ""), ("lonket_bias", "xbias."))
+             for instance, model in cells[cell].items() if model in stability.MODELS
+             for label in [prefix + instance]}
+    listed = {label.lower() for label in stability.SATURATED}
+    assert {label.lower() for label in every} - listed == {label.lower() for label in left_out}
