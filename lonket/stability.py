@@ -92,6 +92,13 @@ DC_GAIN_FLOORS_DB = {
 # xbias.XMfl, which sit near zero Vds; the switches XMrst, XMwaf and
 # xbias.XMsw; the rst_n inverter xbias.XMip, xbias.XMin, which switches rail
 # to rail; and the gn clamp XMcl, which is off in readout.
+#
+# Diodes are left out too, because their Vds is their Vgs by construction. In
+# weak inversion at 85 C that is under vdss (the followers XMfbr and
+# xbias.XMflr carry their nano-ampere current at 20 to 60 mV, xbias.XMod at
+# 50 mV), which sets the ratio of each copy and is measured as the feedback
+# current itself. The sink replica xbias.XMsn with its cascode xbias.XMsc is
+# one such diode, since XMsc's drain sits at the sinks' Vgs.
 SATURATED = {
     # input pair and tail
     "XMin": 0.0, "XMref": 0.0, "XMtail": 0.05,
@@ -104,21 +111,17 @@ SATURATED = {
     "XMbnt": 0.0, "XMbna": 0.0, "XMbnb": 0.0, "XMbnla": 0.0, "XMbnlb": 0.0,
     "XMbp": 0.0, "XMbpl": 0.0, "XMbpa": 0.0, "XMbpla": 0.0,
 
-    # feedback follower and its nano-ampere sink
-    "XMfbr": 0.0, "XMfbs": 0.0,
+    # nano-ampere sink of the feedback follower
+    "XMfbs": 0.0,
 
-    # bias reference, tail and rest reference
-    "xbias.XMrefc": 0.0, "xbias.XMref": 0.0,
-    "xbias.XMtc": 0.0, "xbias.XMtn": 0.0, "xbias.XMtp": 0.0,
-    "xbias.XMrp": 0.0, "xbias.XMrd": 0.0, "xbias.XMrf": 0.0, "xbias.XMrs": 0.0,
+    # bias mirror outputs and cascodes
+    "xbias.XMtc": 0.0, "xbias.XMtn": 0.0,
+    "xbias.XMrp": 0.0, "xbias.XMrf": 0.0, "xbias.XMrs": 0.0,
+    "xbias.XMrf2": 0.0, "xbias.XMns": 0.0, "xbias.XMnp": 0.0,
+    "xbias.XMsp": 0.0, "xbias.XMcp": 0.0,
 
-    # bias cascode, sink and clamp replicas
-    "xbias.XMrf2": 0.0, "xbias.XMns": 0.0, "xbias.XMnp": 0.0, "xbias.XMnc": 0.0,
-    "xbias.XMsp": 0.0, "xbias.XMsc": 0.0, "xbias.XMsn": 0.0,
-    "xbias.XMcp": 0.0, "xbias.XMct": 0.0, "xbias.XMcd": 0.0,
-
-    # nano-ampere bias and the rest filter's follower and sink
-    "xbias.XMop": 0.0, "xbias.XMod": 0.0, "xbias.XMflr": 0.0, "xbias.XMfls": 0.0,
+    # nano-ampere bias and the rest filter's sink
+    "xbias.XMop": 0.0, "xbias.XMfls": 0.0,
 }
 OUTPUT_STACK = ("XMsb", "XMcb", "XMpcb", "XMpb")
 NANO_SINKS = ("XMfbs", "xbias.XMfls")
@@ -440,6 +443,41 @@ def log_text(folder):
     return "\n".join(parts)
 
 
+# Each homotopy that ngspice starts on an operating point, in its order of
+# fallback. A chain is solved when its last method completes. At fast, one
+# mismatch sample left the ladder singular through both gmin methods, and
+# source stepping then solved it.
+HOMOTOPY = (
+    ("dynamic gmin", "Starting dynamic gmin stepping", "Dynamic gmin stepping completed",
+     "Dynamic gmin stepping failed"),
+    ("true gmin", "Starting true gmin stepping", "True gmin stepping completed",
+     "True gmin stepping failed"),
+    ("source stepping", "Starting source stepping", "Source stepping completed",
+     "Source stepping failed"),
+)
+
+
+def homotopy_chains(text):
+    """Return [(methods tried, solved)] for every operating point that needed a homotopy."""
+    chains = []
+    for line in text.splitlines():
+        for name, start, done, failed in HOMOTOPY:
+            last = chains[-1] if chains else None
+            if start in line:
+                if last is None or last["state"] in ("solved", "unsolved"):
+                    chains.append({"methods": [name], "state": "running"})
+                elif last["state"] == "failed":
+                    last["methods"].append(name)
+                    last["state"] = "running"
+                else:
+                    raise BenchError(f"{name} started while {last['methods'][-1]} was running")
+            elif done in line or failed in line:
+                if last is None or last["state"] != "running" or last["methods"][-1] != name:
+                    raise BenchError(f"{name} ended without a start")
+                last["state"] = "solved" if done in line else "failed"
+    return [(tuple(chain["methods"]), chain["state"] == "solved") for chain in chains]
+
+
 def check_log(text, accepted=ACCEPTED_SINGULAR_PREFIX):
     """Fail on an unfinished run, an error, or a singular matrix outside the accepted nodes."""
     if "stability deck done" not in text:
@@ -454,18 +492,18 @@ def check_log(text, accepted=ACCEPTED_SINGULAR_PREFIX):
     others = sorted({node for node in nodes if not node.lower().startswith(accepted.lower())})
     if others:
         raise BenchError(f"singular matrix at {', '.join(others)}, which is not an accepted node")
-    started = text.count("Starting dynamic gmin stepping")
-    completed = text.count("Dynamic gmin stepping completed")
-    if nodes and started == 0:
+    chains = homotopy_chains(text)
+    if nodes and not chains:
         raise BenchError("singular matrix with no gmin stepping after it")
-    if started != completed:
-        raise BenchError(f"gmin stepping started {started} times but completed {completed} times")
+    for methods, solved in chains:
+        if not solved:
+            raise BenchError(f"an operating point was left unsolved after {', then '.join(methods)}")
 
     # anything else that went wrong
     bad = [line.strip() for line in text.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-           or re.search(r"timestep too small|no convergence|gmin stepping failed|"
-                        r"source stepping failed|transient op", line, re.IGNORECASE)]
+           or re.search(r"timestep too small|no convergence|source stepping failed|transient op",
+                        line, re.IGNORECASE)]
     if bad:
         raise BenchError(f"ngspice reported: {bad[0]}")
     return nodes

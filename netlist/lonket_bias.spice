@@ -3,7 +3,7 @@
 
 * reference stack, 5 uA
 XMrefc iref iref vbnref vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode, sets the mirrors' drain voltage
-XMref vbnref vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ 8 um long, so its 1/f is small in every copy
+XMref vbnref vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ 8 um long, so its 1/f is small in every copy; 64 um wide keeps the copies near weak inversion, whose vdss the 0.18 V folding level leaves room for at fast
 
 * tail bias
 XMtc vbtail iref tn vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode
@@ -23,9 +23,9 @@ XMns fold vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.
 XMnp vbncas vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 2.5 uA
 XMnc vbncas vbncas fold vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ density of XMca, so the folding nodes sit at fold
 
-* sink bias through a replica cascode, so the replica sees the folding voltage
+* sink bias through a replica cascode
 XMsp vbsink vbtail vdd vdd sg13_lv_pmos w=40u l=4u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 10 uA; the sinks copy it 17.5 times, and more current here bought little noise for its power
-XMsc vbsink vbncas sfold vss sg13_lv_nmos w=32u l=0.5u ng=2 ad=6.08p as=10.88p pd=32.76u ps=65.36u $ density of XMca
+XMsc vbsink vbncas sfold vss sg13_lv_nmos w=32u l=0.5u ng=2 ad=6.08p as=10.88p pd=32.76u ps=65.36u $ density of XMca; its drain sits at the sinks' Vgs, so at fast it leaves saturation, sfold falls under the folding level and the sinks carry about 2 % more
 XMsn sfold vbsink vss vss sg13_lv_nmos w=28u l=3u ng=2 ad=5.32p as=9.52p pd=28.76u ps=57.36u $ 2 fingers of a sink
 
 * boost clamp gate, one clamp unit on a low diode
@@ -38,9 +38,9 @@ XMop vbnano vbtail vdd vdd sg13_lv_pmos w=1u l=25u ad=0.34p as=0.34p pd=2.68u ps
 XMod vbnano vbnano vss vss sg13_lv_nmos w=10u l=10u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u $ 1 um fingers like the nano-ampere sinks
 
 * rest filter
-XMfl vrest gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ conducts 2.5 nA either way, several times the gate leakage of the reference input
+XMfl vrest gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ n-well on gfl as in the feedback follower, so gfl keeps vdss at slow; conducts 1.5 nA or more at 85 C, three times the reference input's leakage at ff
 XMflr gfl gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfl
-XMfls gfl vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 2.5 nA
+XMfls gfl vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMfbs
 XCfl vrest vss cap_cmim w=230u l=230u $ 80 pF holds the filter noise down
 
 * fast start while rst_n is low

@@ -36,22 +36,23 @@ XMbpl gp vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u
 XMbpa gpa xa vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u $ copy of XMbp on the input side, so xa and xb sit at one level
 XMbpla gpa vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ matches XMbpl
 
-* feedback device and gate follower, 1.9 nA replica
-XMfb in gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ deep weak inversion; 10 um by 4 um gave less noise at 85 C than 20 um by 2 um, and wider or shorter devices more
-XMfbr gfb gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfb; n-well on out keeps Vsg fixed
-XMfbs gfb vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 1.9 nA at fast, 2.2 nA at ss and 85 C, so the replica stays over 1.8 nA when hot
+* feedback device and gate follower, about 1 nA replica
+XMfb in gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ weak inversion; its n-well on gfb forward-biases the source by Vsg, which takes 70 mV off Vsg at slow, while a wider device would leak more than the replica at ff and 85 C
+XMfbr gfb gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfb; same Vsg and well bias, so the large-signal current follows the sink
+XMfbs gfb vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ under 1 nA at every corner, so gfb keeps vdss at slow; XMfb still carries 1.5 to 2.6 nA at large signal at 85 C, three times the input leakage at ff
 
 * feedback capacitor and reset switch
 XCf in out cap_cmim w=73u l=73u $ 8 pF; top plate on in
 XMrst in rst out vss sg13_lv_nmos w=30u l=0.13u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ a third of the first cut's 200 Ohm keeps the pole with the input capacitance far above the reset loop's crossover
 
 * loop compensation
-XCout out outz cap_cmim w=68u l=68u $ 7 pF holds the main and reset loops' crossovers under the nMOS boost loop's and the folding pole
+XCout out outz cap_cmim w=68u l=68u $ 7 pF holds the main loop's crossover under the boost loops' and the folding pole; the reset loop crosses above the nMOS boost loop at fast and leans on the series zero
 XRout outz vss vss rppd w=2u l=4u $ about 550 Ohm, a zero near 40 MHz that lifts the reset loop's margin at ss, -20 C with bcs passives
 XCgn gn gnz cap_cmim w=15.7u l=15.7u $ 0.37 pF, dominant pole of the nMOS boost loop
 XRgn gnz vss vss rppd w=0.5u l=41u $ about 21 kOhm, zero near the boost loop's crossover
 XCgp gp vdd cap_cmim w=16u l=16u $ 0.39 pF puts the pMOS boost loop near 26 MHz
 XCgpa gpa vdd cap_cmim w=16u l=16u $ matches XCgp
+XCmir mir vdd cap_cmim w=14u l=14u $ 0.3 pF takes the mirror's diode loop under the input-side cascode's pole
 
 * wafer-test compensation, clear in readout
 XCwaf out waf cap_cmim w=82u l=82u $ 10 pF holds the reset loop's crossover under the folding pole with a bare pad
