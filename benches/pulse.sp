@@ -65,7 +65,9 @@ meas tran small_base find v(out) at=2.95u
 meas tran small_settled find v(out) at=3.5u
 meas tran small_early find v(out) at=4u
 meas tran small_late find v(out) at=24u
+meas tran small_peak max v(out) from=3u to=3.5u
 let small_gain = (small_settled - small_base) / 0.1 * 1e3
+let small_overshoot_pct = (small_peak - small_settled) / (small_settled - small_base) * 100
 let small_decay_us = 20 / ln((small_early - small_base) / (small_late - small_base))
 
 * full-scale pulse
@@ -86,6 +88,11 @@ let rise_ns = (t90 - t10) * 1e9
 meas tran shaped_peak max v(shaped) from=40u to=45u
 let shaped_peak_mv = shaped_peak * 1e3
 
+* input dip before the loop takes the full-scale charge
+meas tran in_base find v(in) at=39.95u
+meas tran in_low min v(in) from=40u to=40.3u
+let in_dip_mv = (in_base - in_low) * 1e3
+
 let decay_us = small_decay_us
 if full_decay_us < small_decay_us
   let decay_us = full_decay_us
@@ -95,12 +102,14 @@ echo "gain_mv_per_pc = $&gain_mv_per_pc"
 echo "small_gain_mv_per_pc = $&small_gain"
 echo "rise_ns = $&rise_ns"
 echo "overshoot_pct = $&overshoot_pct"
+echo "small_overshoot_pct = $&small_overshoot_pct"
 echo "power_mw = $&power_mw"
 echo "small_decay_us = $&small_decay_us"
 echo "full_decay_us = $&full_decay_us"
 echo "decay_us = $&decay_us"
 echo "rest_out_v = $&small_base"
 echo "shaped_peak_mv = $&shaped_peak_mv"
+echo "in_dip_mv = $&in_dip_mv"
 
 * write both outputs for the datasheet's pulse plot
 let csa = v(out)

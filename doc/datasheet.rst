@@ -47,6 +47,8 @@ in          input        0 pC       1.59 pC    Detector anode, which rests near 
                                                from it in one pulse
 out         output       0.25 V     0.58 V     CSA output into 1 pF, rests at 0.25 to 0.35 V and rises Q/Cf
 rst         input        0 V        vdd        High closes the reset switch across Cf
+wafer       input        0 V        vdd        Static. High at wafer test with a bare pad, where it switches
+                                               about 10 pF onto ``out``, low in readout
 inj         input        0 V        vdd        Low puts the injection capacitor on the DAC output, the rising
                                                edge injects the charge
 b0 to b6    input        0 V        vdd        DAC code, b0 is the LSB
@@ -186,7 +188,7 @@ dac_dnl_lsb             at most 0.5 LSB at 1.08 V              0.122          sl
 dac_inl_lsb             at most 1 LSB at 1.08 V                0.088          slow    extracted
 dac_dnl_stretch_lsb     at most 0.25 LSB at 1.08 V (stretch)   0.122          slow    extracted
 dac_lsb_mv              6.24375 to 6.25625 mV at 1.08 V        6.2483         fast    extracted
-sequence_slope_mv       0.541 to 0.597 mV a code at 1.08 V     0.5741         tt      schematic CSA, extracted DAC
+sequence_slope_mv       0.5712 to 0.5770 mV a code at 1.08 V   0.5741         tt      schematic CSA, extracted DAC
 model_peak_error_pct    at most 2 %                            0.19           tt      model against schematic CSA and
                                                                                       extracted DAC
 logic_failures          0 checks                               0              (RTL)   model, sequencer RTL
@@ -205,6 +207,36 @@ LVS, and keeps the DNL under a 1 % sheet-resistance gradient at 0.006 LSB (limit
 The model's DNL and INL yield over 200 mismatch seeds at 1.08 V is 100 % against the 0.5 LSB and 1 LSB limits and
 against the 0.25 LSB stretch, with the worst seed at 0.175 LSB DNL and 0.087 LSB INL (``make yield``, recorded in
 ``records/yield.md``). The model, its fit and its equations are described in ``doc/model.rst``.
+
+Wafer test and detector range
+-----------------------------
+
+At wafer sort the photomultiplier is not attached, so the input sees a bare pad (0.3 pF) and the 2 pF injection
+capacitor. Set ``wafer`` there, which switches about 10 pF onto ``out`` so that every loop stays stable, and clear it
+in readout. The production test runs the sequence of codes 7 to 127 in that state. Rows of the project's own hold the
+test and the pulse response at both ends of the detector range. The full-scale step slews, which damps its ringing, so
+the 0.1 pC step shows a loop that rings: on the bare pad with ``wafer`` clear it overshoots 20.7 % at slow, where the
+full-scale step overshoots 3.0 %. The rows' figures come from ``signoff sim
+signoff/lonket.toml pulse`` and ``sequence``, run once at each of tt, slow and fast in the state named (for example
+``--at cdet=0.3p --at wafer=1``), not from the signoff run above.
+
+==============================  ==============================================  ==============  ======  ============================
+Row                             Limit                                           Figure          Corner  From
+==============================  ==============================================  ==============  ======  ============================
+wafer_residual_pct              at most 1 % at 1.08 V, bare pad, wafer set      0.0425          fast    schematic CSA, extracted DAC
+wafer_slope_mv                  0.5712 to 0.5770 mV a code, as above            0.57378         fast    schematic CSA, extracted DAC
+wafer_overshoot_pct             at most 5 % after 1.59 pC, bare pad, wafer set  1.21            slow    schematic
+wafer_small_overshoot_pct       at most 5 % after 0.1 pC, bare pad, wafer set   1.37            tt      schematic
+detector22_overshoot_pct        at most 5 % after 1.59 pC, 22 pF                0.235           slow    schematic
+detector22_small_overshoot_pct  at most 5 % after 0.1 pC, 22 pF                 0.332           fast    schematic
+detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  50.50, not met  fast    schematic
+==============================  ==============================================  ==============  ======  ============================
+
+The same runs give the slope on 10 pF as 0.57373 to 0.57413 mV a code, within 0.07 % of the 0.5741 mV that the
+capacitor ratio gives, and the residual as 0.037 to 0.043 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
+46.9 ns at slow, 52.8 ns at tt and 58.3 ns at fast, because of the added capacitance on ``out``, and ``in`` dips by
+138 to 163 mV before the loop takes the charge (80 to 88 mV on 10 pF). On 22 pF it rises in 45.7 to 50.5 ns. The
+charge gain is the same in every state within 0.15 %.
 
 Pile-up rate
 ------------
@@ -247,7 +279,7 @@ The shaper peaks 72.8 mV at tt, 66.3 mV at slow and 80.8 mV at fast, following t
 .. image:: enc_detector.png
    :width: 640
 
-ENC against detector capacitance at tt (``make plot-enc``, the noise bench with its ``cdetector`` parameter). It
+ENC against detector capacitance at tt (``make plot-enc``, the noise bench with its ``cdet`` parameter). It
 rises by about 30 e rms a picofarad, from 586 e rms at 2 pF to 1130 e rms at 20 pF, and at tt the 1000 e rms
 limit holds up to about 16 pF.
 

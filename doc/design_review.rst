@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan, the first transistor landing and the revised plan were each reviewed against the specification. Every finding below is stated as a failing case (the condition, the figure and the limit), with its severity, its fix or the reason for none, and the test or run that covers it. No limit was eased. Where the covering row or part is not built yet, it stands in ``signoff/pending``.
+The plan, the first transistor landing and the revised plan were each reviewed against the specification, and the checks were reviewed under planted slips. Every finding below is stated as a failing case (the condition, the figure and the limit), with its severity, its fix or the reason for none, and the test or run that covers it. No limit was eased. Where the covering row or part is not built yet, it stands in ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -171,3 +171,21 @@ Review of the revised plan
      - minor
      - the model carries the offset from a block simulation, and model and transistors use the same baseline window. The datasheet's pile-up rate is computed from the final feedback current.
      - model_peak_error_pct (pending, the model is not built)
+
+Review of the checks under mutation
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - An injection capacitor 5 % small (1.90 pF, drawn and netlisted alike, so LVS matches) passes every row. sequence_slope_mv was 0.541 to 0.597 mV a code, 5 % wide and centred 0.9 % below the measured 0.574 mV, while the corners move the slope by 0.1 %. The residual stays at 0.04 %.
+     - serious
+     - sequence_slope_mv and wafer_slope_mv hold 0.5712 to 0.5770 mV a code, 0.5 % either side of (Cinj/Cf)(vref/128)/e from the cmim model's area and edge terms, with each correction stated beside the rows. The slip gives 0.5454 to 0.5458 mV a code at tt, slow and fast, 4.5 % under the band.
+     - sequence_slope_mv and its fault inject_cap_small

@@ -18,7 +18,7 @@ LIMIT_E = 1000
 
 
 def where(capacitance_pf):
-    return f"{CORNER} cdetector={capacitance_pf}p"
+    return f"{CORNER} cdet={capacitance_pf}p"
 
 
 def enc_of_run(path, printed):
@@ -32,12 +32,20 @@ def enc_of_run(path, printed):
 
 def line_fit(capacitances_pf, encs):
     """Return the intercept in e and the slope in e/pF of the ENC's line fit."""
-    slope, intercept = np.polyfit(np.asarray(capacitances_pf, dtype=float), np.asarray(encs), 1)
+    capacitances_pf = np.asarray(capacitances_pf, dtype=float)
+    encs = np.asarray(encs, dtype=float)
+
+    # A detector parameter that the bench does not use leaves every run at its
+    # own 10 pF, so require ENC to grow with the capacitance.
+    order = np.argsort(capacitances_pf)
+    if not np.all(np.diff(encs[order]) > 0.0):
+        raise ValueError(f"ENC {encs.tolist()} does not grow with the detector {capacitances_pf.tolist()} pF")
+    slope, intercept = np.polyfit(capacitances_pf, encs, 1)
     return float(intercept), float(slope)
 
 
 def draw(redraw):
-    at = "cdetector=" + ",".join(f"{value}p" for value in CAPACITANCES_PF)
+    at = "cdet=" + ",".join(f"{value}p" for value in CAPACITANCES_PF)
     command = sheet.sim_command(BENCH, OUT, [CORNER], at)
     if not redraw:
         sheet.simulate(NAME, command)

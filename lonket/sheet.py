@@ -92,7 +92,7 @@ def read_values(path):
 
 
 def folder_name(where):
-    """Return the run folder's name of a where column ("tt cdetector=2p" gives tt_cdetector_2p)."""
+    """Return the run folder's name of a where column ("tt cdet=2p" gives tt_cdet_2p)."""
     if not where or not where.strip():
         raise ValueError("empty where")
     return "_".join(where.split()).replace("=", "_")

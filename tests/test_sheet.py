@@ -31,7 +31,7 @@ def run_folder(folder, bench, name):
 
 @pytest.mark.parametrize("where, name", [
     ("tt", "tt"),
-    ("tt cdetector=2p", "tt_cdetector_2p"),
+    ("tt cdet=2p", "tt_cdet_2p"),
     ("tt vdd=1.08 sample 23", "tt_vdd_1.08_sample_23"),
 ])
 def test_folder_name(where, name):
@@ -44,10 +44,10 @@ def test_empty_where_fails():
 
 
 def test_values_are_keyed_by_row_and_where(tmp_path):
-    path = write_values(tmp_path, ["enc_e,tt cdetector=2p,585.71,e rms,schematic",
-                                   "enc_e,tt cdetector=20p,1130.2,e rms,schematic"])
+    path = write_values(tmp_path, ["enc_e,tt cdet=2p,585.71,e rms,schematic",
+                                   "enc_e,tt cdet=20p,1130.2,e rms,schematic"])
     values = sheet.read_values(path)
-    assert values == {("enc_e", "tt cdetector=2p"): 585.71, ("enc_e", "tt cdetector=20p"): 1130.2}
+    assert values == {("enc_e", "tt cdet=2p"): 585.71, ("enc_e", "tt cdet=20p"): 1130.2}
 
 
 @pytest.mark.parametrize("text", [
@@ -152,8 +152,22 @@ def test_line_fit_of_enc():
     assert slope == pytest.approx(30.0)
 
 
+def test_line_fit_takes_the_runs_in_any_order():
+    intercept, slope = plot_enc.line_fit([20, 2, 10], [1120.0, 580.0, 820.0])
+    assert slope == pytest.approx(30.0)
+    assert intercept == pytest.approx(520.0)
+
+
+def test_enc_that_ignores_the_detector_fails():
+    # every run at the bench's own 10 pF, as when --at names a parameter it lacks
+    with pytest.raises(ValueError, match="does not grow"):
+        plot_enc.line_fit([2, 5, 10, 15, 20], [817.1] * 5)
+    with pytest.raises(ValueError, match="does not grow"):
+        plot_enc.line_fit([2, 5, 10], [820.0, 700.0, 580.0])
+
+
 def test_enc_runs_are_named_as_signoff_names_them():
-    assert sheet.folder_name(plot_enc.where(15)) == "tt_cdetector_15p"
+    assert sheet.folder_name(plot_enc.where(15)) == "tt_cdet_15p"
 
 
 # shaper peak residuals

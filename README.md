@@ -23,6 +23,7 @@ The datasheet, `doc/datasheet.rst`, gives every port's levels, the operating con
 | in | input | detector anode, 10 pF |
 | out | output | CSA output, rests near 0.3 V and rises 0.2 V at 1.59 pC |
 | rst | input | closes the reset switch across Cf |
+| wafer | input | static, high at wafer test with a bare pad, where it switches about 10 pF onto `out`, low in readout |
 | inj | input | low puts the injection capacitor on vdac, its rise injects the charge |
 | b0 to b6 | input | DAC code, 12.5 fC a code |
 
@@ -60,10 +61,24 @@ Three rows of the project's own hold what the normalised residual, DNL and INL c
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
 | dac_lsb_mv | 6.24375 to 6.25625 mV at 1.08 V | 6.2483 | fast | extracted |
-| sequence_slope_mv | 0.541 to 0.597 mV a code at 1.08 V | 0.5741 | slow | schematic amplifier, extracted DAC |
+| sequence_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V | 0.57373 | fast | schematic amplifier, extracted DAC |
 | gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Four planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, a mistyped feedback capacitor length by gain_corners, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. It holds one row, the ENC stretch row, which gates nothing and is not met at any corner (best 753 e at slow, 900 e at fast).
+The slope band is 0.5 % either side of (Cinj/Cf)(vref/128)/e = 0.5741 mV, computed from the cmim model's area and edge terms, and `signoff/lonket.toml` states each correction beside the row. Its figure comes from the sequence runs of the next paragraph.
+
+The test at wafer sort runs the same sequence with a bare pad (0.3 pF, the 2 pF injection capacitor still on `in`) and the `wafer` input set, which switches about 10 pF onto `out` so that every loop stays stable. Rows of the project's own hold it, and the pulse at both ends of the detector range. The full-scale step slews, which damps its ringing, so the 0.1 pC step carries the check for a loop that rings. On the bare pad with `wafer` clear it overshoots 20.7 % at slow, where the full-scale step overshoots 3.0 %. The figures below come from `signoff sim signoff/lonket.toml pulse` and `sequence` run once at each of tt, slow and fast with the states named (`--at cdet=0.3p --at wafer=1`, `--at cdet=22p --at wafer=0`), on the channel with its `wafer` port, not from a whole `signoff run`.
+
+| Row | Limit | Figure | Corner | From |
+|---|---|---|---|---|
+| wafer_residual_pct | at most 1 % at 1.08 V, bare pad, wafer set | 0.0425 | fast | schematic amplifier, extracted DAC |
+| wafer_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V, bare pad, wafer set | 0.57378 | fast | schematic amplifier, extracted DAC |
+| wafer_overshoot_pct | at most 5 % after 1.59 pC, bare pad, wafer set | 1.21 | slow | schematic |
+| wafer_small_overshoot_pct | at most 5 % after 0.1 pC, bare pad, wafer set | 1.37 | tt | schematic |
+| detector22_overshoot_pct | at most 5 % after 1.59 pC, 22 pF | 0.235 | slow | schematic |
+| detector22_small_overshoot_pct | at most 5 % after 0.1 pC, 22 pF | 0.332 | fast | schematic |
+| detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 50.50, not met | fast | schematic |
+
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Four planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, a mistyped feedback capacitor length by gain_corners, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). A fifth, an injection capacitor drawn and netlisted at 1.90 pF (`tests/faults/inject_cap_small.patch`), is aimed at sequence_slope_mv. Sequence runs of a patched copy at tt, slow and fast, on 10 pF and on the bare pad with wafer set, gave 0.5454 to 0.5458 mV a code against the band's 0.5712 mV, with LVS matching and the residual at 0.038 to 0.044 %. The whole fault check of `signoff run` has not been run on it. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. It holds two stretch rows, which gate nothing: the ENC stretch row, not met at any corner (best 753 e at slow, 900 e at fast), and the rise on 22 pF, not met at fast (50.50 ns).
 
 The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst` and the drawn block in `doc/layout.rst`.
 
@@ -87,12 +102,12 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | `make layout` | draws `build/layout/lonket_testcharge.gds` from the kit's PCells |
 | `make layout-picture` | remakes `doc/lonket_testcharge.png` from the drawn block |
 | `make plots` | runs the benches for the datasheet's four curves and draws them into `doc/` (about 25 minutes) |
-| `make plot-pulse` | `doc/pulse.png`, the pulse bench at tt, slow and fast (about 14 minutes) |
+| `make plot-pulse` | `doc/pulse.png`, the pulse bench at tt, slow and fast, which signoff also runs on the bare pad and on 22 pF for their rows (about 27 minutes) |
 | `make plot-enc` | `doc/enc_detector.png`, the noise bench at tt on 2 to 20 pF (under a minute) |
-| `make plot-peak` | `doc/peak_code.png`, the sequence bench at tt (about 8 minutes) |
+| `make plot-peak` | `doc/peak_code.png`, the sequence bench at tt, which signoff also runs on the bare pad for its rows (about 10 minutes) |
 | `make plot-dac` | `doc/dac_linearity.png`, the dac bench at tt with its 30 samples (under 2 minutes), and the model's yield from `build/yield/yield.csv` (`YIELD_CSV=` names another file) |
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
-| `make sequence` | the sequence bench at tt |
+| `make sequence` | the sequence bench at tt, on 10 pF and on the bare pad with wafer set |
 | `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners, in `build/flow` (doc/flow.rst) |
 | `make crossings` | pulse, dac, startup, stability and noise once at each crossing corner, outside CI, and writes `records/crossings.md` |
 | `make logic` | the sequencer's logic bench around the channel model and its reset test in Icarus, described in `doc/logic.rst` |
