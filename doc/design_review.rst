@@ -289,10 +289,10 @@ The checks under mutation
      - Fix
      - Covered by
    * - K1
-     - An injection capacitor drawn and netlisted 5 % small (XC1 at 1.90 pF, LVS clean) gives sequence_slope_mv 0.5445, 0.5446 and 0.5442 mV a code at tt, slow and fast against 0.541 to 0.597 mV, and a residual of 0.038 %. The band is 5 % wide and centred 0.9 % under the measured 0.574 mV, while the corners spread the slope by 0.1 %.
+     - An injection capacitor 5 % small (1.90 pF, drawn and netlisted alike, so LVS matches) passes every row. sequence_slope_mv was 0.541 to 0.597 mV a code, 5 % wide and centred 0.9 % below the measured 0.574 mV, while the corners move the slope by 0.1 %. The residual stays at 0.04 %.
      - serious
-     - sequence_slope_mv narrowed to the spread of the capacitor ratio and the droop, and centred on the computed slope
-     - sequence_slope_mv and a planted fault with the injection capacitor 5 % small
+     - sequence_slope_mv and wafer_slope_mv hold 0.5712 to 0.5770 mV a code, 0.5 % either side of (Cinj/Cf)(vref/128)/e from the cmim model's area and edge terms, with each correction stated beside the rows. The slip gives 0.5454 to 0.5458 mV a code at tt, slow and fast, 4.5 % under the band.
+     - sequence_slope_mv and its fault inject_cap_small
    * - K2
      - A reset switch ten times weaker (XMrst 3 um wide rather than 30 um, about 670 Ohm) gives reset_pm_deg 62.0 degrees at tt and 59.3 degrees at fast, and the pulse and start-up benches do not change.
      - serious
