@@ -198,6 +198,9 @@ flow_hold_slack_ns      at least 0 ns                          0.115          fa
 flow_route_violations   0                                      0                      routed sequencer
 ======================  =====================================  =============  ======  ======================================
 
+power_mw is the current of vdd alone, with the 5 uA reference current fed by the bench from its own source. If you
+draw the reference from vdd as well, it adds 6 uW at 1.2 V, which makes 0.490 mW at tt.
+
 The ENC is an estimate from .noise weighted by the CR-RC response, because ngspice's devices are silent in a
 transient. The flow's slacks are the worst of its slow and fast library corners with a 5 % derate at 2 MHz
 (``doc/flow.rst``). The test-charge generator passes the kit's DRC deck with no violation, matches its schematic in
@@ -232,6 +235,12 @@ detector22_small_overshoot_pct  at most 5 % after 0.1 pC, 22 pF                 
 detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  50.50, not met  fast    schematic
 ==============================  ==============================================  ==============  ======  ============================
 
+Readout with ``wafer`` clear keeps every loop at 55 degrees or more from a detector of 8 pF up at tt, slow and fast
+(55.9 degrees at slow on 8 pF, 55.05 degrees on 7 pF, 52.1 degrees on 6 pF, where the reset loop is the lowest;
+``signoff sim signoff/lonket.toml stability --at cdet=4p,5p,6p,7p,8p`` at each corner). Set ``wafer`` whenever the input
+holds less than 8 pF, and always at wafer sort. With it set, every loop keeps 61 degrees or more from the bare pad to
+8 pF (same runs), so it can also stay set on a small detector, at the cost of the slower rise below.
+
 The same runs give the slope on 10 pF as 0.57373 to 0.57413 mV a code, within 0.07 % of the 0.5741 mV that the
 capacitor ratio gives, and the residual as 0.037 to 0.043 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
 46.9 ns at slow, 52.8 ns at tt and 58.3 ns at fast, because of the added capacitance on ``out``, and ``in`` dips by
@@ -241,8 +250,8 @@ charge gain is the same in every state within 0.15 %.
 Pile-up rate
 ------------
 
-At large signals the feedback device carries a near-constant current I_f, the replica current of its gate follower
-(the replica branch carries about 1.9 nA). A step of charge Q then returns to rest in about
+At large signals the feedback device carries a near-constant current I_f, set by the replica current of its gate
+follower. A step of charge Q then returns to rest in about
 
     t_return = Q / I_f
 
@@ -251,18 +260,25 @@ f Q exceeds I_f. The highest sustained rate is
 
     f_max = I_f / Q
 
-The model bench fits the large-step slope of the output after a full-scale pulse at each corner and prints I_f and
-f_max for 1.59 pC (same signoff run):
+which is also the largest average anode current that the channel carries before its output leaves its range. The
+pulse bench reads I_f from the output's slope over the 20 us after a full-scale pulse, as Cf times the slope
+(``signoff sim signoff/lonket.toml pulse`` at each corner):
 
-======  ====================  =================  ==================
-Corner  I_f                   t_return, 1.59 pC  f_max, 1.59 pC
-======  ====================  =================  ==================
-tt      2.31 nA               0.69 ms            1.45 kHz
-slow    2.97 nA               0.54 ms            1.87 kHz
-fast    2.83 nA               0.56 ms            1.78 kHz
-======  ====================  =================  ==================
+======  =======  =================  ==================
+Corner  I_f      t_return, 1.59 pC  f_max, 1.59 pC
+======  =======  =================  ==================
+tt      1.08 nA  1.47 ms            0.68 kHz
+slow    1.04 nA  1.53 ms            0.65 kHz
+fast    2.61 nA  0.61 ms            1.64 kHz
+======  =======  =================  ==================
 
-I_f, taken from the output's slope, is above the 1.9 nA of the replica branch. For events smaller than full scale, f_max grows as 1/Q.
+The follower's sink is saturated at every corner, so I_f no longer grows with the amplitude. The stability bench
+reads the sink's current with the output at full scale within 4 to 6 % of its current at rest (feedback_full_ratio
+1.048 at tt, 1.060 at slow and 1.038 at fast). What remains is the follower's own diode, which at 85 C carries its
+current at a Vsg of only a few UT, so I_f at fast is about three times the sink's 0.81 nA, and the small-signal
+decay constant (264 us at tt, 230 us at slow, 123 us at fast) follows I_f rather than the sink. For events smaller
+than full scale, f_max grows as 1/Q. The model bench fits I_f in the same way and prints it with f_max in every
+signoff run.
 
 Curves
 ------
@@ -279,9 +295,9 @@ The shaper peaks 72.8 mV at tt, 66.3 mV at slow and 80.8 mV at fast, following t
 .. image:: enc_detector.png
    :width: 640
 
-ENC against detector capacitance at tt (``make plot-enc``, the noise bench with its ``cdet`` parameter). It
-rises by about 30 e rms a picofarad, from 586 e rms at 2 pF to 1130 e rms at 20 pF, and at tt the 1000 e rms
-limit holds up to about 16 pF.
+ENC against detector capacitance at tt from 8 pF, the smallest detector on which readout is stable with ``wafer``
+clear, to 22 pF (``make plot-enc``, the noise bench with its ``cdet`` parameter). It rises by about 32 e rms a
+picofarad, from 724 e rms at 8 pF to 1170 e rms at 22 pF, and at tt the 1000 e rms limit holds up to about 16 pF.
 
 .. image:: peak_code.png
    :width: 640

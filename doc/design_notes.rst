@@ -148,3 +148,27 @@ The small and full steps were read 0.5 us and 0.3 us after their pulses, so the 
 Shaper peak read high at a 50 ns time step
 ------------------------------------------
 With the transient step limited to 50 ns, one strobe of the channel model at code 127 peaked 0.089 mV higher than the same strobe at 5 ns, which is 0.12 % (a deck of the model and the shaper with PWL sources on rst and inj). Gear integration of the CR-RC shaper reads high at that step. The logic bench, whose peak tolerance is 0.143 mV, limits its step to 20 ns, where the same strobe is 0.016 mV high and a 60 us cut of the bench runs about 10 % longer.
+
+Loops unstable with a bare pad
+------------------------------
+With the detector replaced by a 0.3 pF pad, as at wafer test, the reset loop had 22 degrees at tt and the main loop 53 degrees (``signoff sim signoff/lonket.toml stability --corner tt --at cdet=0.3p``). Both loops were compensated by the load at ``out``, and most of that load was the input capacitance seen through Cf or the reset switch. A static port ``wafer`` now switches 10 pF of cap_cmim onto ``out`` through a 4 um by 0.13 um nMOS whose on-resistance gives the series zero. With it set, the bare pad gives 66 to 78 degrees on the reset loop and 73 to 85 degrees on the main loop at tt, slow and fast. The switch's source is on vss, so its resistance does not move with ``out``, and with ``wafer`` clear the capacitor floats behind the open switch. Readout without the compensation is stable from a 10 pF detector up (at 5 pF the reset loop had about 50 degrees at tt).
+
+Nano-ampere sinks in triode at slow
+-----------------------------------
+The feedback follower's sink XMfbs had 24 mV across it at slow against a vdss of 95 mV, and the rest filter's sink XMfls 38 mV (``signoff sim signoff/lonket.toml stability --corner slow``). Each follower's Vsg was 0.28 V at ss and -20 C on an output resting at 0.31 V, while at ff and 85 C it was only 66 mV. The sink's current then grew with ``out`` during a pulse, from 1.7 nA at rest to about 2.9 nA at full scale, so the decay depended on amplitude. Widening the follower alone does not mend it. A device 20 times wider left 90 mV at slow, but its Vsg at fast fell to 5 mV, where the diode-connected replica no longer sets the feedback device's current and XMfb carries its own zero-Vgs leakage (4.6 nA with a 40 um device, against 2.8 nA before). The followers' n-wells now sit on their gate nodes, so each source is forward-biased by its own Vsg, which takes about 40 mV off Vsg at slow and little at fast. Together with 24 um wide followers and sinks of 0.5 um by 100 um, which carry 0.8 to 1.0 nA, the sinks keep 7 mV over vdss at slow and about 100 mV at tt. The feedback device then carries 1.0 to 1.1 nA at large signal at tt and slow and 2.6 nA at fast (pulse bench), against an input leakage of 0.07, 0.19 and 0.52 nA. The forward-biased junctions carry under a picoampere at 85 C.
+
+Mirror's diode loop at 50 degrees
+---------------------------------
+Once the stability bench broke the mirror's diode loop at both gates, it crossed at 70 to 76 MHz with 50 to 54 degrees at tt, slow and fast, against the input-side cascode's node and its boost amplifier. A 0.3 pF cmim from ``mir`` to vdd brings it to 57 to 60 degrees on the 10 pF detector and 58 to 59 degrees on the bare pad. It takes about 3 degrees from the reset loop, which keeps 61 degrees at fast and 57 degrees at ss with bcs passives at -20 C.
+
+Bias mirrors out of saturation at fast
+--------------------------------------
+With the saturation check extended to the bias generator, the fold replica's current source XMns had 21 mV less than vdss at fast, on the 0.18 V folding level. Its reference diode XMref and every copy on ``vbnref`` are now four times wider at the same length and ratio, which moves them toward weak inversion. XMns keeps 8 mV at fast. The sink replica's cascode XMsc cannot be saturated, because its drain sits at the sinks' Vgs (about 0.24 V at fast) and its source at the folding level, so XMsc and XMsn count as one diode and are left out of the check with the other diodes.
+
+Gmin stepping failed in one mismatch sample
+-------------------------------------------
+Sample 9 at fast met a singular matrix on a ladder node in which dynamic and true gmin stepping both failed, and source stepping solved it. The stability bench took any failed gmin stepping as a broken run. It now follows each operating point's chain of homotopies and fails only where the last method does not complete.
+
+Planted sink slip no longer reached ENC
+---------------------------------------
+The planted fault that dropped a digit from the feedback sink's length no longer applied to the new sink, and a ten times shorter sink carries only about three times the current. The fault now widens the sink ten times (0.5 um typed as 5 um), which takes the decay to 29 us at fast and 13 us at slow, under the 50 us of decay_us (``signoff sim`` of the pulse bench on a patched copy).

@@ -249,6 +249,7 @@ def arguments(argv):
     parser.add_argument("--corner", action="append", choices=[crossing.name for crossing in CROSSINGS],
                         help="run this crossing only (repeat for more)")
     parser.add_argument("--bench", action="append", choices=BENCHES, help="run this bench only (repeat for more)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="benches run at a time, one ngspice thread each")
     parser.add_argument("--config", default=CONFIG, help="configuration that the crossings include")
     parser.add_argument("--work", type=Path, default=WORK, help="folder of the runs")
     return parser.parse_args(argv)
@@ -273,7 +274,7 @@ def main(argv=None):
 
     # run every bench at every crossing, two at a time
     jobs = [(crossing, bench) for crossing in crossings for bench in benches]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
         futures = {(crossing.name, bench): pool.submit(run, crossing, bench, bench_rows[bench], work)
                    for crossing, bench in jobs}
     results = {key: {result.row: result for result in future.result()} for key, future in futures.items()}

@@ -12,7 +12,7 @@ CORNER = "tt"
 OUT = sheet.WORK / "enc_detector"
 PNG = "doc/enc_detector.png"
 ROW = "enc_e"
-CAPACITANCES_PF = (2, 5, 10, 15, 20)
+CAPACITANCES_PF = (8, 10, 15, 20, 22)
 SPECIFIED_PF = 10
 LIMIT_E = 1000
 

@@ -459,12 +459,18 @@ HOMOTOPY = (
 
 def homotopy_chains(text):
     """Return [(methods tried, solved)] for every operating point that needed a homotopy."""
+    order = [name for name, _, _, _ in HOMOTOPY]
     chains = []
-    for line in text.splitlines():
+    for line in text.lower().splitlines():
         for name, start, done, failed in HOMOTOPY:
+            start, done, failed = start.lower(), done.lower(), failed.lower()
             last = chains[-1] if chains else None
             if start in line:
-                if last is None or last["state"] in ("solved", "unsolved"):
+                # a method earlier in the fallback order begins the next operating point
+                if last is None or last["state"] in ("solved", "unsolved") or (
+                        last["state"] == "failed" and order.index(name) <= order.index(last["methods"][-1])):
+                    if last is not None and last["state"] == "failed":
+                        last["state"] = "unsolved"
                     chains.append({"methods": [name], "state": "running"})
                 elif last["state"] == "failed":
                     last["methods"].append(name)

@@ -13,7 +13,8 @@ WORK = ROOT / "build" / "cases"
 COMMAND = "make stability-cases"
 
 # ff at 27 C with the resistors at their high corner, where the DAC ladder's
-# singular-matrix notes name two nodes at once
+# singular-matrix notes named two nodes at once. The present circuit meets no
+# singular matrix there, so the committed logs stay.
 CROSSING = """include = "signoff/lonket.toml"
 
 [[corner]]

@@ -268,26 +268,35 @@ def test_bias_margins_come_from_their_own_columns(path):
     raw = raw_columns(path)
     margins = {label: margin for label, margin, _ in stability.saturation_margins(stability.read_points(path))}
     bias = [label for label in stability.SATURATED if label.startswith("xbias.")]
-    assert len(bias) == 23
+    assert len(bias) == 12
     for label in bias:
         key = "xbias_" + label.split(".")[1].lower()
         assert margins[label] == pytest.approx(raw[key + "_vds"] - raw[key + "_vdss"], abs=1e-12)
 
-    # the amplifier and the bias each have an XMref of their own
+    # only the listed bias devices are kept
+    assert {name.rsplit("_", 1)[0] for name in raw if name.startswith("xbias_")} == \
+        {stability.device_key(label) for label in bias}
+
+    # the left-out bias XMref stays unread
     assert margins["XMref"] == pytest.approx(raw["xmref_vds"] - raw["xmref_vdss"], abs=1e-12)
-    assert abs(margins["XMref"] - margins["xbias.XMref"]) > 0.1
+    with pytest.raises(stability.BenchError, match="xbias.XMref"):
+        stability.saturation_margins(stability.read_points(path), {"XMref": 0.0, "xbias.XMref": 0.0})
 
 
-def test_slow_nano_sinks_fail():
-    print("checking that the slow rest point fails on the sinks under vdss, and on nothing else")
+def test_slow_nano_sinks_hold_least_margin():
+    print("checking that the slow rest point is saturated, with the nano-ampere sinks nearest vdss")
     raw = raw_columns(SLOW_REST)
     rows = stability.saturation_margins(stability.read_points(SLOW_REST))
-    expected = sorted(label for label in stability.SATURATED
-                      if raw[stability.device_key(label) + "_vds"] < raw[stability.device_key(label) + "_vdss"])
-    failures = stability.saturation_failures("rest", rows)
-    assert sorted(message.split()[0] for message in failures) == expected == ["XMfbs", "xbias.XMfls"]
-    assert stability.group_margin(rows, stability.NANO_SINKS) == pytest.approx(
+    under = sorted(label for label in stability.SATURATED
+                   if raw[stability.device_key(label) + "_vds"] < raw[stability.device_key(label) + "_vdss"])
+    assert stability.saturation_failures("rest", rows) == [] and under == []
+
+    # sinks nearest their edge
+    nano = stability.group_margin(rows, stability.NANO_SINKS)
+    assert nano == pytest.approx(
         min(raw["xmfbs_vds"] - raw["xmfbs_vdss"], raw["xbias_xmfls_vds"] - raw["xbias_xmfls_vdss"]), abs=1e-12)
+    assert stability.worst_margin(rows) == nano
+    assert 0.0 < nano < 0.02
 
 
 @pytest.mark.parametrize("label, key, margin", [("XMfbs", "xmfbs", -0.0708), ("xbias.XMfls", "xbias_xmfls", -0.0564)])
@@ -356,7 +365,7 @@ def test_pmos_margin_uses_magnitudes():
     table = stability.read_points(FAST_REST)
     assert table["xmpb"]["vds"] > 0.0 and table["xmpb"]["vdss"] > 0.0
     assert table["xmsb"]["vds"] > 0.0 and table["xmsb"]["vdss"] > 0.0
-    assert table["xbias_xmtp"]["vds"] > 0.0 and table["xbias_xmtp"]["vdss"] > 0.0
+    assert table["xbias_xmsp"]["vds"] > 0.0 and table["xbias_xmsp"]["vdss"] > 0.0
 
 
 def test_feedback_currents_from_kept_points():
@@ -365,8 +374,8 @@ def test_feedback_currents_from_kept_points():
     tables = {"rest": stability.read_points(SLOW_REST), "full": stability.read_points(SLOW_FULL)}
     assert stability.feedback_currents(tables) == pytest.approx((rest, full, full / rest), rel=1e-12)
 
-    # the sink is in triode at rest, so full scale draws far more
-    assert 1e-9 < rest < 2.5e-9 and full / rest > 1.3
+    # the sink is saturated at rest, so full scale draws only a few per cent more
+    assert 0.5e-9 < rest < 1e-9 and 1.0 < full / rest < 1.1
 
 
 @pytest.mark.parametrize("rest, full, ratio", [(1.7e-9, 2.97e-9, 1.7470588), (2.97e-9, 1.7e-9, 0.5723906)])
@@ -506,13 +515,112 @@ def test_second_node_of_a_note_counts():
 
 @pytest.mark.parametrize("old, new, message", [
     ("check node xchan.xtest.xdac.m6", "check", "name their node"),
-    ("Dynamic gmin stepping completed", "Dynamic gmin stepping failed", "gmin stepping"),
     ("stability deck done", "", "did not finish"),
 ])
 def test_broken_log_fails(old, new, message):
     print(f"checking the crossing log with {old!r} changed")
     with pytest.raises(stability.BenchError, match=message):
         stability.check_log(crossing_log().replace(old, new, 1))
+
+
+# homotopy notes as ngspice 45 prints them
+DYNAMIC_DONE = "Note: Dynamic gmin stepping completed"
+DYNAMIC_FAILED = "Warning: Dynamic gmin stepping failed"
+TRUE_START = "Note: Starting true gmin stepping"
+TRUE_DONE = "Note: True gmin stepping completed"
+TRUE_FAILED = "Warning: True gmin stepping failed"
+SOURCE_START = "Note: Starting source stepping"
+SOURCE_DONE = "Note: Source stepping completed"
+SOURCE_FAILED = "Warning: source stepping failed"
+KEPT_CHAINS = 12
+
+
+def with_fallback(lines, where="first"):
+    """Return the crossing log with the first or last dynamic gmin completion replaced by lines."""
+    text = crossing_log()
+    assert text.count(DYNAMIC_DONE) == KEPT_CHAINS
+    if where == "first":
+        return text.replace(DYNAMIC_DONE, "\n".join(lines), 1)
+    head, _, tail = text.rpartition(DYNAMIC_DONE)
+    return head + "\n".join(lines) + tail
+
+
+def test_kept_chains_are_solved_by_dynamic_gmin():
+    print("checking the homotopy chains of the kept crossing log")
+    assert stability.homotopy_chains(crossing_log()) == [(("dynamic gmin",), True)] * KEPT_CHAINS
+
+
+@pytest.mark.parametrize("lines, methods", [
+    ((DYNAMIC_FAILED, TRUE_START, TRUE_DONE), ("dynamic gmin", "true gmin")),
+    ((DYNAMIC_FAILED, TRUE_START, TRUE_FAILED, SOURCE_START, SOURCE_DONE),
+     ("dynamic gmin", "true gmin", "source stepping")),
+])
+def test_fallback_that_completes_passes(lines, methods):
+    print(f"checking an operating point solved after {', then '.join(methods)}")
+    text = with_fallback(lines)
+    chains = stability.homotopy_chains(text)
+    assert chains[0] == (methods, True)
+    assert chains[1:] == [(("dynamic gmin",), True)] * (KEPT_CHAINS - 1)
+    assert set(stability.check_log(text)) == {"xchan.xtest.xdac.m6", "xchan.xtest.xdac.n2"}
+
+
+# ngspice's spelling, then the one HOMOTOPY names
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("failed", [SOURCE_FAILED, "Warning: Source stepping failed"])
+def test_failed_source_stepping_fails(failed, where):
+    print(f"checking {failed!r} at the {where} operating point that needed a homotopy")
+    text = with_fallback((DYNAMIC_FAILED, TRUE_START, TRUE_FAILED, SOURCE_START, failed), where)
+    with pytest.raises(stability.BenchError, match="(?i)source stepping"):
+        stability.check_log(text)
+
+
+def test_unsolved_last_chain_is_reported():
+    print("checking the chains when source stepping fails at the last operating point")
+    text = with_fallback((DYNAMIC_FAILED, TRUE_START, TRUE_FAILED, SOURCE_START, SOURCE_FAILED), "last")
+    chains = stability.homotopy_chains(text)
+    assert chains[-1] == (("dynamic gmin", "true gmin", "source stepping"), False)
+    assert chains[:-1] == [(("dynamic gmin",), True)] * (KEPT_CHAINS - 1)
+
+
+@pytest.mark.parametrize("lines, methods", [
+    ((DYNAMIC_FAILED,), "dynamic gmin"),
+    ((DYNAMIC_FAILED, TRUE_START, TRUE_FAILED), "dynamic gmin, then true gmin"),
+])
+def test_chain_ending_on_a_failure_fails(lines, methods):
+    print(f"checking a log whose last operating point stops after {methods} failed")
+    text = with_fallback(lines, "last")
+    assert stability.homotopy_chains(text)[-1][1] is False
+    with pytest.raises(stability.BenchError, match=f"left unsolved after {methods}$"):
+        stability.check_log(text)
+
+
+def test_failed_dynamic_gmin_with_no_fallback_fails():
+    print("checking a log whose first operating point is given up after dynamic gmin stepping failed")
+    with pytest.raises(stability.BenchError):
+        stability.check_log(with_fallback((DYNAMIC_FAILED,)))
+
+
+@pytest.mark.parametrize("case", ["dynamic gmin", "true gmin", "source stepping"])
+def test_completion_without_start_fails(case):
+    print(f"checking a log where {case} completes without starting")
+    if case == "dynamic gmin":
+        text = crossing_log().replace("Note: Starting dynamic gmin stepping", "", 1)
+    elif case == "true gmin":
+        text = with_fallback((DYNAMIC_DONE, TRUE_DONE))
+    else:
+        text = with_fallback((DYNAMIC_FAILED, SOURCE_DONE))
+    with pytest.raises(stability.BenchError, match=f"{case} ended without a start"):
+        stability.homotopy_chains(text)
+    with pytest.raises(stability.BenchError, match=f"{case} ended without a start"):
+        stability.check_log(text)
+
+
+def test_singular_matrix_without_homotopy_fails():
+    print("checking a log with singular matrices and no homotopy after them")
+    text = "\n".join(line for line in crossing_log().splitlines() if "stepping" not in line)
+    assert "singular matrix" in text and stability.homotopy_chains(text) == []
+    with pytest.raises(stability.BenchError, match="singular matrix with no gmin stepping"):
+        stability.check_log(text)
 
 
 def test_clean_log_names_no_node():
@@ -599,7 +707,7 @@ def test_saturated_devices_need_every_instance():
     text = cell_text()
     devices = stability.saturated_devices(text)
     assert set(devices) == set(stability.SATURATED)
-    assert devices["XMin"] == "sg13_lv_pmos" and devices["xbias.XMref"] == "sg13_lv_nmos"
+    assert devices["XMin"] == "sg13_lv_pmos" and devices["xbias.XMns"] == "sg13_lv_nmos"
     with pytest.raises(stability.BenchError, match="XMbpla"):
         stability.saturated_devices(text.replace("XMbpla ", "XMbplx ", 1))
     with pytest.raises(stability.BenchError, match="lonket_bias has no MOS instance XMfls"):
@@ -618,9 +726,14 @@ def test_bias_devices_are_probed_under_the_bias():
         stability.split_label("xtest.XM1")
 
 
+SWITCHES_AND_RESISTORS = {"XMfb", "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl"}
+DIODES = {"XMfbr", "xbias.XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMrd",
+          "xbias.XMnc", "xbias.XMct", "xbias.XMcd", "xbias.XMsn", "xbias.XMsc"}
+
+
 def test_switches_and_pseudo_resistors_are_left_out():
-    print("checking that switches, pseudo-resistors, the inverter and the clamp are not listed")
-    left_out = {"XMfb", "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl"}
+    print("checking that switches, pseudo-resistors, the inverter, the clamp and the diodes are not listed")
+    left_out = SWITCHES_AND_RESISTORS | DIODES
     assert not left_out & set(stability.SATURATED)
 
     # every other MOS of both cells is listed
@@ -630,3 +743,22 @@ def test_switches_and_pseudo_resistors_are_left_out():
              for label in [prefix + instance]}
     listed = {label.lower() for label in stability.SATURATED}
     assert {label.lower() for label in every} - listed == {label.lower() for label in left_out}
+
+
+def test_left_out_diodes_are_diodes():
+    print("checking that every diode left out has its drain on its gate, or on its sink's gate")
+    cells = {}
+    for line in cell_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            cell = tokens[1]
+        elif tokens and tokens[0].startswith("XM"):
+            cells[(cell, tokens[0])] = tokens[1:4]
+    for label in sorted(DIODES - {"xbias.XMsn", "xbias.XMsc"}):
+        block, device = stability.split_label(label)
+        drain, gate, _ = cells[(stability.BLOCKS[block], device)]
+        assert drain == gate, label
+
+    # the sink replica and its cascode form one diode
+    cascode, sink = cells[("lonket_bias", "XMsc")], cells[("lonket_bias", "XMsn")]
+    assert cascode[2] == sink[0] and cascode[0] == sink[1]
