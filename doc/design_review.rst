@@ -193,12 +193,12 @@ Review of the built channel
      - At fast the boosted output cascode XMcb is 4.8 mV over vdss and the sinks 17 and 21 mV, and XMsa is 5.3 mV over vdss at ff, 1.08 V, 85 C. Over 30 mismatch samples XMcb falls below vdss in 4 at fast and XMsa in 2 at ff, 1.08 V, 85 C, and no row ran the amplifier's operating point under mismatch.
      - moderate
      - every device of the output stack must stay at or above vdss in each of 30 mismatch samples at every corner
-     - the stability bench's saturation check over 30 mismatch samples at every corner and crossing
+     - saturation_samples_mv, the stability bench's saturation check over 30 mismatch samples at tt, slow and fast
    * - M3
      - At slow the feedback follower's replica sink XMfbs has 24 mV across it against a vdss of 95 mV (14.6 mV at tt), and the rest filter's XMfls 37 mV against 94 mV. The replica carries 1.7 nA at rest and the feedback device 2.97 nA at large signal, so the decay and the pile-up rate depend on the amplitude and the rest level.
      - moderate
-     - the nano-ampere replica sinks are held to the same saturation check as the output stack, and the datasheet states the amplitude dependence (M6)
-     - the stability bench's saturation check over 30 mismatch samples, which covers the replica sinks, and decay_us after a small and a full-scale pulse
+     - the followers' n-wells on their gate nodes, 24 um wide followers and 0.5 um by 100 um sinks keep both sinks saturated at every corner, which the same saturation check holds; the datasheet states what remains of the amplitude dependence
+     - saturation_samples_mv, which covers the replica sinks, the stability bench's feedback_full_ratio, and decay_us after a small and a full-scale pulse
    * - M4
      - The stability bench broke neither the input-side pMOS boost loop (gpa, 82.8 to 84.1 degrees) nor the mirror's diode loop (2.5 dB of DC gain, 50 to 52 degrees), so a change that made either unstable would pass.
      - moderate
@@ -213,7 +213,7 @@ Review of the built channel
      - XCout's comment puts the reset loop's crossover under the nMOS boost loop's, which it is not. XMsc's comment says the sink replica sees the folding voltage, but at fast the sinks carry 2.4 % more than designed and the cascode branch 20.5 uA rather than 15 uA. The README gives the charge slope at slow and the datasheet at tt. The datasheet's ENC curve from 2 to 20 pF implies use at 2 pF, where the channel without the wafer compensation is not stable, and its pile-up rate does not name the feedback current behind it.
      - minor
      - comments and documents corrected, each figure with the run that gives it, and the power stated with the reference current drawn from vdd
-     - the corrected comments in ``netlist/lonket_csa.spice``, ``README.md`` and ``doc/datasheet.rst``
+     - the corrected comments in ``netlist/lonket_csa.spice`` and ``netlist/lonket_bias.spice``, ``README.md`` and ``doc/datasheet.rst``
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -4,7 +4,7 @@ Lonket is a photomultiplier readout channel, delivered as IP on IHP SG13G2 (sg13
 
 ```
  iref 5 uA -> lonket_bias --bias bus--> lonket_csa --> out (to a 1 us CR-RC shaper)
-                                          ^ in
+                                          ^ in    ^ wafer (10 pF on out at wafer test)
  vref 0.8 V -> lonket_dac -> lonket_inject (2 pF) -+
  clk, rst_n, test -> lonket_sequencer -> code[6:0], rst, inj
 ```
@@ -78,7 +78,7 @@ The test at wafer sort runs the same sequence with a bare pad (0.3 pF, the 2 pF 
 | detector22_small_overshoot_pct | at most 5 % after 0.1 pC, 22 pF | 0.332 | fast | schematic |
 | detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 50.50, not met | fast | schematic |
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Four planted faults are caught: a dropped digit in the feedback replica's sink by enc_e, a mistyped feedback capacitor length by gain_corners, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb (0.087 LSB). A fifth, an injection capacitor drawn and netlisted at 1.90 pF (`tests/faults/inject_cap_small.patch`), is aimed at sequence_slope_mv. Sequence runs of a patched copy at tt, slow and fast, on 10 pF and on the bare pad with wafer set, gave 0.5454 to 0.5458 mV a code against the band's 0.5712 mV, with LVS matching and the residual at 0.038 to 0.044 %. The whole fault check of `signoff run` has not been run on it. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. It holds two stretch rows, which gate nothing: the ENC stretch row, not met at any corner (best 753 e at slow, 900 e at fast), and the rise on 22 pF, not met at fast (50.50 ns).
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Six planted faults are aimed at short benches: a feedback replica sink ten times too wide at decay_us, a mistyped feedback capacitor length at gain_corners, a reset switch ten times narrower at reset_switch_ohm, an injection capacitor drawn and netlisted at 1.90 pF at sequence_slope_mv, a reset that opens on the edge where inj rises at logic_failures, and an MSB unit out of centroid order at gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. It holds two stretch rows, which gate nothing: the ENC stretch row, not met at any corner (best 753 e at slow, 900 e at fast), and the rise on 22 pF, not met at fast (50.50 ns).
 
 The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst` and the drawn block in `doc/layout.rst`.
 
@@ -103,7 +103,7 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | `make layout-picture` | remakes `doc/lonket_testcharge.png` from the drawn block |
 | `make plots` | runs the benches for the datasheet's four curves and draws them into `doc/` (about 25 minutes) |
 | `make plot-pulse` | `doc/pulse.png`, the pulse bench at tt, slow and fast, which signoff also runs on the bare pad and on 22 pF for their rows (about 27 minutes) |
-| `make plot-enc` | `doc/enc_detector.png`, the noise bench at tt on 2 to 20 pF (under a minute) |
+| `make plot-enc` | `doc/enc_detector.png`, the noise bench at tt on 8 to 22 pF, where readout is stable with wafer clear (about 13 minutes) |
 | `make plot-peak` | `doc/peak_code.png`, the sequence bench at tt, which signoff also runs on the bare pad for its rows (about 10 minutes) |
 | `make plot-dac` | `doc/dac_linearity.png`, the dac bench at tt with its 30 samples (under 2 minutes), and the model's yield from `build/yield/yield.csv` (`YIELD_CSV=` names another file) |
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
