@@ -172,3 +172,7 @@ Sample 9 at fast met a singular matrix on a ladder node in which dynamic and tru
 Planted sink slip no longer reached ENC
 ---------------------------------------
 The planted fault that dropped a digit from the feedback sink's length no longer applied to the new sink, and a ten times shorter sink carries only about three times the current. The fault now widens the sink ten times (0.5 um typed as 5 um), which takes the decay to 29 us at fast and 13 us at slow, under the 50 us of decay_us (``signoff sim`` of the pulse bench on a patched copy).
+
+Reset-high point left to a transient operating point
+----------------------------------------------------
+In the first whole signoff run on the final netlists, slow sample 13 of saturation_samples_mv gave no figure: with rst high, dynamic gmin, true gmin and source stepping all failed, and ngspice fell back to a transient operating point, which the stability bench refuses. With XMfbr's well moved back to ``out`` on a copy of that deck the point solved, so the forward-biased follower wells are what Newton finds hard there. Iteration limits and more gmin or source steps did not help. A 10 TOhm shunt on every node (``.option rshunt=1e13`` in the stability deck), 0.1 pA at 1 V, solves it, and the nominal margins at slow came out the same to the printed digit (``signoff sim signoff/lonket.toml stability --corner slow``, all 30 samples).

@@ -377,6 +377,11 @@ def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0):
 .param cdet={detector} wafer={wafer:g}
 .csparam rst_high={{vdd}}
 
+* A 10 TOhm shunt on every node, 0.1 pA at 1 V against the nano-ampere sinks, lets
+* Newton solve the reset-high point at slow, where the forward-biased follower
+* wells left one mismatch sample to a transient operating point.
+.option rshunt=1e13
+
 * supply through package and bond wire, decoupled on the board
 Vsupply vdd_source 0 {{vdd}}
 Rsupply vdd_source vdd_board 0.5
