@@ -161,8 +161,9 @@ steps of 15 with two strobes each (the sequence bench) take 18 strobes, 252 us, 
 Results
 -------
 
-Every figure below comes from one run of ``signoff run signoff/lonket.toml`` on this release, which ended with every
-row met (the whole CI run, ``bash .ci/run`` in a fresh clone, repeats it). Each is the worst over tt, slow and fast,
+Every figure below comes from one run of ``signoff run signoff/lonket.toml`` in a fresh clone (``bash .ci/run``). It
+met every row but one mismatch sample of saturation_samples_mv, which the stability deck's node shunt has mended since
+(README). Each is the worst over tt, slow and fast,
 or at the corner that its row names. The From column says which netlist gave it: the schematic (the CSA and the bias
 generator, with estimated wire loads), the extracted layout (the drawn test-charge generator), the Verilog-A model or
 the sequencer's RTL and routed layout. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows gate
@@ -171,25 +172,25 @@ nothing.
 ======================  =====================================  =============  ======  ======================================
 Row                     Limit                                  Figure         Corner  From
 ======================  =====================================  =============  ======  ======================================
-gain_typ                118.75 to 131.25 mV/pC                 124.6          tt      schematic
-gain_corners            106.25 to 143.75 mV/pC                 138.5          fast    schematic
-rise_ns                 at most 50 ns                          39.9           fast    schematic
-decay_us                at least 50 us                         101.5          fast    schematic
-power_mw                at most 0.5 mW                         0.484          tt      schematic
-enc_e                   at most 1000 e rms                     900            fast    schematic, .noise estimate
-enc_stretch_e           at most 700 e rms (stretch)            900, not met   fast    schematic, .noise estimate
-phase_margin_deg        at least 55 deg                        79.0           fast    schematic
-reset_pm_deg            at least 55 deg                        64.4           fast    schematic
-boost_n_pm_deg          at least 55 deg                        66.55          slow    schematic
-boost_p_pm_deg          at least 55 deg                        77.9           fast    schematic
+gain_typ                118.75 to 131.25 mV/pC                 124.42         tt      schematic
+gain_corners            106.25 to 143.75 mV/pC                 138.15         fast    schematic
+rise_ns                 at most 50 ns                          39.84          fast    schematic
+decay_us                at least 50 us                         123.0          fast    schematic
+power_mw                at most 0.5 mW                         0.4855         tt      schematic
+enc_e                   at most 1000 e rms                     890.7          fast    schematic, .noise estimate
+enc_stretch_e           at most 700 e rms (stretch)            891, not met   fast    schematic, .noise estimate
+phase_margin_deg        at least 55 deg                        76.38          fast    schematic
+reset_pm_deg            at least 55 deg                        61.07          fast    schematic
+boost_n_pm_deg          at least 55 deg                        65.57          slow    schematic
+boost_p_pm_deg          at least 55 deg                        77.43          fast    schematic
 startup_rest_v          0.25 to 0.35 V                         0.321          fast    schematic
-residual_pct            at most 1 % at 1.08 V                  0.045          fast    schematic CSA, extracted DAC
+residual_pct            at most 1 % at 1.08 V                  0.033          fast    schematic CSA, extracted DAC
 dac_dnl_lsb             at most 0.5 LSB at 1.08 V              0.122          slow    extracted
 dac_inl_lsb             at most 1 LSB at 1.08 V                0.088          slow    extracted
 dac_dnl_stretch_lsb     at most 0.25 LSB at 1.08 V (stretch)   0.122          slow    extracted
 dac_lsb_mv              6.24375 to 6.25625 mV at 1.08 V        6.2483         fast    extracted
-sequence_slope_mv       0.5712 to 0.5770 mV a code at 1.08 V   0.5741         tt      schematic CSA, extracted DAC
-model_peak_error_pct    at most 2 %                            0.19           tt      model against schematic CSA and
+sequence_slope_mv       0.5712 to 0.5770 mV a code at 1.08 V   0.57251        fast    schematic CSA, extracted DAC
+model_peak_error_pct    at most 2 %                            0.21           slow    model against schematic CSA and
                                                                                       extracted DAC
 logic_failures          0 checks                               0              (RTL)   model, sequencer RTL
 logic_unknown_outputs   0 outputs                              0              (RTL)   sequencer RTL in Icarus
@@ -199,7 +200,7 @@ flow_route_violations   0                                      0                
 ======================  =====================================  =============  ======  ======================================
 
 power_mw is the current of vdd alone, with the 5 uA reference current fed by the bench from its own source. If you
-draw the reference from vdd as well, it adds 6 uW at 1.2 V, which makes 0.490 mW at tt.
+draw the reference from vdd as well, it adds 6 uW at 1.2 V, which makes 0.491 mW at tt.
 
 The ENC is an estimate from .noise weighted by the CR-RC response, because ngspice's devices are silent in a
 transient. The flow's slacks are the worst of its slow and fast library corners with a 5 % derate at 2 MHz
@@ -277,8 +278,9 @@ reads the sink's current with the output at full scale within 4 to 6 % of its cu
 1.048 at tt, 1.060 at slow and 1.038 at fast). What remains is the follower's own diode, which at 85 C carries its
 current at a Vsg of only a few UT, so I_f at fast is about three times the sink's 0.81 nA, and the small-signal
 decay constant (264 us at tt, 230 us at slow, 123 us at fast) follows I_f rather than the sink. For events smaller
-than full scale, f_max grows as 1/Q. The model bench fits I_f in the same way and prints it with f_max in every
-signoff run.
+than full scale, f_max grows as 1/Q. The model bench fits I_f to its own decay law and prints it with f_max in every
+signoff run. In the fresh-clone run of the Results it gave 1.09, 1.15 and 2.37 nA at tt, slow and fast, so f_max for
+1.59 pC is 0.69, 0.73 and 1.49 kHz.
 
 Curves
 ------
