@@ -179,4 +179,4 @@ In the first whole signoff run on the final netlists, slow sample 13 of saturati
 
 Crossovers of the boost loops and the folding pole
 --------------------------------------------------
-Each boost loop crosses above the main loop in every state, though at fast with the bare pad only just. On the 10 pF detector the main loop crosses at 14.1 MHz at fast to 19.4 MHz at slow, the nMOS boost loop at 18.4 to 39.4 MHz, and both pMOS boost loops at 25 to 27 MHz, so the lowest boost crossover is 1.30 to 1.53 times the main one (boost_over_main). On the bare pad with ``wafer`` set the main loop crosses at 17.0 to 21.0 MHz and the ratio falls to 1.07 at fast and 1.21 to 1.27 elsewhere, and on 22 pF it is 2.1 to 2.4. The reset loop crosses at 24 to 34 MHz on 10 pF, above the nMOS boost loop at fast, and keeps 61 degrees there through the series zero of the output capacitor. The folding node carries about 1.3 pF against the output cascode's gm of 0.44 mS at fast and 0.52 mS at slow (stability bench's operating point), which puts the folding pole near 54 to 63 MHz. All crossovers are from ``signoff sim signoff/lonket.toml stability`` at tt, slow and fast in each state.
+Each boost loop crosses above the main loop in every state, though at fast with the bare pad only just. On the 10 pF detector the main loop crosses at 14.1 MHz at fast to 19.4 MHz at slow, the nMOS boost loop at 18.4 to 39.4 MHz, and both pMOS boost loops at 25 to 27 MHz, so the lowest boost crossover is 1.33 to 1.53 times the main one (boost_over_main). On the bare pad with ``wafer`` set the main loop crosses at 17.0 to 21.0 MHz and the ratio falls to 1.09 at fast and 1.26 to 1.27 elsewhere, and on 22 pF it is 2.08 to 2.40. The reset loop crosses at 24 to 34 MHz on 10 pF, above the nMOS boost loop at fast, and keeps 61 degrees there through the series zero of the output capacitor. The folding node carries about 1.3 pF against the output cascode's gm of 0.44 mS at fast and 0.52 mS at slow (stability bench's operating point), which puts the folding pole near 54 to 63 MHz. All crossovers are from ``signoff sim signoff/lonket.toml stability`` at tt, slow and fast in each state.
