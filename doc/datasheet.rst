@@ -220,33 +220,34 @@ capacitor. Set ``wafer`` there, which switches about 10 pF onto ``out`` so that 
 in readout. The production test runs the sequence of codes 7 to 127 in that state. Rows of the project's own hold the
 test and the pulse response at both ends of the detector range. The full-scale step slews, which damps its ringing, so
 the 0.1 pC step shows a loop that rings: on the bare pad with ``wafer`` clear it overshoots 20.7 % at slow, where the
-full-scale step overshoots 3.0 %. The rows' figures come from ``signoff sim
-signoff/lonket.toml pulse`` and ``sequence``, run once at each of tt, slow and fast in the state named (for example
-``--at cdet=0.3p --at wafer=1``), not from the signoff run above.
+full-scale step overshoots 3.0 % (``signoff sim signoff/lonket.toml pulse --corner slow --at cdet=0.3p --at wafer=0``,
+run on the channel before its follower change). The rows' figures come from the fresh-clone signoff run of the
+Results.
 
 ==============================  ==============================================  ==============  ======  ============================
 Row                             Limit                                           Figure          Corner  From
 ==============================  ==============================================  ==============  ======  ============================
-wafer_residual_pct              at most 1 % at 1.08 V, bare pad, wafer set      0.0425          fast    schematic CSA, extracted DAC
-wafer_slope_mv                  0.5712 to 0.5770 mV a code, as above            0.57378         fast    schematic CSA, extracted DAC
-wafer_overshoot_pct             at most 5 % after 1.59 pC, bare pad, wafer set  1.21            slow    schematic
-wafer_small_overshoot_pct       at most 5 % after 0.1 pC, bare pad, wafer set   1.37            tt      schematic
-detector22_overshoot_pct        at most 5 % after 1.59 pC, 22 pF                0.235           slow    schematic
-detector22_small_overshoot_pct  at most 5 % after 0.1 pC, 22 pF                 0.332           fast    schematic
-detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  50.50, not met  fast    schematic
+wafer_residual_pct              at most 1 % at 1.08 V, bare pad, wafer set      0.0285          fast    schematic CSA, extracted DAC
+wafer_slope_mv                  0.5712 to 0.5770 mV a code, as above            0.57259         fast    schematic CSA, extracted DAC
+wafer_overshoot_pct             at most 5 % after 1.59 pC, bare pad, wafer set  1.45            slow    schematic
+wafer_small_overshoot_pct       at most 5 % after 0.1 pC, bare pad, wafer set   1.57            fast    schematic
+detector22_overshoot_pct        at most 5 % after 1.59 pC, 22 pF                0.300           slow    schematic
+detector22_small_overshoot_pct  at most 5 % after 0.1 pC, 22 pF                 0.306           fast    schematic
+detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  50.18, not met  fast    schematic
 ==============================  ==============================================  ==============  ======  ============================
+
+The same run gives the slope on 10 pF as 0.57251 to 0.57336 mV a code, within 0.3 % of the 0.5741 mV that the
+capacitor ratio gives, and the residual as 0.016 to 0.033 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
+45.9 ns at slow, 52.0 ns at tt and 58.4 ns at fast, because of the added capacitance on ``out``, and ``in`` dips by
+141 to 164 mV before the loop takes the charge (82 to 89 mV on 10 pF). On 22 pF it rises in 44.4 to 50.2 ns. The
+rise time over the detector range is therefore 33 to 40 ns on 10 pF and at most 50.2 ns on 22 pF with ``wafer``
+clear, and at most 58.4 ns with ``wafer`` set. The charge gain is the same in every state within 0.15 %.
 
 Readout with ``wafer`` clear keeps every loop at 55 degrees or more from a detector of 8 pF up at tt, slow and fast
 (55.9 degrees at slow on 8 pF, 55.05 degrees on 7 pF, 52.1 degrees on 6 pF, where the reset loop is the lowest;
 ``signoff sim signoff/lonket.toml stability --at cdet=4p,5p,6p,7p,8p`` at each corner). Set ``wafer`` whenever the input
 holds less than 8 pF, and always at wafer sort. With it set, every loop keeps 61 degrees or more from the bare pad to
-8 pF (same runs), so it can also stay set on a small detector, at the cost of the slower rise below.
-
-The same runs give the slope on 10 pF as 0.57373 to 0.57413 mV a code, within 0.07 % of the 0.5741 mV that the
-capacitor ratio gives, and the residual as 0.037 to 0.043 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
-46.9 ns at slow, 52.8 ns at tt and 58.3 ns at fast, because of the added capacitance on ``out``, and ``in`` dips by
-138 to 163 mV before the loop takes the charge (80 to 88 mV on 10 pF). On 22 pF it rises in 45.7 to 50.5 ns. The
-charge gain is the same in every state within 0.15 %.
+8 pF (same runs), so it can also stay set on a small detector, at the cost of the slower rise above.
 
 Pile-up rate
 ------------
