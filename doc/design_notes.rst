@@ -180,3 +180,33 @@ In the first whole signoff run on the final netlists, slow sample 13 of saturati
 Crossovers of the boost loops and the folding pole
 --------------------------------------------------
 Each boost loop crosses above the main loop in every state, though at fast with the bare pad only just. On the 10 pF detector the main loop crosses at 14.1 MHz at fast to 19.4 MHz at slow, the nMOS boost loop at 18.4 to 39.4 MHz, and both pMOS boost loops at 25 to 27 MHz, so the lowest boost crossover is 1.33 to 1.53 times the main one (boost_over_main). On the bare pad with ``wafer`` set the main loop crosses at 17.0 to 21.0 MHz and the ratio falls to 1.09 at fast and 1.26 to 1.27 elsewhere, and on 22 pF it is 2.08 to 2.40. The reset loop crosses at 24 to 34 MHz on 10 pF, above the nMOS boost loop at fast, and keeps 61 degrees there through the series zero of the output capacitor. The folding node carries about 1.3 pF against the output cascode's gm of 0.44 mS at fast and 0.52 mS at slow (stability bench's operating point), which puts the folding pole near 54 to 63 MHz. All crossovers are from ``signoff sim signoff/lonket.toml stability`` at tt, slow and fast in each state.
+
+ENC margin at the hot crossing with wcs passives
+------------------------------------------------
+enc_margin_e holds 950 e at tt, slow and fast, so that up to 0.5 pF of drawn input wiring leaves enc_e met. At the crossing of ff transistors with wcs passives at 1.08 V and 85 C it is still missed. Each figure below is ``enc_e`` from ``signoff sim`` of the noise bench on the crossings configuration, with the feedback device's large-signal current from the pulse bench at ff, 1.08 V and 85 C, where the input leaks 0.50 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ENC at ff, wcs, 1.08 V, 85 C
+     - Feedback current at ff, 85 C
+   * - before
+     - signed-off channel
+     - 970 e
+     - about 2.8 nA
+   * - 1
+     - follower wells on their gates, 24 um followers, 0.5 um by 100 um sinks (kept)
+     - 961 e
+     - 2.5 nA
+   * - 2
+     - feedback device 12 um, half its replica
+     - 942.5 e
+     - 1.40 nA
+   * - 3
+     - feedback device 18 um, three quarters of its replica
+     - 952.2 e
+     - 1.87 nA
+
+At 85 C on ff transistors the feedback device's share is its own shot noise, about 4qI, and its current is set by its zero-Vgs leakage more than by the replica, so only a narrower feedback device lowers it. Attempt 2 meets 950 e but carries only 2.8 times the input's leakage at ff and 85 C, against the three times that the rest level needs, and moves the rest at ff and -20 C down by 8 mV. Attempt 3 keeps the three times (3.7) but misses by 2 e. The other shares there (the pair 721 e at its capacitance optimum, the sinks 406 e at the gm/ID that the headroom at 85 C needs, and the boost amplifier 288 e) cost supply current, of which 12 uA is left under the 0.5 mW limit. The design keeps attempt 1, which also keeps the pile-up rate highest, and the crossing figure stands in ``signoff/pending``.
