@@ -210,3 +210,7 @@ enc_margin_e holds 950 e at tt, slow and fast, so that up to 0.5 pF of drawn inp
      - 1.87 nA
 
 At 85 C on ff transistors the feedback device's share is its own shot noise, about 4qI, and its current is set by its zero-Vgs leakage more than by the replica, so only a narrower feedback device lowers it. Attempt 2 meets 950 e but carries only 2.8 times the input's leakage at ff and 85 C, against the three times that the rest level needs, and moves the rest at ff and -20 C down by 8 mV. Attempt 3 keeps the three times (3.7) but misses by 2 e. The other shares there (the pair 721 e at its capacitance optimum, the sinks 406 e at the gm/ID that the headroom at 85 C needs, and the boost amplifier 288 e) cost supply current, of which 12 uA is left under the 0.5 mW limit. The design keeps attempt 1, which also keeps the pile-up rate highest, and the crossing figure stands in ``signoff/pending``.
+
+Tail source at vdss at the hot crossings
+----------------------------------------
+The first crossings run of the final amplifier held the stability bench's 30 samples at each crossing too, and at ff transistors, 1.08 V and 85 C the tail bias source xbias.XMtn fell under vdss in 9 of 30 samples (1.2 mV over it without mismatch). Its drain sat at the reference diode's own Vgs, because the cascode diode XMrefc matched the cascode XMtc. XMrefc is now half as wide, which lifts the cascode's gate and gives XMtn 65 mV at the hot crossings. Saturated, XMtn carried 3 % more and the rest level at ff with wcs passives rose to 0.350 V, so XMtn is 63 um wide against XMref's 64 um. The rest there is then 0.344 V (startup bench) and the supply power at tt 0.487 mW (pulse bench).

@@ -2,12 +2,12 @@
 .subckt lonket_bias vdd vss iref rst_n vrest vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * reference stack, 5 uA
-XMrefc iref iref vbnref vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode, sets the mirrors' drain voltage
+XMrefc iref iref vbnref vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cascode diode, half the width of XMtc, so the tail source XMtn sits above vdss when hot
 XMref vbnref vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ 8 um long, so its 1/f is small in every copy; 64 um wide keeps the copies near weak inversion, whose vdss the 0.18 V folding level leaves room for at fast
 
 * tail bias
 XMtc vbtail iref tn vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode
-XMtn tn vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ copies 5 uA
+XMtn tn vbnref vss vss sg13_lv_nmos w=63u l=8u ng=8 ad=11.97p as=14.33p pd=66.01u ps=82.54u $ copies 5 uA; 1 um narrower than XMref, because it sits saturated and XMref at its own Vgs
 XMtp vbtail vbtail vdd vdd sg13_lv_pmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ one finger of the tail, 5 uA
 
 * rest reference, 2.5 uA branches
