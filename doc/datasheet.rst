@@ -161,9 +161,8 @@ steps of 15 with two strobes each (the sequence bench) take 18 strobes, 252 us, 
 Results
 -------
 
-Every figure below comes from one run of ``signoff run signoff/lonket.toml`` in a fresh clone (``bash .ci/run``). It
-met every row but one mismatch sample of saturation_samples_mv, which the stability deck's node shunt has mended since
-(README). Each is the worst over tt, slow and fast,
+Every figure below comes from one run of ``signoff run signoff/lonket.toml`` in a fresh clone (``bash .ci/run``), which
+ended with every row met. Each is the worst over tt, slow and fast,
 or at the corner that its row names. The From column says which netlist gave it: the schematic (the CSA and the bias
 generator, with estimated wire loads), the extracted layout (the drawn test-charge generator), the Verilog-A model or
 the sequencer's RTL and routed layout. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows gate
@@ -173,18 +172,18 @@ nothing.
 Row                     Limit                                  Figure         Corner  From
 ======================  =====================================  =============  ======  ======================================
 gain_typ                118.75 to 131.25 mV/pC                 124.42         tt      schematic
-gain_corners            106.25 to 143.75 mV/pC                 138.15         fast    schematic
-rise_ns                 at most 50 ns                          39.84          fast    schematic
-decay_us                at least 50 us                         123.0          fast    schematic
-power_mw                at most 0.5 mW                         0.4855         tt      schematic
-enc_e                   at most 1000 e rms                     890.7          fast    schematic, .noise estimate
-enc_stretch_e           at most 700 e rms (stretch)            891, not met   fast    schematic, .noise estimate
-phase_margin_deg        at least 55 deg                        76.38          fast    schematic
-reset_pm_deg            at least 55 deg                        61.07          fast    schematic
-boost_n_pm_deg          at least 55 deg                        65.57          slow    schematic
-boost_p_pm_deg          at least 55 deg                        77.43          fast    schematic
-startup_rest_v          0.25 to 0.35 V                         0.321          fast    schematic
-residual_pct            at most 1 % at 1.08 V                  0.033          fast    schematic CSA, extracted DAC
+gain_corners            106.25 to 143.75 mV/pC                 138.16         fast    schematic
+rise_ns                 at most 50 ns                          39.18          fast    schematic
+decay_us                at least 50 us                         122.5          fast    schematic
+power_mw                at most 0.5 mW                         0.4875         tt      schematic
+enc_e                   at most 1000 e rms                     888.6          fast    schematic, .noise estimate
+enc_stretch_e           at most 700 e rms (stretch)            889, not met   fast    schematic, .noise estimate
+phase_margin_deg        at least 55 deg                        76.42          fast    schematic
+reset_pm_deg            at least 55 deg                        61.01          fast    schematic
+boost_n_pm_deg          at least 55 deg                        65.41          slow    schematic
+boost_p_pm_deg          at least 55 deg                        77.48          fast    schematic
+startup_rest_v          0.25 to 0.35 V                         0.323          fast    schematic
+residual_pct            at most 1 % at 1.08 V                  0.031          fast    schematic CSA, extracted DAC
 dac_dnl_lsb             at most 0.5 LSB at 1.08 V              0.122          slow    extracted
 dac_inl_lsb             at most 1 LSB at 1.08 V                0.088          slow    extracted
 dac_dnl_stretch_lsb     at most 0.25 LSB at 1.08 V (stretch)   0.122          slow    extracted
@@ -200,7 +199,7 @@ flow_route_violations   0                                      0                
 ======================  =====================================  =============  ======  ======================================
 
 power_mw is the current of vdd alone, with the 5 uA reference current fed by the bench from its own source. If you
-draw the reference from vdd as well, it adds 6 uW at 1.2 V, which makes 0.491 mW at tt.
+draw the reference from vdd as well, it adds 6 uW at 1.2 V, which makes 0.494 mW at tt.
 
 The ENC is an estimate from .noise weighted by the CR-RC response, because ngspice's devices are silent in a
 transient. The flow's slacks are the worst of its slow and fast library corners with a 5 % derate at 2 MHz
@@ -227,21 +226,21 @@ Results.
 ==============================  ==============================================  ==============  ======  ============================
 Row                             Limit                                           Figure          Corner  From
 ==============================  ==============================================  ==============  ======  ============================
-wafer_residual_pct              at most 1 % at 1.08 V, bare pad, wafer set      0.0285          fast    schematic CSA, extracted DAC
-wafer_slope_mv                  0.5712 to 0.5770 mV a code, as above            0.57259         fast    schematic CSA, extracted DAC
+wafer_residual_pct              at most 1 % at 1.08 V, bare pad, wafer set      0.0298          fast    schematic CSA, extracted DAC
+wafer_slope_mv                  0.5712 to 0.5770 mV a code, as above            0.57264         fast    schematic CSA, extracted DAC
 wafer_overshoot_pct             at most 5 % after 1.59 pC, bare pad, wafer set  1.45            slow    schematic
-wafer_small_overshoot_pct       at most 5 % after 0.1 pC, bare pad, wafer set   1.57            fast    schematic
-detector22_overshoot_pct        at most 5 % after 1.59 pC, 22 pF                0.300           slow    schematic
-detector22_small_overshoot_pct  at most 5 % after 0.1 pC, 22 pF                 0.306           fast    schematic
-detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  50.18, not met  fast    schematic
+wafer_small_overshoot_pct       at most 5 % after 0.1 pC, bare pad, wafer set   1.56            fast    schematic
+detector22_overshoot_pct        at most 5 % after 1.59 pC, 22 pF                0.303           slow    schematic
+detector22_small_overshoot_pct  at most 5 % after 0.1 pC, 22 pF                 0.309           fast    schematic
+detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  49.38           fast    schematic
 ==============================  ==============================================  ==============  ======  ============================
 
-The same run gives the slope on 10 pF as 0.57251 to 0.57336 mV a code, within 0.3 % of the 0.5741 mV that the
-capacitor ratio gives, and the residual as 0.016 to 0.033 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
-45.9 ns at slow, 52.0 ns at tt and 58.4 ns at fast, because of the added capacitance on ``out``, and ``in`` dips by
-141 to 164 mV before the loop takes the charge (82 to 89 mV on 10 pF). On 22 pF it rises in 44.4 to 50.2 ns. The
-rise time over the detector range is therefore 33 to 40 ns on 10 pF and at most 50.2 ns on 22 pF with ``wafer``
-clear, and at most 58.4 ns with ``wafer`` set. The charge gain is the same in every state within 0.15 %.
+The same run gives the slope on 10 pF as 0.57251 to 0.57334 mV a code, within 0.3 % of the 0.5741 mV that the
+capacitor ratio gives, and the residual as 0.017 to 0.031 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
+45.9 ns at slow, 51.7 ns at tt and 57.5 ns at fast, because of the added capacitance on ``out``, and ``in`` dips by
+141 to 164 mV before the loop takes the charge (82 to 89 mV on 10 pF). On 22 pF it rises in 44.4 to 49.4 ns. The
+rise time over the detector range is therefore 33 to 40 ns on 10 pF and at most 49.4 ns on 22 pF with ``wafer``
+clear, and at most 57.5 ns with ``wafer`` set. The charge gain is the same in every state within 0.15 %.
 
 Readout with ``wafer`` clear keeps every loop at 55 degrees or more from a detector of 8 pF up at tt, slow and fast
 (55.9 degrees at slow on 8 pF, 55.05 degrees on 7 pF, 52.1 degrees on 6 pF, where the reset loop is the lowest;
@@ -280,7 +279,7 @@ reads the sink's current with the output at full scale within 4 to 6 % of its cu
 current at a Vsg of only a few UT, so I_f at fast is about three times the sink's 0.81 nA, and the small-signal
 decay constant (264 us at tt, 230 us at slow, 123 us at fast) follows I_f rather than the sink. For events smaller
 than full scale, f_max grows as 1/Q. The model bench fits I_f to its own decay law and prints it with f_max in every
-signoff run. In the fresh-clone run of the Results it gave 1.09, 1.15 and 2.37 nA at tt, slow and fast, so f_max for
+signoff run. In the fresh-clone run of the Results it gave 1.10, 1.16 and 2.38 nA at tt, slow and fast, so f_max for
 1.59 pC is 0.69, 0.73 and 1.49 kHz.
 
 Curves
@@ -321,5 +320,7 @@ Open items
 ----------
 
 Every row of the specification that gates the release is met. The stretch row enc_stretch_e (700 e rms) is not met
-at any corner (753 e at slow to 900 e at fast). It stays printed, and ``signoff/pending`` lists it with its best
-figures.
+at any corner (733 e at slow to 889 e at fast). The 950 e margin for the drawn input wiring is met at tt, slow and
+fast but not at the crossing of ff transistors with wcs passives at 1.08 V and 85 C (961 e). The output stack is
+saturated in every mismatch sample but keeps less than the 20 mV aimed for at fast, and at the cold crossing of ss
+transistors with bcs passives the nano-ampere sinks fall under vdss. ``signoff/pending`` lists each with its figures.

@@ -214,3 +214,7 @@ At 85 C on ff transistors the feedback device's share is its own shot noise, abo
 Tail source at vdss at the hot crossings
 ----------------------------------------
 The first crossings run of the final amplifier held the stability bench's 30 samples at each crossing too, and at ff transistors, 1.08 V and 85 C the tail bias source xbias.XMtn fell under vdss in 9 of 30 samples (1.2 mV over it without mismatch). Its drain sat at the reference diode's own Vgs, because the cascode diode XMrefc matched the cascode XMtc. XMrefc is now half as wide, which lifts the cascode's gate and gives XMtn 65 mV at the hot crossings. Saturated, XMtn carried 3 % more and the rest level at ff with wcs passives rose to 0.350 V, so XMtn is 63 um wide against XMref's 64 um. The rest there is then 0.344 V (startup bench) and the supply power at tt 0.487 mW (pulse bench).
+
+Crossings of the final amplifier
+--------------------------------
+``make crossings`` on the final amplifier, with the hot 1.08 V crossings with wcs passives added, meets every loop row in every detector state at seven of the eight crossings, with the mirror's diode loop lowest (56.2 degrees at ff, 1.08 V, -20 C). Four cases miss, and ``signoff/pending`` lists each. At ss with bcs passives at -20 C the output rests at 0.280 V and the nano-ampere sinks sit 18.4 mV under vdss, so the stability bench gives no figure there. At ss with wcs passives at 85 C the rest level is 0.352 V against the 0.35 V of startup_rest_v, 2.5 mV of it from saturating the tail source. The two pull the rest level in opposite directions, and the slow corner's sinks keep only 1.3 mV over 30 samples, so neither was moved. At ss, 1.08 V and 85 C XMsa falls 0.9 mV under vdss in one mismatch sample. ENC is 958.9 e at ff with wcs passives (961 e before the tail source change), over the 950 e margin and under the 1000 e limit.

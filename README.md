@@ -29,23 +29,23 @@ The datasheet, `doc/datasheet.rst`, gives every port's levels, the operating con
 
 ## Results
 
-Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone (`bash .ci/run`). In that run one mismatch sample of saturation_samples_mv (slow, sample 13) met an operating point that ngspice could solve only as a transient, which the stability bench refuses, so the run ended SIGNOFF FAIL on that row alone. The stability deck now shunts every node by 10 TOhm, and `signoff sim signoff/lonket.toml stability --corner slow` then gave every one of the 30 samples, with every other figure unchanged. The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it (residual_pct, the DAC rows and the charge-scale rows) are marked extracted. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing.
+Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone (`bash .ci/run`, which ended SIGNOFF PASS on both configurations). The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it (residual_pct, the DAC rows and the charge-scale rows) are marked extracted. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
 | gain_typ | 118.75 to 131.25 mV/pC | 124.42 | tt | schematic |
-| gain_corners | 106.25 to 143.75 mV/pC | 138.15 | fast | schematic |
-| rise_ns | at most 50 ns | 39.84 | fast | schematic |
-| decay_us | at least 50 us | 123.0 | fast | schematic |
-| power_mw | at most 0.5 mW | 0.4855 | tt | schematic |
-| enc_e | at most 1000 e rms | 890.7 | fast | schematic, .noise estimate |
-| enc_stretch_e | at most 700 e rms (stretch) | 890.7, not met | fast | schematic, .noise estimate |
-| phase_margin_deg | at least 55 deg | 76.38 | fast | schematic |
-| reset_pm_deg | at least 55 deg | 61.07 | fast | schematic |
-| boost_n_pm_deg | at least 55 deg | 65.57 | slow | schematic |
-| boost_p_pm_deg | at least 55 deg | 77.43 | fast | schematic |
-| startup_rest_v | 0.25 to 0.35 V | 0.321 | fast (0.306 at slow) | schematic |
-| residual_pct | at most 1 % at 1.08 V | 0.033 | fast | schematic amplifier, extracted DAC |
+| gain_corners | 106.25 to 143.75 mV/pC | 138.16 | fast | schematic |
+| rise_ns | at most 50 ns | 39.18 | fast | schematic |
+| decay_us | at least 50 us | 122.5 | fast | schematic |
+| power_mw | at most 0.5 mW | 0.4875 | tt | schematic |
+| enc_e | at most 1000 e rms | 888.6 | fast | schematic, .noise estimate |
+| enc_stretch_e | at most 700 e rms (stretch) | 888.6, not met | fast | schematic, .noise estimate |
+| phase_margin_deg | at least 55 deg | 76.42 | fast | schematic |
+| reset_pm_deg | at least 55 deg | 61.01 | fast | schematic |
+| boost_n_pm_deg | at least 55 deg | 65.41 | slow | schematic |
+| boost_p_pm_deg | at least 55 deg | 77.48 | fast | schematic |
+| startup_rest_v | 0.25 to 0.35 V | 0.323 | fast (0.307 at slow) | schematic |
+| residual_pct | at most 1 % at 1.08 V | 0.031 | fast | schematic amplifier, extracted DAC |
 | dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.122 | slow | extracted |
 | dac_inl_lsb | at most 1 LSB at 1.08 V | 0.088 | slow | extracted |
 | dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.122 | slow | extracted |
@@ -64,30 +64,30 @@ Three rows of the project's own hold what the normalised residual, DNL and INL c
 | sequence_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V | 0.57251 | fast | schematic amplifier, extracted DAC |
 | gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The slope band is 0.5 % either side of (Cinj/Cf)(vref/128)/e = 0.5741 mV, computed from the cmim model's area and edge terms, and `signoff/lonket.toml` states each correction beside the row. The slope is lowest at fast (0.57251 mV a code) and highest at slow (0.57336).
+The slope band is 0.5 % either side of (Cinj/Cf)(vref/128)/e = 0.5741 mV, computed from the cmim model's area and edge terms, and `signoff/lonket.toml` states each correction beside the row. The slope is lowest at fast (0.57251 mV a code) and highest at slow (0.57334).
 
 The amplifier is robust beyond the specification's operating point. Rows of the project's own, from the same run, hold every loop from a bare pad to 22 pF, the devices' saturation over 30 mismatch samples, the reset switch, a noise margin for the drawn input wiring, and the test at wafer sort. That test runs the same sequence with a bare pad (0.3 pF, the 2 pF injection capacitor still on `in`) and the `wafer` input set, which switches about 10 pF onto `out` so that every loop stays stable. The full-scale step slews, which damps its ringing, so the 0.1 pC step carries the check for a loop that rings. On the bare pad with `wafer` clear it overshoots 20.7 % at slow, where the full-scale step overshoots 3.0 % (`signoff sim signoff/lonket.toml pulse --corner slow --at cdet=0.3p --at wafer=0`, on the channel before its follower change).
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| Every loop, bare pad, wafer set | at least 55 deg | 57.99 (mirror) | tt | schematic |
-| Every loop, 22 pF, wafer clear | at least 55 deg | 63.18 (mirror) | slow | schematic |
-| boost_pa_pm_deg, mirror_pm_deg (10 pF) | at least 55 deg | 81.63, 57.54 | fast, slow | schematic |
-| saturation_samples_mv | at least 0 mV, 30 samples | 0.9 | slow, sample 14 | schematic (`signoff sim`, after the node shunt) |
-| reset_switch_ohm | at most 100 Ohm | 65.0 | slow | schematic |
-| enc_margin_e | at most 950 e rms | 890.7 | fast | schematic, .noise estimate |
-| wafer_residual_pct | at most 1 % at 1.08 V, bare pad, wafer set | 0.0285 | fast | schematic amplifier, extracted DAC |
-| wafer_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V, bare pad, wafer set | 0.57259 | fast | schematic amplifier, extracted DAC |
+| Every loop, bare pad, wafer set | at least 55 deg | 57.96 (mirror) | tt | schematic |
+| Every loop, 22 pF, wafer clear | at least 55 deg | 63.17 (mirror) | slow | schematic |
+| boost_pa_pm_deg, mirror_pm_deg (10 pF) | at least 55 deg | 81.68, 57.53 | fast, slow | schematic |
+| saturation_samples_mv | at least 0 mV, 30 samples | 1.3 | slow, sample 14 | schematic |
+| reset_switch_ohm | at most 100 Ohm | 65.2 | slow | schematic |
+| enc_margin_e | at most 950 e rms | 888.6 | fast | schematic, .noise estimate |
+| wafer_residual_pct | at most 1 % at 1.08 V, bare pad, wafer set | 0.0298 | fast | schematic amplifier, extracted DAC |
+| wafer_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V, bare pad, wafer set | 0.57264 | fast | schematic amplifier, extracted DAC |
 | wafer_overshoot_pct | at most 5 % after 1.59 pC, bare pad, wafer set | 1.45 | slow | schematic |
-| wafer_small_overshoot_pct | at most 5 % after 0.1 pC, bare pad, wafer set | 1.57 | fast | schematic |
-| detector22_overshoot_pct | at most 5 % after 1.59 pC, 22 pF | 0.300 | slow | schematic |
-| detector22_small_overshoot_pct | at most 5 % after 0.1 pC, 22 pF | 0.306 | fast | schematic |
-| detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 50.18, not met | fast | schematic |
-| worst_pm_wafer_deg | at least 55 deg, 10 pF, wafer set (stretch) | 64.06 | tt | schematic |
+| wafer_small_overshoot_pct | at most 5 % after 0.1 pC, bare pad, wafer set | 1.56 | fast | schematic |
+| detector22_overshoot_pct | at most 5 % after 1.59 pC, 22 pF | 0.303 | slow | schematic |
+| detector22_small_overshoot_pct | at most 5 % after 0.1 pC, 22 pF | 0.309 | fast | schematic |
+| detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 49.38 | fast | schematic |
+| worst_pm_wafer_deg | at least 55 deg, 10 pF, wafer set (stretch) | 64.04 | tt | schematic |
 
 Readout with `wafer` clear keeps 55 degrees on every loop from 8 pF at tt, slow and fast, so set `wafer` on any input under 8 pF. The feedback current behind the decay and the pile-up rate is in the datasheet.
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Six planted faults are aimed at short benches: a feedback replica sink ten times too wide at decay_us, a mistyped feedback capacitor length at gain_corners, a reset switch ten times narrower at reset_switch_ohm, an injection capacitor drawn and netlisted at 1.90 pF at sequence_slope_mv, a reset that opens on the edge where inj rises at logic_failures, and an MSB unit out of centroid order at gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, and passives against transistors) are recorded in `records/crossings.md`, where every row is met and the worst ENC is 970 e. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints. It holds two stretch rows, which gate nothing: the ENC stretch row, not met at any corner (best 753 e at slow, 900 e at fast), and the rise on 22 pF, not met at fast (50.50 ns).
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Six planted faults are caught by the fault check of the same runs: a feedback replica sink ten times too wide by decay_us, a mistyped feedback capacitor length by gain_corners, a reset switch ten times narrower by reset_switch_ohm, an injection capacitor drawn and netlisted at 1.90 pF by sequence_slope_mv, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors, and the hot 1.08 V crossings with wcs passives) are recorded in `records/crossings.md` (`make crossings` on this release). There every loop keeps 55 degrees in every detector state except at ss transistors with bcs passives at -20 C, where the nano-ampere sinks fall under vdss and the stability bench gives no figure, the rest level reaches 0.352 V at ss with wcs passives at 85 C against the 0.35 V of startup_rest_v, and the worst ENC is 959 e at ff with wcs passives, over the 950 e margin. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints: the ENC stretch row (733 e at slow to 889 e at fast), and the misses at the crossings above with the output stack's 20 mV aim, each with its figures.
 
 The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst` and the drawn block in `doc/layout.rst`.
 
