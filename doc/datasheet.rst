@@ -292,7 +292,7 @@ bottom of the picture. ``make plots`` draws all four in about 25 minutes, one ng
    :width: 640
 
 The CSA output and the shaper output for 1.59 pC from the 10 pF detector at tt, slow and fast (``make plot-pulse``).
-The shaper peaks 72.8 mV at tt, 66.3 mV at slow and 80.8 mV at fast, following the cmim corner of Cf.
+The shaper peaks 72.7 mV at tt, 66.1 mV at slow and 80.6 mV at fast, following the cmim corner of Cf.
 
 .. image:: enc_detector.png
    :width: 640
