@@ -20,7 +20,7 @@ The datasheet, `doc/datasheet.rst`, gives every port's levels, the operating con
 | iref | input | 5 uA bias reference |
 | vref | input | 0.8 V DAC reference, with a source impedance under 58 Ohm (0.3 % of the ladder unit) |
 | rst_n | input | low holds the bias filters in their fast start-up state |
-| in | input | detector anode, 10 pF |
+| in | input | detector anode, 8 to 22 pF in readout (10 pF specified), or a bare pad with wafer set |
 | out | output | CSA output, rests near 0.3 V and rises 0.2 V at 1.59 pC |
 | rst | input | closes the reset switch across Cf |
 | wafer | input | static, high at wafer test with a bare pad, where it switches about 10 pF onto `out`, low in readout |
@@ -118,7 +118,7 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make sequence` | the sequence bench at tt, on 10 pF and on the bare pad with wafer set |
 | `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners, in `build/flow` (doc/flow.rst) |
-| `make crossings` | pulse, dac, startup, stability and noise once at each crossing corner, outside CI, and writes `records/crossings.md` |
+| `make crossings` | pulse, dac, startup, stability and noise once at each of the eight crossing corners, outside CI, and writes `records/crossings.md` (about 40 minutes; `python -m lonket.crossings --workers N` sets how many benches run at once) |
 | `make logic` | the sequencer's logic bench around the channel model and its reset test in Icarus, described in `doc/logic.rst` |
 | `make logic-cases` | remakes the waveform tables in `tests/cases` that the logic checks' tests read |
 | `make cases` | remakes the ngspice-written test inputs in `tests/cases` from `tests/cases/wrdata_cases.cir` |
