@@ -118,7 +118,7 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make sequence` | the sequence bench at tt, on 10 pF and on the bare pad with wafer set |
 | `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners, in `build/flow` (doc/flow.rst) |
-| `make crossings` | pulse, dac, startup, stability and noise once at each of the eight crossing corners, outside CI, and writes `records/crossings.md` (about 40 minutes; `python -m lonket.crossings --workers N` sets how many benches run at once) |
+| `make crossings` | pulse, dac, startup, stability and noise once at each of the eight crossing corners, outside CI, and writes `records/crossings.md` (41 minutes with five benches at a time, `python -m lonket.crossings --workers 5`; the default is two) |
 | `make logic` | the sequencer's logic bench around the channel model and its reset test in Icarus, described in `doc/logic.rst` |
 | `make logic-cases` | remakes the waveform tables in `tests/cases` that the logic checks' tests read |
 | `make cases` | remakes the ngspice-written test inputs in `tests/cases` from `tests/cases/wrdata_cases.cir` |
