@@ -17,7 +17,10 @@ AMPLIFIER = "lonket_csa"
 # $SIGNOFF_NETLIST, so only the channel level is added.
 UPPER_CELLS = ["netlist/lonket_channel.spice"]
 CHANNEL_PATH = "xchan.xcsa"
-POINTS_PER_DECADE = 50
+# Every ac run solves its operating point again, which costs as much as 400
+# points, so each loop takes one sweep. 25 points a decade give every margin of
+# a whole signoff run within 0.07 deg of 50 points a decade.
+POINTS_PER_DECADE = 25
 FIRST_HZ = 10e-3
 LAST_HZ = 10e9
 SWEEP = f"dec {POINTS_PER_DECADE} {FIRST_HZ:g} {LAST_HZ:g}"

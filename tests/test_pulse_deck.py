@@ -129,9 +129,10 @@ def test_rise_and_overshoot_of_a_known_filter(linear_run):
     assert figures["rise_ns"] == pytest.approx(rise * 1e9, rel=0.03)
 
     # Each pulse's level is read after its peak, so the 100 us decay over that
-    # time adds to the overshoot, and the ringing has not quite died out.
+    # time adds to the overshoot, and the ringing has not quite died out. The
+    # deck's 5 ns step reads this filter's 16.8 % overshoot up to 0.1 high.
     for name, read in (("overshoot_pct", 0.3e-6), ("small_overshoot_pct", 0.5e-6)):
-        assert figures[name] == pytest.approx(read_overshoot(read), abs=0.1), name
+        assert figures[name] == pytest.approx(read_overshoot(read), abs=0.2), name
 
 
 def test_decay_of_a_linear_channel(linear_run):
