@@ -26,14 +26,14 @@ Csetting setting 0 0.5p
 * Sequencer in Icarus. Both bridge thresholds sit at half supply, because an
 * unknown state between two thresholds reads as an extra clock edge in Verilog.
 * Icarus hands over the code vector most significant bit first.
-Ain [clk rst_n test setting] [clk_d rst_n_d test_d setting_d] logic_in
+Ain [clk rst_n test setting ovl_buf] [clk_d rst_n_d test_d setting_d ovl_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-Aseq [clk_d rst_n_d test_d setting_d] [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d inj_d busy_d] sequencer
+Aseq [clk_d rst_n_d test_d setting_d ovl_d] [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d inj_d busy_d ovf_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=150p
-Aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d rst_d inj_d] [d0 d1 d2 d3 d4 d5 d6 rst_l inj_l] logic_out
+Aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d rst_d inj_d busy_d ovf_d] [d0 d1 d2 d3 d4 d5 d6 rst_l inj_l busy_l ovf_l] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
 
-* kit output buffers
+* kit buffers, one of them taking the overload flag to the sequencer
 Xbuf0 b0 d0 vdd 0 sg13g2_buf_1
 Xbuf1 b1 d1 vdd 0 sg13g2_buf_1
 Xbuf2 b2 d2 vdd 0 sg13g2_buf_1
@@ -43,16 +43,25 @@ Xbuf5 b5 d5 vdd 0 sg13g2_buf_1
 Xbuf6 b6 d6 vdd 0 sg13g2_buf_1
 Xbufrst rst rst_l vdd 0 sg13g2_buf_1
 Xbufinj inj inj_l vdd 0 sg13g2_buf_1
+Xbufbusy busy busy_l vdd 0 sg13g2_buf_1
+Xbufovf ovf ovf_l vdd 0 sg13g2_buf_1
+Xbufovl ovl_buf ovl vdd 0 sg13g2_buf_1
+Cbusy busy 0 10f
+Covf ovf 0 10f
 
 * channel model with its detector
-N1 vdd 0 vref b0 b1 b2 b3 b4 b5 b6 inj rst in out vdac chan
+N1 vdd 0 vref b0 b1 b2 b3 b4 b5 b6 inj rst in out vdac ovl chan
 * The checks predict each shaper peak from this card, so every parameter
 * that they use is set here, at the model's defaults.
 .model chan lonket_channel charge_gain=1.246e11 c_inj=2e-12 q_switch=0 rise_time=40e-9
 + decay_rate=260 decay_voltage=0.026 v_rest=0.3 reset_offset=0.75e-3 reset_time=50e-9
 + dac_offset=0 weight0=0.0078125 weight1=0.015625 weight2=0.03125 weight3=0.0625
-+ weight4=0.125 weight5=0.25 weight6=0.5 enc=0
++ weight4=0.125 weight5=0.25 weight6=0.5 enc=0 v_overload=0.65 overload_width=0.002
++ out_headroom=0.05 top_width=0.01
 Cdetector in 0 10p
+
+* overloads from the tester, 1 V of detector_source for 1 mA out of the input
+Gdetector in 0 detector_source 0 1m
 
 * shaper input, then a buffered 1 us CR and RC
 Cshaper out 0 1p
@@ -65,7 +74,7 @@ Cint shaped 0 1p
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(rst_n) v(test) v(setting) v(rst) v(inj) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(out) v(shaper_b) v(shaped)
+save v(vdd) v(clk) v(rst_n) v(test) v(setting) v(detector_source) v(rst) v(inj) v(busy) v(ovl_buf) v(ovf) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(out) v(shaper_b) v(shaped)
 * Limit the step to 20 ns. At 50 ns gear reads the shaper peak 0.12 % high,
 * half the peak tolerance at full scale.
 tran 10n $&stop_time 0 20n
@@ -76,8 +85,12 @@ let clock = v(clk)
 let reset_n = v(rst_n)
 let test = v(test)
 let setting = v(setting)
+let detector = v(detector_source)
 let reset = v(rst)
 let inject = v(inj)
+let busy = v(busy)
+let overload = v(ovl_buf)
+let overload_flag = v(ovf)
 let bit0 = v(b0)
 let bit1 = v(b1)
 let bit2 = v(b2)
@@ -92,7 +105,7 @@ let shaper = v(shaped)
 set numdgt=12
 set wr_vecnames
 set wr_singlescale
-wrdata logic.txt supply clock reset_n test setting reset inject bit0 bit1 bit2 bit3 bit4 bit5 bit6 csa shaper_cr shaper
+wrdata logic.txt supply clock reset_n test setting detector reset inject busy overload overload_flag bit0 bit1 bit2 bit3 bit4 bit5 bit6 csa shaper_cr shaper
 echo logic deck done
 .endc
 .end

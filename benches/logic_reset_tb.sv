@@ -14,10 +14,12 @@ module logic_reset_tb;
     logic [6:0] code_step = 'x;
     logic [7:0] code_count = 'x;
     logic [3:0] strobe_count = 'x;
+    logic       ovl = 1'bx;
     logic [6:0] code;
     logic       rst;
     logic       inj;
     logic       busy;
+    logic       ovf;
 
     lonket_sequencer dut (
         .clk(clk),
@@ -27,10 +29,12 @@ module logic_reset_tb;
         .code_step(code_step),
         .code_count(code_count),
         .strobe_count(strobe_count),
+        .ovl(ovl),
         .code(code),
         .rst(rst),
         .inj(inj),
-        .busy(busy)
+        .busy(busy),
+        .ovf(ovf)
     );
 
     int  samples = 0;
@@ -40,8 +44,8 @@ module logic_reset_tb;
     bit  clock_on = 1'b0;
     bit  scramble = 1'b0;
     int  seed = 7;
-    // expected outputs, packed as {busy, rst, inj, code}; x means not checked
-    logic [9:0] want = 'x;
+    // expected outputs, packed as {ovf, busy, rst, inj, code}; x means not checked
+    logic [10:0] want = 'x;
 
     // Sample every output on a fixed grid, with or without a clock
     always #(SAMPLE) begin
@@ -50,17 +54,17 @@ module logic_reset_tb;
             unknown = $countones({$isunknown(code[6]), $isunknown(code[5]), $isunknown(code[4]),
                                   $isunknown(code[3]), $isunknown(code[2]), $isunknown(code[1]),
                                   $isunknown(code[0]), $isunknown(rst), $isunknown(inj),
-                                  $isunknown(busy)});
+                                  $isunknown(busy), $isunknown(ovf)});
             samples++;
             unknown_outputs += unknown;
-            if (unknown != 0 && unknown_outputs <= 40 * 10)
-                $display("logic_reset_tb: unknown output at %0t ns: code %b rst %b inj %b busy %b",
-                         $time, code, rst, inj, busy);
-            if (!$isunknown(want) && {busy, rst, inj, code} !== want) begin
+            if (unknown != 0 && unknown_outputs <= 40 * 11)
+                $display("logic_reset_tb: unknown output at %0t ns: code %b rst %b inj %b busy %b ovf %b",
+                         $time, code, rst, inj, busy, ovf);
+            if (!$isunknown(want) && {ovf, busy, rst, inj, code} !== want) begin
                 failures++;
                 if (failures <= 40)
-                    $display("logic_reset_tb: at %0t ns want busy %b rst %b inj %b code %0d, got %b %b %b %b",
-                             $time, want[9], want[8], want[7], want[6:0], busy, rst, inj, code);
+                    $display("logic_reset_tb: at %0t ns want ovf %b busy %b rst %b inj %b code %0d, got %b %b %b %b %b",
+                             $time, want[10], want[9], want[8], want[7], want[6:0], ovf, busy, rst, inj, code);
             end
         end
     end
@@ -72,7 +76,7 @@ module logic_reset_tb;
             clk = (clk === 1'b1) ? 1'b0 : 1'b1;
     end
 
-    // Toggle test and the settings at odd times, or float them
+    // Toggle test, ovl and the settings at odd times, or float them
     always begin
         #(37 + $urandom(seed) % 400);
         if (scramble) begin
@@ -81,6 +85,11 @@ module logic_reset_tb;
                 1: test = 1'bz;
                 default: test = $urandom(seed) % 2;
             endcase
+            case ($urandom(seed) % 4)
+                0: ovl = 1'bx;
+                1: ovl = 1'bz;
+                default: ovl = $urandom(seed) % 2;
+            endcase
             start_code = $urandom(seed);
             code_step = ($urandom(seed) % 3 == 0) ? 'x : $urandom(seed);
             code_count = ($urandom(seed) % 3 == 0) ? 'z : $urandom(seed);
@@ -88,8 +97,8 @@ module logic_reset_tb;
         end
     end
 
-    localparam logic [9:0] RESET_STATE = {3'b011, 7'd0};
-    localparam logic [9:0] READOUT_STATE = {3'b001, 7'd0};
+    localparam logic [10:0] RESET_STATE = {4'b0011, 7'd0};
+    localparam logic [10:0] READOUT_STATE = {4'b0001, 7'd0};
 
     initial begin
         $display("logic_reset_tb: start");
@@ -99,7 +108,7 @@ module logic_reset_tb;
         #1 sampling = 1'b1;
         want = RESET_STATE;
         #(10 * PERIOD);
-        $display("logic_reset_tb: reset held with clk, test and settings unknown");
+        $display("logic_reset_tb: reset held with clk, test, ovl and settings unknown");
 
         // Start the clock and scramble the other inputs while reset is held
         clock_on = 1'b1;
@@ -118,9 +127,10 @@ module logic_reset_tb;
         clock_on = 1'b1;
         $display("logic_reset_tb: reset held through clock glitches");
 
-        // Release reset between edges with test low and the settings still scrambled
+        // Release reset between edges with test and ovl low and the settings still scrambled
         scramble = 1'b0;
         test = 1'b0;
+        ovl = 1'b0;
         start_code = 'x;
         code_step = 'x;
         code_count = 'x;
@@ -144,15 +154,20 @@ module logic_reset_tb;
         code_count = 8'd3;
         strobe_count = 4'd2;
         test = 1'b1;
-        repeat (3 + 28 + 21) @(posedge clk);
+        repeat (3 + 28 + 10) @(posedge clk);
+        #120 ovl = 1'b1;
+        repeat (2) @(posedge clk);
+        #120 ovl = 1'b0;
+        repeat (9) @(posedge clk);
         #120;
-        if (rst !== 1'b0 || inj !== 1'b0 || busy !== 1'b1) begin
+        if (rst !== 1'b0 || inj !== 1'b0 || busy !== 1'b1 || ovf !== 1'b1) begin
             failures++;
-            $display("logic_reset_tb: run not in its inject phase before the reset (rst %b inj %b busy %b)",
-                     rst, inj, busy);
+            $display("logic_reset_tb: run not in its inject phase with ovf set before the reset (rst %b inj %b busy %b ovf %b)",
+                     rst, inj, busy, ovf);
         end
         rst_n = 1'b0;
         test = 1'bx;
+        ovl = 1'bx;
         start_code = 'x;
         code_step = 'x;
         code_count = 'x;
@@ -160,7 +175,7 @@ module logic_reset_tb;
         #1 want = RESET_STATE;
         scramble = 1'b1;
         #(20 * PERIOD);
-        $display("logic_reset_tb: reset asserted in an inject phase, inputs unknown");
+        $display("logic_reset_tb: reset asserted in an inject phase with ovf set, inputs unknown");
 
         sampling = 1'b0;
         $display("samples = %0d", samples);

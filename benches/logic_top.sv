@@ -7,10 +7,12 @@ module logic_top (
     input  logic       rst_n,
     input  logic       test,
     input  logic       setting,
+    input  logic       ovl,
     output logic [6:0] code,
     output logic       rst,
     output logic       inj,
-    output logic       busy
+    output logic       busy,
+    output logic       ovf
 );
 
     logic [6:0] start_code;
@@ -41,10 +43,12 @@ module logic_top (
         .code_step    (code_step),
         .code_count   (code_count),
         .strobe_count (strobe_count),
+        .ovl          (ovl),
         .code         (code),
         .rst          (rst),
         .inj          (inj),
-        .busy         (busy)
+        .busy         (busy),
+        .ovf          (ovf)
     );
 
 endmodule

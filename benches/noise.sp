@@ -38,7 +38,9 @@ Inoise 0 in dc 0 ac 1
 Vwafer wafer_source 0 {wafer*vdd}
 Rwafer wafer_source wafer 1k
 
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* overload flag into the sequencer's input
+Covl ovl 0 5f
+Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 * shaper input load
 Cshaper out 0 1p

@@ -36,14 +36,14 @@ Ctest test 0 0.5p
 * Sequencer in Icarus. Both bridge thresholds sit at half supply, because an
 * unknown state between two thresholds reads as an extra clock edge in Verilog.
 * Icarus hands over the code vector most significant bit first.
-Ain [clk rst_n test] [clk_d rst_n_d test_d] logic_in
+Ain [clk rst_n test ovl_buf] [clk_d rst_n_d test_d ovl_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-Aseq [clk_d rst_n_d test_d] [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d inj_d busy_d] sequencer
+Aseq [clk_d rst_n_d test_d ovl_d] [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d inj_d busy_d ovf_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequence.vvp"] delay=150p
 Aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d rst_d inj_d] [d0 d1 d2 d3 d4 d5 d6 rst_l inj_l] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
 
-* kit output buffers
+* kit buffers, one of them taking the overload flag to the sequencer
 Xbuf0 b0 d0 vdd 0 sg13g2_buf_1
 Xbuf1 b1 d1 vdd 0 sg13g2_buf_1
 Xbuf2 b2 d2 vdd 0 sg13g2_buf_1
@@ -53,13 +53,14 @@ Xbuf5 b5 d5 vdd 0 sg13g2_buf_1
 Xbuf6 b6 d6 vdd 0 sg13g2_buf_1
 Xbufrst rst rst_l vdd 0 sg13g2_buf_1
 Xbufinj inj inj_l vdd 0 sg13g2_buf_1
+Xbufovl ovl_buf ovl vdd 0 sg13g2_buf_1
 
 * channel with its detector
 * wafer-test compensation, clear unless the run sets it
 Vwafer wafer_source 0 PWL(0 0 2u {wafer*vdd})
 Rwafer wafer_source wafer 1k
 
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cdetector in 0 {cdet}
 
 * shaper input, then a buffered 1 us CR and RC

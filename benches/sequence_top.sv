@@ -8,10 +8,12 @@ module sequence_top #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
+    input  logic       ovl,
     output logic [6:0] code,
     output logic       rst,
     output logic       inj,
-    output logic       busy
+    output logic       busy,
+    output logic       ovf
 );
 
     // Codes 7 to 127 in steps of 15, STROBES strobes each
@@ -23,10 +25,12 @@ module sequence_top #(
         .code_step    (7'd15),
         .code_count   (8'd9),
         .strobe_count (4'(STROBES)),
+        .ovl          (ovl),
         .code         (code),
         .rst          (rst),
         .inj          (inj),
-        .busy         (busy)
+        .busy         (busy),
+        .ovf          (ovf)
     );
 
 endmodule

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lonket import logic_check
+from lonket import logic_check, logic_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lonket_sequencer.sv"
@@ -24,6 +24,11 @@ FIRST_EDGE = 250e-9
 DRIVE_DELAY = 200e-9
 LINE_EDGE = 10e-9
 
+# Overloads on the input, in mA: ten times full scale in 5 ns, or a burst
+# that holds the model's output at its top even with the reset closed.
+PULSE_MA = 3.18
+BURST_MA = 0.4
+
 
 class BenchError(Exception):
     pass
@@ -36,16 +41,33 @@ class Tester:
         self.edge = 0
         self.levels = {"rst_n": 0, "test": 0, "setting": 0}
         self.points = {name: [(0.0, level)] for name, level in self.levels.items()}
+        self.detector = [(0.0, 0.0)]
 
     def wait(self, cycles):
         self.edge += cycles
 
+    def instant(self):
+        return FIRST_EDGE + self.edge * PERIOD + DRIVE_DELAY
+
     def drive(self, name, level):
         if self.levels[name] == level:
             raise BenchError(f"{name} is already {level} at edge {self.edge}")
-        instant = FIRST_EDGE + self.edge * PERIOD + DRIVE_DELAY
+        instant = self.instant()
         self.points[name] += [(instant, self.levels[name]), (instant + LINE_EDGE, level)]
         self.levels[name] = level
+
+    def overload(self, cycles=0):
+        """Put an overload on the input at the drive point: 15.9 pC in 5 ns, or a burst of cycles."""
+        start = self.instant()
+        if start <= self.detector[-1][0]:
+            raise BenchError(f"an overload at edge {self.edge} overlaps the one before")
+        if cycles:
+            stop = start + cycles * PERIOD
+            self.detector += [(start, 0.0), (start + LINE_EDGE, BURST_MA),
+                              (stop - LINE_EDGE, BURST_MA), (stop, 0.0)]
+        else:
+            self.detector += [(start, 0.0), (start + 1e-9, PULSE_MA),
+                              (start + 5e-9, PULSE_MA), (start + 6e-9, 0.0)]
 
     def stop_time(self):
         return FIRST_EDGE + self.edge * PERIOD
@@ -55,6 +77,8 @@ class Tester:
         for name, points in self.points.items():
             pairs = " ".join(f"{instant:.6g} {'{vdd}' if level else '0'}" for instant, level in points)
             lines.append(f"V{name} {name}_source 0 PWL({pairs})")
+        pairs = " ".join(f"{instant:.9g} {level:g}" for instant, level in self.detector)
+        lines.append(f"Vdetector detector_source 0 PWL({pairs})")
         return "\n".join(lines) + "\n"
 
 
@@ -69,24 +93,51 @@ def abort_run(tester, setting, strobe, edge):
     tester.wait(logic_check.SYNC_EDGES + logic_check.CLOSE_CYCLES + 8)
 
 
+def wait_until(tester, edge):
+    if edge < tester.edge:
+        raise BenchError(f"edge {edge} has passed, the tester is at {tester.edge}")
+    tester.wait(edge - tester.edge)
+
+
 def scenario():
-    """Return the tester program: every row of the mode table and the exits from test."""
+    """Return the tester program: every row of the mode table, the exits from test and the overloads."""
     tester = Tester()
-    whole_a = logic_check.STROBE_CYCLES * len(logic_check.SETTINGS[0].codes())
-    whole_b = logic_check.STROBE_CYCLES * len(logic_check.SETTINGS[1].codes())
+    strobes = logic_check.STROBE_CYCLES
+    whole_a = strobes * len(logic_check.SETTINGS[0].codes())
+    whole_b = strobes * len(logic_check.SETTINGS[1].codes())
 
-    # start-up reset, then readout
-    tester.wait(10)
+    # start-up reset with overloads under rst_n and in the 40 cycles, then readout
+    tester.wait(4)
+    tester.overload(4)
+    tester.wait(6)
     tester.drive("rst_n", 1)
-    tester.wait(logic_check.BOOT_CYCLES + 10)
+    tester.wait(10)
+    tester.overload(6)
+    tester.wait(logic_check.BOOT_CYCLES)
 
-    # whole run at the first setting, test held high past its end
+    # whole run at the first setting with an overload in a reset phase, in
+    # each half of an inject phase and in the closing reset, test held high past its end
     tester.drive("test", 1)
-    tester.wait(logic_check.SYNC_EDGES + whole_a + logic_check.CLOSE_CYCLES + 16)
+    start = tester.edge + logic_check.SYNC_EDGES
+    wait_until(tester, start + 3 * strobes + 5)
+    tester.overload(3)
+    wait_until(tester, start + 5 * strobes + logic_check.RESET_OPEN_EDGE)
+    tester.overload()
+    wait_until(tester, start + 7 * strobes + logic_check.STEP_EDGE + 1)
+    tester.overload()
+    wait_until(tester, start + whole_a)
+    tester.overload(2)
+    wait_until(tester, start + whole_a + logic_check.CLOSE_CYCLES + 16)
     tester.drive("test", 0)
     tester.wait(4)
 
-    # second run, at the other setting, after test has been low
+    # overloads in readout, one of 15.9 pC and one held for eight cycles
+    tester.overload()
+    tester.wait(16)
+    tester.overload(8)
+    tester.wait(24)
+
+    # second run, at the other setting, whose start clears ovf
     tester.drive("setting", 1)
     tester.wait(4)
     tester.drive("test", 1)
@@ -201,7 +252,7 @@ def main():
         print(f"logic: checking {path}", file=sys.stderr)
         time, columns = logic_check.read_table(path)
         model = logic_check.read_model_card(DECK)
-        result = logic_check.Checker(time, columns, model, vref=vref()).check()
+        result = logic_rules.Checker(time, columns, model, vref=vref()).check()
     except (BenchError, ValueError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -215,6 +266,12 @@ def main():
         worst = max(worst, abs(error))
         print(f"logic: step at {instant * 1e6:9.4f} us, code {code:3d}, peak {measured * 1e3:8.4f} mV, "
               f"model {predicted * 1e3:8.4f} mV, {error:+.3f} LSB", file=sys.stderr)
+    for overload in result.overloads:
+        print(f"logic: overload reset at edge {overload.edge}, readout again at edge {overload.readout_edge}",
+              file=sys.stderr)
+    for instant, code in result.skipped:
+        print(f"logic: step at {instant * 1e6:9.4f} us, code {code:3d}, peak not judged, an overload "
+              f"is in its window", file=sys.stderr)
     for failure in result.failures:
         print(f"logic: FAIL {failure}", file=sys.stderr)
     failures = len(result.failures) + reset_failures
@@ -222,6 +279,7 @@ def main():
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
     print(f"strobes = {len(result.peaks)}")
+    print(f"overload_resets = {len(result.overloads)}")
     print(f"peak_error_lsb = {worst:.4f}")
     return 0
 

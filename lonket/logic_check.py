@@ -1,4 +1,4 @@
-"""Sequencer checks on simulated waveforms"""
+"""Sequencer waveforms and the modes they must show"""
 
 import math
 import re
@@ -9,44 +9,38 @@ from scipy import signal as signal_filter
 
 from lonket import measure
 
-COLUMNS = ("supply", "clock", "reset_n", "test", "setting", "reset", "inject",
-           "bit0", "bit1", "bit2", "bit3", "bit4", "bit5", "bit6", "csa", "shaper_cr", "shaper")
-ANALOG = ("supply", "csa", "shaper_cr", "shaper")
+COLUMNS = ("supply", "clock", "reset_n", "test", "setting", "detector", "reset", "inject", "busy",
+           "overload", "overload_flag", "bit0", "bit1", "bit2", "bit3", "bit4", "bit5", "bit6",
+           "csa", "shaper_cr", "shaper")
+ANALOG = ("supply", "detector", "csa", "shaper_cr", "shaper")
 BITS = tuple(f"bit{bit}" for bit in range(7))
+OUTPUTS = ("reset", "inject", "busy", "overload_flag") + BITS
 
 # Sequencer timing in clock cycles, edges counted from the edge that raises rst
 BOOT_CYCLES = 40
 STROBE_CYCLES = 28
+CODE_EDGE = 1
+INJECT_LOW_EDGE = 2
 RESET_OPEN_EDGE = 20
 STEP_EDGE = 22
 CLOSE_CYCLES = 4
 
-# The tester's test line passes two synchroniser flops, so the machine acts
-# on the third rising edge after it changes.
+# The tester's test line and the overload flag ovl pass two synchroniser
+# flops, so the machine acts on the third rising edge after either changes.
 SYNC_EDGES = 3
 
 # Transitions this long after a rising clock edge belong to it. Anything
-# later is asynchronous and is allowed only just after rst_n falls.
+# later is asynchronous and is allowed only just after rst_n falls. An input
+# that changes closer than SAMPLE_GUARD to an edge has no predictable sample.
 EDGE_DELAY = 20e-9
 ASYNC_DELAY = 20e-9
+SAMPLE_GUARD = 20e-9
 TIMING_SLACK = 10e-9
 SUPPLY_READY = 0.95
 
-# Peak windows around each charge step, those of the sequence bench
-BASELINE_START = -0.25e-6
-BASELINE_STOP = -0.02e-6
-PEAK_STOP = 2.5e-6
-
-# The prediction starts 20.5 cycles before the step, under the strobe's reset
-# and before inj falls, from the simulated output and shaper state there.
-PREDICTION_START = -10.25e-6
-PREDICTION_STEP = 1e-9
-SHAPER_TAU = 1e-6
-
-# A peak may differ from its prediction by a quarter of one code's peak, so a
-# code one off fails anywhere on the scale. On a clean run the two agree within
-# 0.06 LSB, the largest where a reset cuts a pulse short.
-PEAK_TOLERANCE_LSB = 0.25
+# The detector column carries the tester's overload current in mA. Any
+# current above this counts as an overload.
+DETECTOR_ON_MA = 1e-3
 
 
 @dataclass(frozen=True)
@@ -108,22 +102,19 @@ class Line:
             mask &= self.rising == rising
         return self.times[mask]
 
-
-@dataclass
-class Run:
-    start_edge: int
-    setting: Setting
-    end: int
-    expected_steps: list
-    aborted_at: float = None
-    steps: list = field(default_factory=list)
-
-
-@dataclass
-class Result:
-    failures: list
-    runs: list
-    peaks: list
+    def intervals(self, end):
+        """Return [(rise, fall)] of every high interval, fall end while it stays high."""
+        spans = []
+        rise = -math.inf if self.initial else None
+        for instant, rising in zip(self.times, self.rising):
+            if rising and rise is None:
+                rise = float(instant)
+            elif not rising and rise is not None:
+                spans.append((rise, float(instant)))
+                rise = None
+        if rise is not None:
+            spans.append((rise, end))
+        return spans
 
 
 def read_table(path):
@@ -155,7 +146,7 @@ def read_model_card(path, model="chan"):
         except ValueError:
             raise ValueError(f"{path}: model parameter {name} is {value!r}, not a number") from None
     needed = ("charge_gain", "c_inj", "v_rest", "rise_time", "decay_rate", "decay_voltage",
-              "reset_offset", "reset_time", "dac_offset", "q_switch") + \
+              "reset_offset", "reset_time", "dac_offset", "q_switch", "v_overload") + \
         tuple(f"weight{bit}" for bit in range(7))
     missing = [name for name in needed if name not in parameters]
     if missing:
@@ -202,16 +193,15 @@ def decode(lines, instant):
     return sum(1 << bit for bit in range(7) if lines[f"bit{bit}"].level(instant))
 
 
-class Checker:
-    def __init__(self, time, columns, model, settings=SETTINGS, vref=0.8):
+class Waveforms:
+    """The simulated columns with their logic lines and clock edges."""
+
+    def __init__(self, time, columns):
         self.time = time
         self.columns = columns
-        self.model = model
-        self.settings = settings
-        self.vref = vref
         self.start = check_start(time, columns["supply"])
         self.lines = logic_lines(time, columns, self.start)
-        self.failures = []
+        self.end = float(time[-1])
 
         clock = self.lines["clock"]
         self.edges = clock.times[clock.rising]
@@ -220,10 +210,6 @@ class Checker:
         self.period = float(np.median(np.diff(self.edges)))
         if not 0.9 * 500e-9 < self.period < 1.1 * 500e-9:
             raise ValueError(f"clock period {self.period * 1e9:.1f} ns, expected 500 ns")
-        self.end = float(time[-1])
-
-    def fail(self, instant, rule, detail):
-        self.failures.append(Failure(float(instant), rule, detail))
 
     def edge_time(self, index):
         return float(self.edges[index]) if 0 <= index < self.edges.size else math.inf
@@ -239,7 +225,19 @@ class Checker:
             return index
         return None
 
-    # tester timing
+    def after(self, name, index):
+        """Return the level of an output line once edge index has moved it."""
+        return self.lines[name].level(self.edge_time(index) + EDGE_DELAY)
+
+    def sample(self, name, index):
+        """Return the level of an input line at edge index, as a flop samples it."""
+        line, instant = self.lines[name], self.edge_time(index)
+        near = line.changes(instant - SAMPLE_GUARD, instant + SAMPLE_GUARD)
+        if near.size:
+            raise ValueError(f"{name} changes at {near[0] * 1e6:.4f} us, within "
+                             f"{SAMPLE_GUARD * 1e9:.0f} ns of a clock edge, so its sample cannot be predicted")
+        return line.level(instant)
+
     def reset_intervals(self):
         """Return [(fall, rise)] of rst_n low, rise inf while it stays low."""
         line = self.lines["reset_n"]
@@ -255,226 +253,255 @@ class Checker:
             intervals.append((fall, math.inf))
         return intervals
 
-    def in_boot(self, instant, intervals):
-        return any(fall <= instant <= rise + (BOOT_CYCLES + 2) * self.period
-                   for fall, rise in intervals)
+    def detector_intervals(self):
+        """Return [(start, stop)] of every overload current that the tester applies."""
+        current = self.columns["detector"]
+        on = current > DETECTOR_ON_MA
+        spans = []
+        indices = np.flatnonzero(on[1:] != on[:-1]) + 1
+        edges = [0] + list(indices) + [on.size]
+        for first, last in zip(edges[:-1], edges[1:]):
+            if on[first]:
+                spans.append((float(self.time[max(first - 1, 0)]), float(self.time[min(last, on.size - 1)])))
+        return spans
 
-    def runs(self, intervals):
-        """Return the runs that the tester's test line asks for, with their expected steps."""
-        test = self.lines["test"]
-        if test.initial:
-            raise ValueError("test is high when the checks start, so no run can be predicted")
-        runs = []
-        rises = test.times[test.rising]
-        falls = test.times[~test.rising]
-        for rise in rises:
-            if self.in_boot(rise, intervals):
-                raise ValueError(f"test rises at {rise * 1e6:.3f} us during the start-up reset, "
-                                 "so the run cannot be predicted")
-            start = self.edge_after(rise, SYNC_EDGES)
-            level = int(self.lines["setting"].level(self.edge_time(start)))
-            if level not in self.settings:
-                raise ValueError(f"no register setting for level {level} of the setting line")
-            setting = self.settings[level]
-            codes = setting.codes()
-            end = start + STROBE_CYCLES * len(codes)
-            later = falls[falls > rise]
-            if later.size:
-                end = min(end, self.edge_after(float(later[0]), SYNC_EDGES))
-            run = Run(start, setting, end, [])
-            aborts = [fall for fall, _ in intervals if self.edge_time(start) < fall < self.edge_time(end)]
-            if aborts:
-                run.aborted_at = aborts[0]
-            for strobe, code in enumerate(codes):
-                first = start + STROBE_CYCLES * strobe
-                if first + RESET_OPEN_EDGE >= end:
-                    break
-                step = min(first + STEP_EDGE, end)
-                if run.aborted_at is not None and self.edge_time(step) >= run.aborted_at:
-                    break
-                run.expected_steps.append((step, code))
-            runs.append(run)
-        return runs
 
-    def run_of(self, instant, runs):
-        for run in runs:
-            stop = run.aborted_at if run.aborted_at is not None else self.edge_time(run.end)
-            if self.edge_time(run.start_edge) - TIMING_SLACK <= instant <= stop + EDGE_DELAY:
+@dataclass
+class Run:
+    start_edge: int
+    setting: Setting
+    end: int = None
+    readout_edge: int = None
+    expected_steps: list = field(default_factory=list)
+    aborted_at: float = None
+    steps: list = field(default_factory=list)
+
+
+@dataclass
+class OverloadReset:
+    edge: int
+    readout_edge: int = None
+
+
+@dataclass
+class Boot:
+    fall: float
+    rise: float
+    readout_edge: int = None
+
+
+@dataclass
+class Expected:
+    """The outputs that the mode table asks for once each edge has passed."""
+    mode: list
+    rst: list
+    inj: list
+    busy: list
+    flag: list
+
+
+@dataclass
+class Timeline:
+    boots: list
+    runs: list
+    overloads: list
+    expected: Expected
+    first_edge: int
+
+    def readout_spans(self, waveforms):
+        """Return [(entry, stop)] of every stretch of readout, in seconds."""
+        spans = []
+        mode = self.expected.mode
+        index = self.first_edge
+        while index < len(mode):
+            if mode[index] != "readout":
+                index += 1
+                continue
+            first = index
+            while index < len(mode) and mode[index] == "readout":
+                index += 1
+            stop = waveforms.edge_time(index) if index < len(mode) else waveforms.end
+            spans.append((waveforms.edge_time(first), stop))
+        return spans
+
+    def run_of(self, instant, waveforms):
+        for run in self.runs:
+            stop = run.aborted_at if run.aborted_at is not None else waveforms.edge_time(run.end)
+            if waveforms.edge_time(run.start_edge) - TIMING_SLACK <= instant <= stop + EDGE_DELAY:
                 return run
         return None
 
-    # rules on every transition
-    def check_edges(self, intervals):
-        """Fail a change away from a clock edge, and rst and inj on one edge."""
-        falls = [fall for fall, _ in intervals]
-        owners = {}
-        for name in ("reset", "inject") + BITS:
-            for instant in self.lines[name].times:
-                edge = self.edge_of(instant)
-                if edge is None:
-                    if not any(0.0 <= instant - fall <= ASYNC_DELAY for fall in falls):
-                        self.fail(instant, "clock edge", f"{name} changed away from a clock edge")
-                    continue
-                owners.setdefault(edge, set()).add(name)
-        for edge, names in sorted(owners.items()):
-            if "reset" in names and "inject" in names:
-                self.fail(self.edges[edge], "one edge", "rst and inj changed on one clock edge")
-        return owners
 
-    def check_transitions(self, runs, owners):
-        reset, inject = self.lines["reset"], self.lines["inject"]
+class _State:
+    def __init__(self):
+        self.mode = "boot"
+        self.count = 0
+        self.rst = self.inj = True
+        self.busy = self.flag = False
+        self.armed = True
+        self.release = [False, False]
+        self.test = [False, False]
+        self.overload = [False, False]
+        self.test_was_seen = False
+        self.code = 0
+        self.target = self.step = 0
+        self.new_code = False
+        self.codes_left = self.strobes_left = self.strobes_per_code = 0
+        self.run = None
+        self.overload_reset = None
 
-        # inj falls only under rst
-        for instant in inject.changes(-math.inf, math.inf, rising=False):
-            if not reset.level(instant):
-                self.fail(instant, "inj under rst", "inj fell with rst low")
 
-        # rst opens for a charge step, or into readout after inj has been high a cycle
-        for instant in reset.changes(-math.inf, math.inf, rising=False):
-            if not inject.level(instant):
-                if self.run_of(instant, runs) is None:
-                    self.fail(instant, "rst with inj low", "rst fell with inj low outside a test run")
-                continue
-            held = instant - inject.last_change(instant, rising=True)
-            if held < self.period - TIMING_SLACK:
-                self.fail(instant, "inj before rst",
-                          f"rst fell {held * 1e9:.0f} ns after inj rose, under one cycle")
+def build_timeline(waveforms, settings=SETTINGS):
+    """Walk the clock edges through the mode table, driven by the tester's lines and ovl."""
+    intervals = waveforms.reset_intervals()
+    if not intervals:
+        raise ValueError("rst_n never low, so the start-up reset is not simulated")
+    if waveforms.lines["test"].initial:
+        raise ValueError("test is high when the checks start, so no run can be predicted")
+    first = waveforms.edge_after(waveforms.start)
+    if waveforms.lines["reset_n"].level(waveforms.edge_time(first)):
+        raise ValueError("rst_n is high at the first clock edge of the checks")
 
-        # the code moves only under rst
-        for name in BITS:
-            for instant in self.lines[name].times:
-                edge = self.edge_of(instant)
-                if not reset.level(instant) or (edge is not None and "reset" in owners.get(edge, ())):
-                    self.fail(instant, "code under rst", f"{name} changed outside rst")
+    boots = [Boot(fall, rise) for fall, rise in intervals]
+    runs, overloads = [], []
+    count = waveforms.edges.size
+    expected = Expected(["boot"] * count, [True] * count, [True] * count, [False] * count, [False] * count)
+    state = _State()
+    for index in range(first, count):
+        instant = waveforms.edge_time(index)
+        previous = waveforms.edge_time(index - 1) if index > 0 else -math.inf
+        if any(previous < boot.fall and boot.rise < instant for boot in boots):
+            raise ValueError(f"rst_n pulses low between two clock edges near {instant * 1e6:.4f} us")
+        held = [boot for boot in boots if boot.fall <= instant < boot.rise]
+        if held:
+            if state.run is not None and state.run.end is None:
+                state.run.aborted_at = held[0].fall
+                state.run.end = index
+            state = _State()
+        else:
+            waveforms.sample("reset_n", index)
+            step(state, waveforms, index, settings, boots, runs, overloads)
+        expected.mode[index] = state.mode
+        expected.rst[index] = state.rst
+        expected.inj[index] = state.inj
+        expected.busy[index] = state.busy
+        expected.flag[index] = state.flag
+    return Timeline(boots, runs, overloads, expected, first)
 
-    def charge_steps(self):
-        """Return the times at which inj rises with rst low."""
-        reset, inject = self.lines["reset"], self.lines["inject"]
-        return [float(instant) for instant in inject.changes(-math.inf, math.inf, rising=True)
-                if not reset.level(instant)]
 
-    # modes
-    def check_boot(self, intervals, runs):
-        reset, inject = self.lines["reset"], self.lines["inject"]
-        for fall, rise in intervals:
-            start = max(fall + ASYNC_DELAY, self.start)
-            stop = min(rise + BOOT_CYCLES * self.period, self.end)
-            for name, line in (("rst", reset), ("inj", inject)):
-                if not line.level(start):
-                    self.fail(start, "start-up reset", f"{name} low while rst_n is low")
-                for instant in line.changes(start, stop, rising=False):
-                    self.fail(instant, "start-up reset",
-                              f"{name} fell within {BOOT_CYCLES} cycles of rst_n rising")
-            if rise == math.inf:
-                continue
-            deadline = rise + (BOOT_CYCLES + 2) * self.period
-            if deadline > self.end:
-                self.fail(self.end, "start-up reset", "the simulation ends before readout")
-                continue
-            opened = reset.changes(stop, deadline, rising=False)
-            if opened.size == 0:
-                self.fail(deadline, "start-up reset",
-                          f"rst still high {BOOT_CYCLES + 2} cycles after rst_n rose")
-                continue
-            self.check_readout(float(opened[0]), intervals, runs)
+def step(state, waveforms, index, settings, boots, runs, overloads):
+    """Move the state across one clock edge, as the mode table orders it."""
+    test_seen, overload_seen, released = state.test[1], state.overload[1], state.release[1]
+    rise_seen = test_seen and not state.test_was_seen
+    state.test = [waveforms.sample("test", index), state.test[0]]
+    state.overload = [waveforms.sample("overload", index), state.overload[0]]
+    state.release = [True, state.release[0]]
+    state.test_was_seen = test_seen
+    rst, inj = state.rst, state.inj
 
-    def check_readout(self, entry, intervals, runs):
-        """Fail any change of rst or inj from entry until the next run or rst_n falls."""
-        stops = [self.edge_time(run.start_edge) for run in runs if self.edge_time(run.start_edge) > entry]
-        stops += [fall for fall, _ in intervals if fall > entry]
-        stop = min(stops + [self.end])
-        if not self.lines["inject"].level(entry):
-            self.fail(entry, "readout", "inj low as readout starts")
-        for name, line in (("rst", self.lines["reset"]), ("inj", self.lines["inject"])):
-            for instant in line.changes(entry, stop - TIMING_SLACK):
-                self.fail(instant, "readout", f"{name} changed in readout")
+    # sticky flag, set outside the start-up reset, cleared as test is seen to rise
+    if overload_seen and state.mode != "boot":
+        state.flag = True
+    elif rise_seen:
+        state.flag = False
+    if not test_seen:
+        state.armed = True
 
-    def check_closing(self, run, intervals, runs):
-        """Every run ends through rst high for four cycles with inj high, then readout."""
-        if run.aborted_at is not None:
-            return
-        reset, inject = self.lines["reset"], self.lines["inject"]
-        exit_time = self.edge_time(run.end)
-        deadline = self.edge_time(run.end + CLOSE_CYCLES + 2)
-        if deadline == math.inf or deadline > self.end:
-            self.fail(min(exit_time, self.end), "closing reset", "the simulation ends before the run does")
-            return
-        opened = reset.changes(exit_time - TIMING_SLACK, deadline, rising=False)
-        if opened.size == 0:
-            self.fail(deadline, "closing reset", "rst did not fall into readout within six cycles of the exit")
-            return
-        instant = float(opened[0])
-        if not inject.level(instant):
-            self.fail(instant, "closing reset", "rst fell with inj low after the exit from test")
-            return
-        required = CLOSE_CYCLES * self.period - TIMING_SLACK
-        since = min(instant - reset.last_change(instant, rising=True),
-                    instant - inject.last_change(instant, rising=True))
-        if since < required:
-            self.fail(instant, "closing reset",
-                      f"rst and inj high together for {since / self.period:.2f} cycles before readout")
-        self.check_readout(instant, intervals, runs)
-
-    # strobes
-    def check_strobes(self, runs, steps):
-        for instant in steps:
-            run = self.run_of(instant, runs)
-            if run is None:
-                self.fail(instant, "charge step", "inj rose with rst low outside a test run")
+    if state.mode == "boot":
+        if released:
+            if state.count == BOOT_CYCLES - 2:
+                state.rst = False
+                state.mode = "readout"
+                state.count = 0
+                boot = next(boot for boot in reversed(boots) if boot.rise < waveforms.edge_time(index))
+                boot.readout_edge = index
             else:
-                run.steps.append(instant)
-        peaks = []
-        for run in runs:
-            begin = self.edge_time(run.start_edge)
-            if len(run.steps) != len(run.expected_steps):
-                self.fail(begin, "strobe count",
-                          f"{len(run.steps)} charge steps, expected {len(run.expected_steps)}")
-            for instant, (edge, code) in zip(run.steps, run.expected_steps):
-                step_edge = self.edge_of(instant)
-                if step_edge != edge:
-                    found = "no edge" if step_edge is None else f"edge {step_edge - run.start_edge}"
-                    self.fail(instant, "strobe timing",
-                              f"charge step on {found} of the run, expected edge {edge - run.start_edge}")
-                seen = decode(self.lines, instant)
-                if seen != code:
-                    self.fail(instant, "strobe code", f"code {seen} at the charge step, expected {code}")
-                peaks.append(self.check_peak(instant, code))
-        return peaks
+                state.count += 1
 
-    def check_peak(self, instant, code):
-        measured, _ = measure.shaper_peak(
-            self.time, self.columns["shaper"], instant, instant + PEAK_STOP,
-            instant + BASELINE_START, instant + BASELINE_STOP)
-        first = instant + PREDICTION_START
-        state = (np.interp(first, self.time, self.columns["csa"]) - self.model["v_rest"],
-                 np.interp(first, self.time, self.columns["shaper_cr"]),
-                 np.interp(first, self.time, self.columns["shaper"]))
-        grid, shaped = predict_shaper(self.model, self.vref, code, instant,
-                                      self.lines["reset"], self.lines["inject"], state)
-        predicted, _ = measure.shaper_peak(
-            grid, shaped, instant, instant + PEAK_STOP,
-            instant + BASELINE_START, instant + BASELINE_STOP)
-        lsb = code_peak(self.model, self.vref)
-        error = (measured - predicted) / lsb
-        if not abs(error) <= PEAK_TOLERANCE_LSB:
-            self.fail(instant, "shaper peak",
-                      f"{measured * 1e3:.4f} mV against {predicted * 1e3:.4f} mV for code {code} "
-                      f"({error:+.2f} LSB)")
-        return instant, code, measured, predicted, error
+    elif state.mode == "readout":
+        starts = test_seen and state.armed
+        if starts:
+            state.armed = False
+            setting = settings.get(int(waveforms.sample("setting", index)))
+            if setting is None:
+                raise ValueError(f"no register setting for the setting line at edge {index}")
+        if starts and setting.code_count != 0 and setting.strobe_count != 0:
+            state.rst = state.busy = True
+            state.mode = "strobe"
+            state.count = 0
+            state.new_code = True
+            state.target, state.step = setting.start_code, setting.code_step
+            state.codes_left, state.strobes_left = setting.code_count, setting.strobe_count
+            state.strobes_per_code = setting.strobe_count
+            state.run = Run(index, setting)
+            runs.append(state.run)
+        elif overload_seen:
+            state.rst = True
+            state.mode = "close"
+            state.count = 0
+            state.overload_reset = OverloadReset(index)
+            overloads.append(state.overload_reset)
 
-    def check(self):
-        intervals = self.reset_intervals()
-        if not intervals:
-            raise ValueError("rst_n never low, so the start-up reset is not simulated")
-        runs = self.runs(intervals)
-        owners = self.check_edges(intervals)
-        self.check_transitions(runs, owners)
-        self.check_boot(intervals, runs)
-        for run in runs:
-            self.check_closing(run, intervals, runs)
-        peaks = self.check_strobes(runs, self.charge_steps())
-        self.failures.sort(key=lambda failure: failure.time)
-        return Result(self.failures, runs, peaks)
+    elif state.mode == "strobe":
+        if not test_seen:
+            # leave through the closing reset, inj raised before rst can move
+            if rst:
+                state.inj = True
+                enter_close(state, index)
+            elif not inj:
+                state.inj = True
+            else:
+                state.rst = True
+                enter_close(state, index)
+        else:
+            count = state.count
+            state.count += 1
+            if count == CODE_EDGE - 1 and state.new_code:
+                state.code = state.target
+                state.new_code = False
+            if count == INJECT_LOW_EDGE - 1:
+                state.inj = False
+            if count == RESET_OPEN_EDGE - 1:
+                state.rst = False
+            if count == STEP_EDGE - 1:
+                state.inj = True
+            if count == STROBE_CYCLES - 1:
+                state.rst = True
+                state.count = 0
+                if state.strobes_left > 1:
+                    state.strobes_left -= 1
+                elif state.codes_left > 1:
+                    state.codes_left -= 1
+                    state.strobes_left = state.strobes_per_code
+                    state.target = (state.target + state.step) % 128
+                    state.new_code = True
+                else:
+                    enter_close(state, index)
+        if state.run is not None and state.inj and not inj and not state.rst:
+            state.run.expected_steps.append((index, state.code))
+
+    elif state.mode == "close":
+        count = state.count
+        state.count += 1
+        if count == CODE_EDGE - 1:
+            state.code = 0
+        if count == CLOSE_CYCLES - 1:
+            state.rst = state.busy = False
+            state.mode = "readout"
+            state.count = 0
+            if state.run is not None:
+                state.run.readout_edge = index
+                state.run = None
+            if state.overload_reset is not None:
+                state.overload_reset.readout_edge = index
+                state.overload_reset = None
+
+
+def enter_close(state, index):
+    state.mode = "close"
+    state.count = 0
+    if state.run is not None and state.run.end is None:
+        state.run.end = index
 
 
 def code_peak(model, vref):
@@ -485,6 +512,15 @@ def code_peak(model, vref):
 def dac_level(model, vref, code):
     weights = sum(model[f"weight{bit}"] for bit in range(7) if code >> bit & 1)
     return model["dac_offset"] + vref * weights
+
+
+# The prediction of a shaper peak starts 20.5 cycles before the step, under
+# the strobe's reset and before inj falls, from the simulated output and
+# shaper state there.
+PREDICTION_START = -10.25e-6
+PREDICTION_STEP = 1e-9
+PEAK_STOP = 2.5e-6
+SHAPER_TAU = 1e-6
 
 
 def predict_shaper(model, vref, code, step, reset, inject, state=(0.0, 0.0, 0.0)):

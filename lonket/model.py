@@ -197,7 +197,8 @@ Rb4 code_source b4 1k
 Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 Vwafer wafer 0 0
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Covl ovl 0 5f
+Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 """
 
 
@@ -258,9 +259,9 @@ Rtest test_source test 1k
 Ctest test 0 0.5p
 
 * Sequencer in Icarus, thresholds at half supply, code vector most significant bit first
-Ain [clk rst_n test] [clk_d rst_n_d test_d] logic_in
+Ain [clk rst_n test ovl_buf] [clk_d rst_n_d test_d ovl_d] logic_in
 .model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
-Aseq [clk_d rst_n_d test_d] [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d inj_d busy_d] sequencer
+Aseq [clk_d rst_n_d test_d ovl_d] [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rst_d inj_d busy_d ovf_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["model_top.vvp"] delay=150p
 Aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d rst_d inj_d] [d0 d1 d2 d3 d4 d5 d6 rst_l inj_l] logic_out
 .model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise=150p t_fall=150p
@@ -275,14 +276,16 @@ Xbuf5 b5 d5 vdd 0 sg13g2_buf_1
 Xbuf6 b6 d6 vdd 0 sg13g2_buf_1
 Xbufrst rst rst_l vdd 0 sg13g2_buf_1
 Xbufinj inj inj_l vdd 0 sg13g2_buf_1
+Xbufovl ovl_buf ovl vdd 0 sg13g2_buf_1
 
-* transistors, wafer-test compensation clear
+* transistors, wafer-test compensation clear, the overload flag into the sequencer
 Vwafer wafer 0 0
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cdetector in 0 10p
 {shaper("out", "tr")}
 * model, reading the reference before its buffer
-{model_card(parameters)}Nmodel vdd 0 vref_source b0 b1 b2 b3 b4 b5 b6 inj rst model_in model_out model_vdac channel_model
+{model_card(parameters)}Nmodel vdd 0 vref_source b0 b1 b2 b3 b4 b5 b6 inj rst model_in model_out model_vdac model_ovl channel_model
+Cmodel_ovl model_ovl 0 5f
 Cmodel_detector model_in 0 10p
 {shaper("model_out", "md")}
 .control

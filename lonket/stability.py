@@ -91,7 +91,9 @@ DC_GAIN_FLOORS_DB = {
 # the bias instance. Left out by design: the pseudo-resistors XMfb and
 # xbias.XMfl, which sit near zero Vds; the switches XMrst, XMwaf and
 # xbias.XMsw; the rst_n inverter xbias.XMip, xbias.XMin, which switches rail
-# to rail; and the gn clamp XMcl, which is off in readout.
+# to rail; the clamps XMcl, XMclp and XMclpa, which are off in readout; and
+# the overload comparator, whose devices sit off or in triode until out passes
+# vovl.
 #
 # Diodes are left out too, because their Vds is their Vgs by construction. In
 # weak inversion at 85 C that is under vdss (the followers XMfbr and
@@ -424,7 +426,9 @@ Cshaper out 0 1p
 Vwafer wafer_source 0 {{wafer*vdd}}
 Rwafer wafer_source wafer 1k
 
-Xchan vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* overload flag into the sequencer's input
+Covl ovl 0 5f
+Xchan vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 {control_block(devices, switch_model)}
 .end

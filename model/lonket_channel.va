@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac);
-    inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac;
-    electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac;
+module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac, ovl);
+    inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac, ovl;
+    electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac, ovl;
     electrical bottom, charge, lagged, noise;
 
     // test-charge DAC, bit weights as fractions of vref
@@ -32,6 +32,12 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, 
     parameter real r_input = 100.0 from (0:inf);
     parameter real reset_offset = 0.75e-3;
     parameter real reset_time = 50e-9 from (0:inf);
+    parameter real out_headroom = 0.05 from [0:inf);
+    parameter real top_width = 0.01 from (0:inf);
+
+    // overload comparator
+    parameter real v_overload = 0.65;
+    parameter real overload_width = 0.002 from (0:inf);
 
     // noise at the 1 us CR-RC
     parameter real enc = 850.0 from [0:inf);
@@ -42,6 +48,7 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, 
 
     real threshold, bit0, bit1, bit2, bit3, bit4, bit5, bit6;
     real on_ground, resetting, level, excess, i_charge, density;
+    real ceiling, over, held, level_out;
 
     analog function real asserted;
         input value, threshold, width;
@@ -86,14 +93,25 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, 
                 + resetting * excess / reset_time
                 + reset_offset * ddt(resetting);
 
+        // Output held under the supply. The integrator keeps the whole charge,
+        // so an overload holds the output at its top until the feedback or the
+        // reset has removed the excess. The soft minimum is smooth for Newton.
+        ceiling = V(vdd, vss) - out_headroom - v_rest;
+        over = (excess - ceiling) / top_width;
+        held = excess - top_width * (max(over, 0) + ln(1 + exp(-abs(over))));
+
         // output settling, 10 to 90 % in rise_time
-        I(lagged, vss) <+ V(lagged, vss) - excess + rise_time / ln(9.0) * ddt(V(lagged, vss));
+        I(lagged, vss) <+ V(lagged, vss) - held + rise_time / ln(9.0) * ddt(V(lagged, vss));
 
         // Output noise. White noise of density S gives S / (8 tau) rms after
         // the CR-RC, and one electron peaks at G q / e there.
         density = 8 * shaper_tau * pow(enc * `P_Q * charge_gain / `M_E, 2);
         I(noise, vss) <+ V(noise, vss) + white_noise(density, "amplifier");
 
-        V(out, vss) <+ v_rest + V(lagged, vss) + V(noise, vss);
+        level_out = v_rest + V(lagged, vss) + V(noise, vss);
+        V(out, vss) <+ level_out;
+
+        // overload flag at logic levels
+        V(ovl, vss) <+ V(vdd, vss) * asserted(level_out, v_overload, overload_width);
     end
 endmodule

@@ -1,5 +1,5 @@
 * Lonket bias generator
-.subckt lonket_bias vdd vss iref rst_n vrest vbtail vbsink vbncas vbnref vbnano vbclamp
+.subckt lonket_bias vdd vss iref vref rst_n vrest vovl vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * reference stack, 5 uA
 XMrefc iref iref vbnref vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cascode diode, half the width of XMtc, so the tail source XMtn sits above vdss when hot
@@ -48,7 +48,27 @@ XMsw vraw rstb vrest vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps
 XMip rstb rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter, drives one switch gate
 XMin rstb rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half the pMOS, switching threshold near mid-supply
 
+* overload threshold, 13/16 of vref
+XRov1 vref ov1 vss rppd w=0.5u l=97u $ one unit, about 49 kOhm; 16 units draw 1 uA from vref
+XRov2 ov1 ov2 vss rppd w=0.5u l=97u
+XRov3 ov2 vovl vss rppd w=0.5u l=97u
+XRov4 vovl ov4 vss rppd w=0.5u l=97u
+XRov5 ov4 ov5 vss rppd w=0.5u l=97u
+XRov6 ov5 ov6 vss rppd w=0.5u l=97u
+XRov7 ov6 ov7 vss rppd w=0.5u l=97u
+XRov8 ov7 ov8 vss rppd w=0.5u l=97u
+XRov9 ov8 ov9 vss rppd w=0.5u l=97u
+XRov10 ov9 ov10 vss rppd w=0.5u l=97u
+XRov11 ov10 ov11 vss rppd w=0.5u l=97u
+XRov12 ov11 ov12 vss rppd w=0.5u l=97u
+XRov13 ov12 ov13 vss rppd w=0.5u l=97u
+XRov14 ov13 ov14 vss rppd w=0.5u l=97u
+XRov15 ov14 ov15 vss rppd w=0.5u l=97u
+XRov16 ov15 vss vss rppd w=0.5u l=97u
+XCov vovl vss cap_cmim w=15u l=15u $ 0.34 pF takes the comparators' kickback
+
 * wire loads
 XCwr vrest vss cparasitic c=50f
 XCwt vbtail vss cparasitic c=30f
+XCwov vovl vss cparasitic c=30f
 .ends lonket_bias

@@ -3,9 +3,9 @@
 .include lonket_csa.spice
 .include lonket_testcharge.spice
 
-.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6
-Xbias vdd vss iref rst_n vrest vbtail vbsink vbncas vbnref vbnano vbclamp lonket_bias
-Xcsa vdd vss in out rst wafer vrest vbtail vbsink vbncas vbnref vbnano vbclamp lonket_csa
+.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6
+Xbias vdd vss iref vref rst_n vrest vovl vbtail vbsink vbncas vbnref vbnano vbclamp lonket_bias
+Xcsa vdd vss in out rst wafer ovl vrest vovl vbtail vbsink vbncas vbnref vbnano vbclamp lonket_csa
 Xtest vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj vdac in lonket_testcharge
 
 * bias bus wiring
@@ -16,6 +16,7 @@ XCwbr vbnref vss cparasitic c=40f
 XCwbn vbnano vss cparasitic c=40f
 XCwbc vbclamp vss cparasitic c=40f
 XCwrest vrest vss cparasitic c=60f
+XCwovl vovl vss cparasitic c=60f
 
 * test charge to the amplifier input, about 120 um outside the drawn block
 XCwq in vss cparasitic c=25f

@@ -1,5 +1,5 @@
 * Lonket charge amplifier
-.subckt lonket_csa vdd vss in out rst wafer vrest vbtail vbsink vbncas vbnref vbnano vbclamp
+.subckt lonket_csa vdd vss in out rst wafer ovl vrest vovl vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * input pair, 160 uA a side
 XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.8 mS; 400 um2 sets the 1/f line, and a longer pair lost more on capacitance
@@ -30,6 +30,10 @@ XMbnlb gn bnm vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * gn clamp
 XMcl vdd vbclamp gn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ four units; holds gn up when a full-scale pulse cuts the input side off
 
+* gp and gpa clamps
+XMclp vdd vbtail gp vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one Vgs under vbtail holds gp off vss while out sits at the supply; 12 to 85 nA at rest, under 4 % of XMbpl
+XMclpa vdd vbtail gpa vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMclp
+
 * pMOS cascode boost amplifiers, 2.5 uA each
 XMbp gp xb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u $ deep weak inversion, so xb sits one small Vsg below vdd and leaves the output cascode room at slow
 XMbpl gp vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ half the 5 uA reference diode
@@ -59,6 +63,19 @@ XCwaf out waf cap_cmim w=82u l=82u $ 10 pF holds the reset loop's crossover unde
 XMwaf waf wafer vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ on-resistance gives the series zero; source on vss, so it does not move with out
 XCwwaf waf vss cparasitic c=60f $ Metal5 plate of the cmim to the substrate
 
+* overload comparator on out, threshold vovl
+XMot ot vbnref vss vss sg13_lv_nmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 0.3 uA, an eighth of a finger of the reference diode
+XMoa oa out ot vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ off below the threshold, so out sees little more than its gate
+XMob ob vovl ot vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMoa
+XMoh oh vovl ot vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ doubles the threshold side below the threshold, which lifts the rising trip by about nUT ln 2
+XMos ob ovn oh vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drops XMoh once the comparator has fired
+XMopa oa oa vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMopb ob oa vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMopa
+XMogp ovn ob vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMogn ovn vbnref vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.15 uA load, so ovn swings rail to rail and the inverter draws nothing at rest
+XMoip ovl ovn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMoin ovl ovn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * bias decoupling
 XCdt vbtail vdd cap_cmim w=115u l=115u $ 20 pF
 XCds vbsink vss cap_cmim w=20u l=20u $ 0.6 pF
@@ -74,4 +91,7 @@ XCwfa fold_a vss cparasitic c=30f
 XCwfb fold_b vss cparasitic c=30f
 XCwt tail vss cparasitic c=50f
 XCwm mir vss cparasitic c=20f
+XCwob ob vss cparasitic c=5f
+XCwovn ovn vss cparasitic c=5f
+XCwovl ovl vss cparasitic c=20f
 .ends lonket_csa

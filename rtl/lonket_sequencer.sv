@@ -10,10 +10,12 @@ module lonket_sequencer (
     input  logic [6:0] code_step,
     input  logic [7:0] code_count,
     input  logic [3:0] strobe_count,
+    input  logic       ovl,
     output logic [6:0] code,
     output logic       rst,
     output logic       inj,
-    output logic       busy
+    output logic       busy,
+    output logic       ovf
 );
 
     // Strobe and reset lengths in clock cycles
@@ -40,6 +42,9 @@ module lonket_sequencer (
     logic [1:0] release_sync;
     logic [1:0] test_sync;
     logic       test_seen;
+    logic       test_was_seen;
+    logic [1:0] ovl_sync;
+    logic       ovl_seen;
     logic       armed;
     logic       new_code;
     logic [6:0] target;
@@ -65,6 +70,32 @@ module lonket_sequencer (
     end
 
     assign test_seen = test_sync[1];
+
+    // Synchronise ovl, which the overload comparator raises at any time
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            ovl_sync <= 2'b00;
+        else
+            ovl_sync <= {ovl_sync[0], ovl};
+    end
+
+    assign ovl_seen = ovl_sync[1];
+
+    // Hold every overload seen outside the start-up reset until test rises.
+    // A rise of test clears the flag even when no run starts, and an overload
+    // on that same edge keeps it set.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            test_was_seen <= 1'b0;
+            ovf <= 1'b0;
+        end else begin
+            test_was_seen <= test_seen;
+            if (ovl_seen && phase != BOOT)
+                ovf <= 1'b1;
+            else if (test_seen && !test_was_seen)
+                ovf <= 1'b0;
+        end
+    end
 
     // Run the mode and strobe sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -102,20 +133,25 @@ module lonket_sequencer (
                 end
 
                 READOUT: begin
-                    if (test_seen && armed) begin
+                    if (test_seen && armed)
                         armed <= 1'b0;
-                        if (code_count != 0 && strobe_count != 0) begin
-                            rst <= 1'b1;
-                            busy <= 1'b1;
-                            phase <= STROBE;
-                            count <= '0;
-                            new_code <= 1'b1;
-                            target <= start_code;
-                            step <= code_step;
-                            codes_left <= code_count;
-                            strobes_left <= strobe_count;
-                            strobes_per_code <= strobe_count;
-                        end
+
+                    if (test_seen && armed && code_count != 0 && strobe_count != 0) begin
+                        rst <= 1'b1;
+                        busy <= 1'b1;
+                        phase <= STROBE;
+                        count <= '0;
+                        new_code <= 1'b1;
+                        target <= start_code;
+                        step <= code_step;
+                        codes_left <= code_count;
+                        strobes_left <= strobe_count;
+                        strobes_per_code <= strobe_count;
+                    end else if (ovl_seen) begin
+                        // Dump an overload through the closing reset, with inj already high
+                        rst <= 1'b1;
+                        phase <= CLOSE;
+                        count <= '0;
                     end
                 end
 

@@ -18,7 +18,7 @@ OUTPUT_DELAY = 1e-9
 OUTPUT_RAMP = 0.2e-9
 LINE_RAMP = 10e-9
 DRIVE_DELAY = 200e-9
-LAST_EDGE = 114
+LAST_EDGE = 126
 
 # model parameters, those of the bench deck's card
 CHARGE_GAIN = 1.246e11
@@ -29,12 +29,17 @@ DECAY_VOLTAGE = 0.026
 V_REST = 0.3
 RESET_OFFSET = 0.75e-3
 RESET_TIME = 50e-9
+V_OVERLOAD = 0.65
+TOP = VDD - 0.05
 SHAPER_TAU = 1e-6
 STEP = 0.5e-9
 
 # The test setting is codes 100 and 109, one strobe each. The run starts on
 # edge 49, three edges after test rises, and its closing reset ends on edge 109.
+# The overload cases put 15.9 pC on the input at the drive point of edge 112.
 RUN_START = 49
+OVERLOAD_EDGE = 112
+OVERLOAD_CHARGE = 15.9e-12
 
 
 def edge_time(edge):
@@ -43,7 +48,8 @@ def edge_time(edge):
 
 def base_events():
     """Return the tester lines and the sequencer's outputs as (edge, name, level)."""
-    events = [(2, "reset_n", 1), (46, "test", 1), (110, "test", 0), (43, "reset", 0)]
+    events = [(2, "reset_n", 1), (46, "test", 1), (110, "test", 0), (43, "reset", 0),
+              (49, "busy", 1), (109, "busy", 0)]
     for strobe, code in enumerate((100, 109)):
         first = RUN_START + 28 * strobe
         events += [(first, "reset", 1), (first + 1, "code", code), (first + 2, "inject", 0),
@@ -78,15 +84,34 @@ def variants():
     # the second strobe keeps inj high, so it injects nothing
     events = [event for event in base_events() if event not in ((79, "inject", 0), (99, "inject", 1))]
     cases["logic_missed_strobe"] = events
+
+    # busy never falls after the run
+    cases["logic_busy_stuck"] = [event for event in base_events() if event != (109, "busy", 0)]
+
+    # an overload in readout, answered by a closing reset from the third edge and the flag
+    answer = [(OVERLOAD_EDGE + 3, "reset", 1), (OVERLOAD_EDGE + 7, "reset", 0),
+              (OVERLOAD_EDGE + 3, "overload_flag", 1)]
+    cases["logic_overload"] = base_events() + [(OVERLOAD_EDGE, "detector", 1)] + answer
+
+    # the sequencer ignores ovl but sets the flag
+    cases["logic_overload_ignored"] = base_events() + [(OVERLOAD_EDGE, "detector", 1), answer[2]]
+
+    # the sequencer resets but leaves the flag clear
+    cases["logic_overload_unflagged"] = base_events() + [(OVERLOAD_EDGE, "detector", 1)] + answer[:2]
     return cases
 
 
 def digital(events):
     """Return {name: [(time, level)]} of every logic column, ramps included."""
-    levels = {"reset_n": 0, "test": 0, "setting": 0, "reset": 1, "inject": 1}
+    levels = {"reset_n": 0, "test": 0, "setting": 0, "reset": 1, "inject": 1, "busy": 0, "overload_flag": 0}
     levels.update({f"bit{bit}": 0 for bit in range(7)})
     points = {name: [(0.0, level)] for name, level in levels.items()}
+    points["detector"] = [(0.0, 0.0)]
     for edge, name, level in sorted(events, key=lambda event: event[0]):
+        if name == "detector":
+            start = edge_time(edge) + DRIVE_DELAY
+            points["detector"] += [(start, 0.0), (start + 1e-9, 3.18), (start + 5e-9, 3.18), (start + 6e-9, 0.0)]
+            continue
         if name in ("reset_n", "test", "setting"):
             start, ramp = edge_time(edge) + DRIVE_DELAY, LINE_RAMP
         else:
@@ -104,9 +129,9 @@ def digital(events):
     return points
 
 
-def sample(points, times):
+def sample(points, times, scale=VDD):
     instants = np.array([point[0] for point in points])
-    values = np.array([point[1] for point in points], dtype=float) * VDD
+    values = np.array([point[1] for point in points], dtype=float) * scale
     return np.interp(times, instants, values)
 
 
@@ -117,6 +142,7 @@ def analog(points, stop):
     inject = sample(points["inject"], grid) > VDD / 2
     code = sum((sample(points[f"bit{bit}"], grid) > VDD / 2).astype(int) << bit for bit in range(7))
     bottom = np.where(inject, 0.0, VREF * code / 128.0)
+    current = sample(points["detector"], grid, 1e-3)
     excess = lagged = cr = shaper = 0.0
     lag_tau = RISE_TIME / math.log(9.0)
     outputs = np.zeros((3, grid.size))
@@ -124,11 +150,12 @@ def analog(points, stop):
         if index:
             excess -= CHARGE_GAIN * C_INJ * (bottom[index] - bottom[index - 1])
             excess -= RESET_OFFSET * (int(reset[index]) - int(reset[index - 1]))
+        excess += CHARGE_GAIN * current[index] * STEP
         excess -= DECAY_RATE * (1.0 - math.exp(-excess / DECAY_VOLTAGE)) * STEP
         if reset[index]:
             excess -= excess / RESET_TIME * STEP
         previous = lagged
-        lagged += (excess - lagged) / lag_tau * STEP
+        lagged += (min(excess, TOP - V_REST) - lagged) / lag_tau * STEP
         cr += (lagged - previous) - cr / SHAPER_TAU * STEP
         shaper += (cr - shaper) / SHAPER_TAU * STEP
         outputs[:, index] = (V_REST + lagged, cr, shaper)
@@ -141,9 +168,21 @@ def steps(points):
             if before == 0 and after == 1]
 
 
+def overload_points(grid, csa):
+    """Return the comparator's ovl as (time, level) points, from the model's output."""
+    above = csa > V_OVERLOAD
+    points = [(0.0, int(above[0]))]
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        start = grid[index] + OUTPUT_DELAY
+        points += [(start, int(above[index - 1])), (start + OUTPUT_RAMP, int(above[index]))]
+    return points
+
+
 def table(events):
     points = digital(events)
     stop = edge_time(LAST_EDGE) + PERIOD
+    grid, outputs = analog(points, stop)
+    points["overload"] = overload_points(grid, outputs[0])
 
     # rows at every ramp's ends, on a coarse grid, and finely around each step
     rows = {round(instant, 13) for column in points.values() for instant, _ in column if instant < stop}
@@ -153,9 +192,11 @@ def table(events):
         rows |= {round(instant, 13) for instant in np.arange(step + 0.6e-6, step + 1.4e-6, 20e-9)}
     times = np.array(sorted(rows))
 
-    grid, outputs = analog(points, stop)
     columns = {"supply": np.interp(times, [0.0, 0.5e-6], [0.0, VDD])}
-    for name in ("clock", "reset_n", "test", "setting", "reset", "inject") + tuple(f"bit{bit}" for bit in range(7)):
+    for name in ("clock", "reset_n", "test", "setting"):
+        columns[name] = sample(points[name], times)
+    columns["detector"] = sample(points["detector"], times, 1.0)
+    for name in ("reset", "inject", "busy", "overload", "overload_flag") + tuple(f"bit{bit}" for bit in range(7)):
         columns[name] = sample(points[name], times)
     for row, name in enumerate(("csa", "shaper_cr", "shaper")):
         columns[name] = np.interp(times, grid, outputs[row])
@@ -188,7 +229,7 @@ def main():
     write(CASES / "logic_garbled.txt", times[:20], columns)
     lines = (CASES / "logic_garbled.txt").read_text().splitlines()
     tokens = lines[12].split()
-    tokens[6] = "1.2V"
+    tokens[7] = "1.2V"
     lines[12] = " ".join(tokens)
     (CASES / "logic_garbled.txt").write_text("\n".join(lines) + "\n")
     print("logic_cases: wrote logic_missing_column.txt and logic_garbled.txt", file=sys.stderr)

@@ -33,7 +33,7 @@ def test_charge_step_and_reset_offset(tmp_path):
 Vinj inj 0 pwl(0 1.2 1u 1.2 1.0002u 0 20u 0 20.0002u 1.2)
 Vrst rst 0 pwl(0 1.2 15u 1.2 15.0002u 0)
 Cdet in 0 10p
-N1 vdd 0 vref z z z z z z b6 inj rst in out vdac chan"""
+N1 vdd 0 vref z z z z z z b6 inj rst in out vdac ovl chan"""
     simulate(tmp_path, body, "tran 2n 21u\nwrdata out.txt v(out) v(vdac)")
     vectors = measure.read_wrdata(tmp_path / "out.txt")
     time = np.real(next(iter(vectors.values())))
@@ -53,7 +53,7 @@ def test_noise_gives_its_enc(tmp_path):
 Vrst rst 0 0
 Cdet in 0 10p
 Inoise 0 in dc 0 ac 1
-N1 vdd 0 vref z z z z z z z inj rst in out vdac chan"""
+N1 vdd 0 vref z z z z z z z inj rst in out vdac ovl chan"""
     simulate(tmp_path, body, "noise v(out) Inoise dec 20 10 1g\nsetplot noise1\n"
                              "wrdata noise.txt onoise_spectrum inoise_spectrum")
     vectors = measure.read_wrdata(tmp_path / "noise.txt")
@@ -70,7 +70,7 @@ def test_small_signal_decay(tmp_path):
 Vrst rst 0 0
 Cdet in 0 10p
 Ipulse in 0 pulse(0 2u 1u 1n 1n 4n 1)
-N1 vdd 0 vref z z z z z z z inj rst in out vdac chan"""
+N1 vdd 0 vref z z z z z z z inj rst in out vdac ovl chan"""
     simulate(tmp_path, body, "tran 10n 31u\nwrdata out.txt v(out)")
     vectors = measure.read_wrdata(tmp_path / "out.txt")
     time = np.real(next(iter(vectors.values())))
@@ -81,3 +81,34 @@ N1 vdd 0 vref z z z z z z z inj rst in out vdac chan"""
     assert late == pytest.approx(expected, rel=0.01)
     # near exponential at a twentieth of Vd, with Vd / D of 83 us
     assert 28.9e-6 / math.log(early / late) == pytest.approx(0.024 / 290, rel=0.05)
+
+
+def test_overload_holds_the_top_and_reset_dumps_it(tmp_path):
+    # 1.59 pC at 1 us, then 15.9 pC at 11 us, rst closed from 31 us to 33 us
+    body = """Vinj inj 0 1.2
+Vrst rst 0 pwl(0 0 31u 0 31.0002u 1.2 33u 1.2 33.0002u 0)
+Cdet in 0 10p
+Ipulse in 0 pwl(0 0 1u 0 1.001u 318u 1.005u 318u 1.006u 0 11u 0 11.001u 3.18m 11.005u 3.18m 11.006u 0)
+N1 vdd 0 vref z z z z z z z inj rst in out vdac ovl chan"""
+    simulate(tmp_path, body, "tran 5n 36u 0 5n\nwrdata out.txt v(out) v(ovl)")
+    vectors = measure.read_wrdata(tmp_path / "out.txt")
+    time = np.real(next(iter(vectors.values())))
+    out, ovl = np.real(vectors["v(out)"]), np.real(vectors["v(ovl)"])
+    full = (time > 1e-6) & (time < 10e-6)
+    print(f"full scale: out up to {np.max(out[full]):.4f} V, ovl up to {np.max(ovl[full]):.2e} V")
+    assert np.max(out[full]) == pytest.approx(0.3 + 1.25e11 * 1.59e-12, abs=2e-3)
+    assert np.max(ovl[full]) < 1e-3
+
+    # the output stays 50 mV under the supply while the charge decays at 290 V/s
+    for instant in (12e-6, 20e-6, 30e-6):
+        print(f"{instant * 1e6:.0f} us: out {np.interp(instant, time, out):.4f} V, "
+              f"ovl {np.interp(instant, time, ovl):.4f} V")
+        assert np.interp(instant, time, out) == pytest.approx(1.15, abs=2e-3)
+        assert np.interp(instant, time, ovl) == pytest.approx(1.2, abs=1e-3)
+
+    # the reset takes it back to rest, less the reset offset as rst opens
+    late = np.interp(35e-6, time, out)
+    print(f"after the reset: out {late:.4f} V, ovl {np.interp(35e-6, time, ovl):.2e} V")
+    assert late == pytest.approx(0.3 + 2e-3, abs=0.5e-3)
+    assert np.interp(35e-6, time, ovl) < 1e-3
+    assert np.interp(31.5e-6, time, ovl) < 1e-3

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lonket import logic, logic_check
+from lonket import logic, logic_check, logic_rules
 
 CASES = Path(__file__).resolve().parent / "cases"
 DECK = Path(__file__).resolve().parents[1] / "benches" / "logic.sp"
@@ -29,7 +29,7 @@ def model():
 def check_case(name, model):
     print(f"checking {name}")
     time, columns = logic_check.read_table(CASES / f"{name}.txt")
-    result = logic_check.Checker(time, columns, model, settings=SETTINGS).check()
+    result = logic_rules.Checker(time, columns, model, settings=SETTINGS).check()
     for failure in result.failures:
         print(f"  {failure}")
     return result
@@ -60,11 +60,61 @@ def test_clean_case_passes(model):
     ("logic_short_closing", {"closing reset"}, "closing reset", 107),
     ("logic_wrong_code", {"strobe code", "shaper peak"}, "shaper peak", 99),
     ("logic_missed_strobe", {"strobe count"}, "strobe count", 49),
+    ("logic_busy_stuck", {"busy"}, "busy", 109),
+    ("logic_overload_ignored", {"overload reset", "closing reset", "overload recovery"}, "overload reset", 115),
+    ("logic_overload_unflagged", {"overload flag"}, "overload flag", 115),
 ])
 def test_broken_rule_found_at_its_time(model, name, rules, rule, edge):
     result = check_case(name, model)
     assert {failure.rule for failure in result.failures} == rules
     assert found(result, rule, edge_us(edge))
+
+
+def test_overload_in_readout_passes(model):
+    result = check_case("logic_overload", model)
+    assert result.failures == []
+    assert [code for _, code, _, _, _ in result.peaks] == [100, 109]
+    assert len(result.overloads) == 1
+
+
+def timeline_of(name):
+    time, columns = logic_check.read_table(CASES / f"{name}.txt")
+    waves = logic_check.Waveforms(time, columns)
+    return waves, logic_check.build_timeline(waves, SETTINGS)
+
+
+def test_overload_reset_on_the_third_edge(model):
+    # ovl rises after edge 112 and the reset closes on edge 115 for four cycles
+    waves, timeline = timeline_of("logic_overload")
+    rise = float(waves.lines["overload"].times[0]) * 1e6
+    assert edge_us(112) < rise < edge_us(113)
+    overload, = timeline.overloads
+    assert waves.edge_time(overload.edge) * 1e6 == pytest.approx(edge_us(115) - EDGE_DELAY_US, abs=0.01)
+    assert waves.edge_time(overload.readout_edge) * 1e6 == pytest.approx(edge_us(119) - EDGE_DELAY_US, abs=0.01)
+    closing = [waves.edge_time(edge) * 1e6 for edge, mode in enumerate(timeline.expected.mode) if mode == "close"]
+    assert closing == pytest.approx([edge_us(edge) - EDGE_DELAY_US for edge in (105, 106, 107, 108, 115, 116, 117, 118)],
+                                    abs=0.01)
+
+
+def test_overload_flag_expected_until_test_rises(model):
+    waves, timeline = timeline_of("logic_overload")
+    flagged = [waves.edge_time(edge) * 1e6 for edge, flag in enumerate(timeline.expected.flag) if flag]
+    assert flagged[0] == pytest.approx(edge_us(115) - EDGE_DELAY_US, abs=0.01)
+    assert len(flagged) == waves.edges.size - timeline.expected.flag.index(True)
+    busy = [waves.edge_time(edge) * 1e6 for edge, level in enumerate(timeline.expected.busy) if level]
+    assert busy[0] == pytest.approx(edge_us(49) - EDGE_DELAY_US, abs=0.01)
+    assert busy[-1] == pytest.approx(edge_us(108) - EDGE_DELAY_US, abs=0.01)
+
+
+def test_overload_near_an_edge_cannot_be_predicted(model):
+    time, columns = logic_check.read_table(CASES / "logic_overload.txt")
+    waves = logic_check.Waveforms(time, columns)
+    rise, fall = waves.lines["overload"].times[:2]
+    edge = waves.edges[waves.edge_after(rise)]
+    moved = np.where((time > edge - 1e-9) & (time < fall), np.max(columns["supply"]), 0.0)
+    shifted = dict(columns, overload=moved)
+    with pytest.raises(ValueError, match="cannot be predicted"):
+        logic_rules.Checker(time, shifted, model, settings=SETTINGS)
 
 
 def test_wrong_code_is_one_lsb_low(model):
@@ -76,7 +126,7 @@ def test_wrong_code_is_one_lsb_low(model):
 def test_truncated_run_fails(model):
     time, columns = logic_check.read_table(CASES / "logic_clean.txt")
     keep = time < edge_us(106) * 1e-6
-    result = logic_check.Checker(time[keep], {name: value[keep] for name, value in columns.items()},
+    result = logic_rules.Checker(time[keep], {name: value[keep] for name, value in columns.items()},
                                  model, settings=SETTINGS).check()
     assert [failure.rule for failure in result.failures] == ["closing reset"]
 
@@ -84,7 +134,7 @@ def test_truncated_run_fails(model):
 def test_other_setting_fails(model):
     time, columns = logic_check.read_table(CASES / "logic_clean.txt")
     settings = {0: logic_check.Setting(100, 10, 2, 1)}
-    result = logic_check.Checker(time, columns, model, settings=settings).check()
+    result = logic_rules.Checker(time, columns, model, settings=settings).check()
     assert {failure.rule for failure in result.failures} == {"strobe code", "shaper peak"}
 
 
@@ -141,8 +191,10 @@ def test_scenario_sources():
     tester = logic.scenario()
     text = tester.sources()
     print(text)
-    assert text.count("PWL(") == 3
+    assert text.count("PWL(") == 4
     assert 500e-6 < tester.stop_time() < 650e-6
+    assert text.count(f" {logic.PULSE_MA:g} ") == 2 * 3
+    assert text.count(f" {logic.BURST_MA:g} ") == 2 * 5
     with pytest.raises(logic.BenchError):
         tester.drive("test", tester.levels["test"])
 

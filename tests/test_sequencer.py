@@ -51,7 +51,7 @@ def test_no_failed_checks(bench_log):
     checks = figure(bench_log.stdout, "checks")
     failures = figure(bench_log.stdout, "failures")
     print(f"{checks} checks, {failures} failures")
-    assert checks > 5000
+    assert checks > 15000
     assert failures == 0
 
 
@@ -67,4 +67,17 @@ def test_every_exit_case_ran(bench_log):
                  "no restart while test stays high",
                  "start-up reset held for 40 cycles",
                  "rst_n mid-run resets at once"):
+        assert line in bench_log.stdout
+
+
+def test_every_overload_case_ran(bench_log):
+    phases = re.findall(r"ovl seen on edge \d+ of strobe \d+ \(.*\), run unchanged, ovf set", bench_log.stdout)
+    print(f"{len(phases)} overload cases in a run")
+    assert len(phases) == 8
+    for line in ("overload in readout, closing reset of 4 cycles from edge 3, ovf set",
+                 "sustained overload, closing resets repeated after one cycle of readout",
+                 "ovf cleared on the edge that sees test rise",
+                 "ovl on the edge that sees test rise keeps ovf set",
+                 "ovl as the closing reset ends gives one cycle of readout, then a closing reset",
+                 "ovl ignored during the start-up reset, ovf stays clear"):
         assert line in bench_log.stdout

@@ -726,14 +726,16 @@ def test_bias_devices_are_probed_under_the_bias():
         stability.split_label("xtest.XM1")
 
 
-SWITCHES_AND_RESISTORS = {"XMfb", "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl"}
+SWITCHES_AND_RESISTORS = {"XMfb", "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl",
+                          "XMclp", "XMclpa"}
+COMPARATOR = {"XMot", "XMoa", "XMob", "XMoh", "XMos", "XMopa", "XMopb", "XMogp", "XMogn", "XMoip", "XMoin"}
 DIODES = {"XMfbr", "xbias.XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMrd",
           "xbias.XMnc", "xbias.XMct", "xbias.XMcd", "xbias.XMsn", "xbias.XMsc"}
 
 
 def test_switches_and_pseudo_resistors_are_left_out():
     print("checking that switches, pseudo-resistors, the inverter, the clamp and the diodes are not listed")
-    left_out = SWITCHES_AND_RESISTORS | DIODES
+    left_out = SWITCHES_AND_RESISTORS | DIODES | COMPARATOR
     assert not left_out & set(stability.SATURATED)
 
     # every other MOS of both cells is listed

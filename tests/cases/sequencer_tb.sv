@@ -17,10 +17,12 @@ module sequencer_tb;
     logic [6:0] code_step = 7'd15;
     logic [7:0] code_count = 8'd9;
     logic [3:0] strobe_count = 4'd2;
+    logic       ovl = 1'b0;
     logic [6:0] code;
     logic       rst;
     logic       inj;
     logic       busy;
+    logic       ovf;
 
     lonket_sequencer dut (
         .clk(clk),
@@ -30,10 +32,12 @@ module sequencer_tb;
         .code_step(code_step),
         .code_count(code_count),
         .strobe_count(strobe_count),
+        .ovl(ovl),
         .code(code),
         .rst(rst),
         .inj(inj),
-        .busy(busy)
+        .busy(busy),
+        .ovf(ovf)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -43,6 +47,7 @@ module sequencer_tb;
     logic       rst_at [MAX_SAMPLES];
     logic       inj_at [MAX_SAMPLES];
     logic       busy_at [MAX_SAMPLES];
+    logic       ovf_at [MAX_SAMPLES];
     logic       rst_n_at [MAX_SAMPLES];
     logic       reset_event_at [MAX_SAMPLES];
 
@@ -66,8 +71,9 @@ module sequencer_tb;
         if (!ok) begin
             failures++;
             if (failures <= 40)
-                $display("FAIL at sample %0d: %s (rst %b inj %b busy %b code %0d)",
-                         index, what, rst_at[index], inj_at[index], busy_at[index], code_at[index]);
+                $display("FAIL at sample %0d: %s (rst %b inj %b busy %b code %0d ovf %b)",
+                         index, what, rst_at[index], inj_at[index], busy_at[index], code_at[index],
+                         ovf_at[index]);
         end
     endtask
 
@@ -80,6 +86,7 @@ module sequencer_tb;
         rst_at[samples] = rst;
         inj_at[samples] = inj;
         busy_at[samples] = busy;
+        ovf_at[samples] = ovf;
         rst_n_at[samples] = rst_n;
         reset_event_at[samples] = reset_seen;
         reset_seen = !rst_n;
@@ -90,14 +97,15 @@ module sequencer_tb;
 
     task automatic check_cycle(input int i);
         int unknown;
-        unknown = $countones({$isunknown(code), $isunknown(rst), $isunknown(inj), $isunknown(busy)});
+        unknown = $countones({$isunknown(code), $isunknown(rst), $isunknown(inj), $isunknown(busy),
+                              $isunknown(ovf)});
         if (unknown != 0)
             unknown_outputs += unknown;
         check(unknown == 0, "output unknown", i);
 
         if (!rst_n_at[i]) begin
-            check(rst_at[i] && inj_at[i] && !busy_at[i] && code_at[i] == 0,
-                  "rst_n low without rst, inj high and code 0", i);
+            check(rst_at[i] && inj_at[i] && !busy_at[i] && code_at[i] == 0 && !ovf_at[i],
+                  "rst_n low without rst, inj high, code 0 and ovf clear", i);
             return;
         end
         if (i == 0 || reset_event_at[i])
@@ -229,6 +237,62 @@ module sequencer_tb;
                  strobe, count + 1, name);
         cycles(3, index);
     endtask
+
+    // Expected outputs while the sequencer answers ovl, seen from edge seen to edge last, in readout
+    function automatic logic [9:0] overload_resets(input int i, input int seen, input int last);
+        for (int first = seen; first <= last; first += 5)
+            if (i >= first && i < first + 4)
+                return {3'b011, 7'd0};
+        return {3'b001, 7'd0};
+    endfunction
+
+    // Raise ovl at the drive point for count cycles and return the first edge that sees it
+    task automatic pulse_ovl(input int count, output int seen);
+        int index;
+        next_cycle(index);
+        ovl = 1'b1;
+        seen = index + 3;
+        cycles(count, index);
+        ovl = 1'b0;
+    endtask
+
+    task automatic check_flag(input int first, input int last, input bit want, input string what);
+        for (int i = first; i <= last; i++)
+            check(ovf_at[i] === want, what, i);
+    endtask
+
+    task automatic compare_overload(input int first, input int last, input int seen, input int count,
+                                    input string name);
+        logic [9:0] want;
+        for (int i = first; i <= last; i++) begin
+            want = overload_resets(i, seen, seen + count - 1);
+            check({busy_at[i], rst_at[i], inj_at[i], code_at[i]} === want,
+                  $sformatf("%s: want busy %b rst %b inj %b code %0d",
+                            name, want[9], want[8], want[7], want[6:0]), i);
+        end
+    endtask
+
+    // Raise ovl for one cycle so that the run sees it on the given edge of the given strobe
+    task automatic overload_in_run(input int strobe, input int count, input int whole, input string name);
+        int start, index, seen;
+        start_run(start);
+        while (samples - 1 < start + STROBE_CYCLES * strobe + count - 3)
+            next_cycle(index);
+        ovl = 1'b1;
+        seen = index + 3;
+        next_cycle(index);
+        ovl = 1'b0;
+        while (samples - 1 < start + whole + 10)
+            next_cycle(index);
+        compare(start - 1, index, name);
+        check_flag(start, seen - 1, 1'b0, {name, ": ovf not cleared by test or set early"});
+        check_flag(seen, index, 1'b1, {name, ": ovf not set"});
+        $display("sequencer_tb: ovl seen on edge %0d of strobe %0d (%s), run unchanged, ovf set",
+                 count, strobe, name);
+        test = 1'b0;
+        cycles(3, index);
+    endtask
+
 
     int index;
     int release_index;
@@ -371,6 +435,115 @@ module sequencer_tb;
         cycles(45, index);
         check(!rst_at[index] && inj_at[index] && !busy_at[index], "readout after rst_n with test low", index);
         $display("sequencer_tb: rst_n in a reset phase with test low ends in readout");
+
+        // Overload in readout, ovl falling once the reset has dumped the charge
+        begin
+            int first, seen;
+            first = samples;
+            pulse_ovl(3, seen);
+            cycles(12, index);
+            compare_overload(first, index, seen, 3, "overload in readout");
+            check_flag(first, seen - 1, 1'b0, "ovf set before the overload");
+            check_flag(seen, index, 1'b1, "ovf not set by the overload");
+            $display("sequencer_tb: overload in readout, closing reset of 4 cycles from edge 3, ovf set");
+
+            // A sustained overload resets again after each cycle of readout
+            first = samples;
+            pulse_ovl(12, seen);
+            cycles(20, index);
+            compare_overload(first, index, seen, 12, "sustained overload");
+            check_flag(first, index, 1'b1, "ovf fell during a sustained overload");
+            $display("sequencer_tb: sustained overload, closing resets repeated after one cycle of readout");
+        end
+
+        // Clearing ovf by a rise of test with no codes, which starts no run
+        set_config(7, 15, 0, 2);
+        start_run(start);
+        cycles(8, index);
+        check_flag(start - 3, start - 1, 1'b1, "ovf lost before test rose");
+        check_flag(start, index, 1'b0, "ovf not cleared on the edge that sees test rise");
+        for (int i = start - 1; i <= index; i++)
+            check(!busy_at[i] && !rst_at[i] && inj_at[i], "empty run left readout", i);
+        test = 1'b0;
+        cycles(3, index);
+        $display("sequencer_tb: ovf cleared on the edge that sees test rise");
+
+        // ovl and test seen on one edge, where the overload keeps ovf set
+        begin
+            int first, seen;
+            first = samples;
+            next_cycle(index);
+            ovl = 1'b1;
+            test = 1'b1;
+            seen = index + 3;
+            next_cycle(index);
+            ovl = 1'b0;
+            cycles(12, index);
+            compare_overload(first, index, seen, 1, "ovl and test on one edge");
+            check_flag(seen, index, 1'b1, "ovf cleared on the edge that saw ovl");
+            test = 1'b0;
+            cycles(3, index);
+            start_run(start);
+            cycles(5, index);
+            check_flag(start, index, 1'b0, "ovf not cleared by the next rise of test");
+            test = 1'b0;
+            cycles(3, index);
+            $display("sequencer_tb: ovl on the edge that sees test rise keeps ovf set");
+        end
+
+        // Overload in each phase of a run, which runs on unchanged
+        set_config(7, 15, 9, 2);
+        overload_in_run(1, 0, STROBE_CYCLES * 18 + 4, "reset phase, where rst rises");
+        overload_in_run(1, 2, STROBE_CYCLES * 18 + 4, "reset phase, where inj falls");
+        overload_in_run(1, 10, STROBE_CYCLES * 18 + 4, "reset phase, inj low");
+        overload_in_run(1, 20, STROBE_CYCLES * 18 + 4, "inject phase, where rst falls");
+        overload_in_run(1, 22, STROBE_CYCLES * 18 + 4, "inject phase, where inj rises");
+        overload_in_run(1, 25, STROBE_CYCLES * 18 + 4, "inject phase, inj high");
+        set_config(7, 15, 1, 1);
+        overload_in_run(1, 1, STROBE_CYCLES + 4, "closing reset");
+        overload_in_run(1, 3, STROBE_CYCLES + 4, "closing reset, last cycle");
+
+        // ovl seen on the edge where the closing reset ends, then once more in readout
+        begin
+            int seen;
+            start_run(start);
+            while (samples - 1 < start + STROBE_CYCLES + 4 - 3)
+                next_cycle(index);
+            ovl = 1'b1;
+            seen = index + 3;
+            cycles(2, index);
+            ovl = 1'b0;
+            cycles(20, index);
+            for (int i = start - 1; i <= index; i++) begin
+                logic [9:0] want;
+                want = i <= seen ? normal_run(i) : overload_resets(i, seen + 1, seen + 1);
+                check({busy_at[i], rst_at[i], inj_at[i], code_at[i]} === want,
+                      $sformatf("ovl as the closing reset ends: want busy %b rst %b inj %b code %0d",
+                                want[9], want[8], want[7], want[6:0]), i);
+            end
+            check_flag(seen, index, 1'b1, "ovf not set as the closing reset ends");
+            test = 1'b0;
+            cycles(3, index);
+            $display("sequencer_tb: ovl as the closing reset ends gives one cycle of readout, then a closing reset");
+        end
+
+        // ovl during the start-up reset, which ignores it and leaves ovf clear
+        #30 rst_n = 1'b0;
+        ovl = 1'b1;
+        cycles(5, index);
+        @(posedge clk);
+        #230;
+        release_index = samples - 1;
+        rst_n = 1'b1;
+        cycles(30, index);
+        ovl = 1'b0;
+        cycles(20, index);
+        for (int i = release_index + 1; i <= release_index + 40; i++)
+            check(rst_at[i] && inj_at[i] && !busy_at[i] && code_at[i] == 0, "start-up reset with ovl high", i);
+        for (int i = release_index + 41; i <= index; i++)
+            check(!rst_at[i] && inj_at[i] && !busy_at[i], "readout after a start-up reset with ovl high", i);
+        check_flag(release_index + 1, index, 1'b0, "ovf set by ovl during the start-up reset");
+        $display("sequencer_tb: ovl ignored during the start-up reset, ovf stays clear");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
