@@ -30,9 +30,9 @@ XMbnlb gn bnm vss vss sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * gn clamp
 XMcl vdd vbclamp gn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ four units; holds gn up when a full-scale pulse cuts the input side off
 
-* gp and gpa clamps
-XMclp vdd vbtail gp vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one Vgs under vbtail holds gp off vss while out sits at the supply; 12 to 85 nA at rest, under 4 % of XMbpl
-XMclpa vdd vbtail gpa vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMclp
+* gp and gpa clamps, each gated by the other
+XMclp vdd gpa gp vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gpa rests where gp does and stays there while out sits at the supply, so gp is held one Vgs under it; at zero Vgs it leaks 5 pA at slow to 3 nA at fast
+XMclpa vdd gp gpa vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches XMclp, holding gpa when the input side is driven off
 
 * pMOS cascode boost amplifiers, 2.5 uA each
 XMbp gp xb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u $ deep weak inversion, so xb sits one small Vsg below vdd and leaves the output cascode room at slow
