@@ -218,3 +218,11 @@ The first crossings run of the final amplifier held the stability bench's 30 sam
 Crossings of the final amplifier
 --------------------------------
 ``make crossings`` on the final amplifier, with the hot 1.08 V crossings with wcs passives added, meets every loop row in every detector state at seven of the eight crossings, with the mirror's diode loop lowest (56.2 degrees at ff, 1.08 V, -20 C). Four cases miss, and ``signoff/pending`` lists each. At ss with bcs passives at -20 C the output rests at 0.280 V and the nano-ampere sinks sit 18.4 mV under vdss, so the stability bench gives no figure there. At ss with wcs passives at 85 C the rest level is 0.352 V against the 0.35 V of startup_rest_v, 2.5 mV of it from saturating the tail source. The two pull the rest level in opposite directions, and the slow corner's sinks keep only 1.3 mV over 30 samples, so neither was moved. At ss, 1.08 V and 85 C XMsa falls 0.9 mV under vdss in one mismatch sample. ENC is 958.9 e at ff with wcs passives (961 e before the tail source change), over the 950 e margin and under the 1000 e limit.
+
+Overload held the output at the supply
+--------------------------------------
+15.9 pC (ten times full scale) in 5 ns took ``out`` to the supply at tt, slow and fast, and a 1.59 pC event 50 us later peaked at 0.14 mV at the shaper against 72.8 mV at tt. The input fell below -0.5 V at the pulse's edge and ``gp`` to 0 V. The cause is the feedback device, which removes the excess at its large-signal current of 1 to 3 nA, so nothing shorter than a millisecond brings the output back (a copy of the pulse bench with the overload added and ``rst`` held open). A comparator on ``out`` now raises ``ovl`` above 13/16 of vref, and the sequencer answers in readout with the closing reset, which dumps the charge within a few hundred nanoseconds. The same event then peaks within +0.27 % at tt, +0.21 % at slow and +0.09 % at fast of its peak before the overload (``signoff sim signoff/lonket.toml overload``).
+
+Boost clamps on vbtail loaded gp and gpa
+----------------------------------------
+The first clamps for ``gp`` and ``gpa`` were nMOS followers from vdd with their gates on vbtail, which sits 0.13 to 0.33 V above the two nodes' rest. At 0.5 um by 2 um they carried 12 to 85 nA at rest, and their transconductance took the gpa boost loop's DC gain at slow from 34.5 dB to 24.8 dB, under its 30 dB floor, so the stability bench gave no figure there (``signoff sim signoff/lonket.toml stability --corner slow``). Each clamp is now gated by the other amplifier's output. ``gp`` and ``gpa`` rest at one level, so each clamp sits at zero Vgs and leaks 5 pA at slow to 3 nA at fast, and the DC gains at slow are 34.8 and 34.5 dB, as without clamps (same run). Under 15.9 pC ``gpa`` stays near its rest while ``out`` is at the supply, which holds ``gp`` at 0.105 V at tt and 0.45 V at fast, where it fell to 0 V before. At slow ``gp`` rests at 0.19 V and still reaches 0 V, and the recovery there is the best of the three corners (a copy of the pulse bench with the overload and a 2 us reset).

@@ -2,7 +2,7 @@ Behavioural model
 =================
 
 ``model/lonket_channel.va`` is a Verilog-A model of the whole channel: the test-charge DAC, the injection capacitor,
-the charge amplifier with its rise, decay and reset offset, and its noise. OpenVAF compiles it for ngspice::
+the charge amplifier with its rise, decay, reset offset and overload, its noise and the overload comparator. OpenVAF compiles it for ngspice::
 
     make model
 
@@ -10,9 +10,10 @@ which writes ``build/model/lonket_channel.osdi``. Load it with ``pre_osdi`` in a
 ``osdi`` line in ``.spiceinit``) and place it as::
 
     .model chan lonket_channel charge_gain=1.246e11
-    N1 vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj rst in out vdac chan
+    N1 vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj rst in out vdac ovl chan
 
-The ports are those of ``lonket_channel`` less ``iref`` and ``rst_n``, plus ``vdac``, the DAC output. The model is
+The ports are those of ``lonket_channel`` less ``iref``, ``rst_n`` and ``wafer``, plus ``vdac``, the DAC output, with
+``ovl`` last. The model is
 continuous in time, so it runs in any transient, AC or noise analysis.
 
 Equations
@@ -32,7 +33,10 @@ The output excess v above ``v_rest`` obeys
 where G is ``charge_gain``, D is ``decay_rate``, Vd is ``decay_voltage``, s_rst is the state of ``rst`` and V_rst is
 ``reset_offset``. The feedback device's gate follower keeps its source-gate voltage fixed, so it discharges large
 steps at the fixed current D/G and small ones with a time constant of Vd/D. The reset switch leaves V_rst on the
-output as it opens. A single pole sets the 10 to 90 % rise time. White noise at the output, of density
+output as it opens. The integrator keeps the whole charge, but the output follows a soft minimum of v and
+vdd less ``out_headroom`` less ``v_rest``, so an overload holds the output under the supply until the decay or the
+reset has removed the excess. A single pole sets the 10 to 90 % rise time. ``ovl`` is vdd while the output is
+above ``v_overload`` and 0 below it, through a tanh of ``overload_width``. White noise at the output, of density
 8 tau (ENC q G / e)^2, gives ``enc`` electrons rms after a CR-RC shaper of time constant ``shaper_tau``.
 
 Parameters
@@ -54,6 +58,10 @@ v_rest             0.3 V         Rest level of ``in`` and ``out``
 r_input            100 Ohm       Input resistance to the virtual ground
 reset_offset       0.75 mV       Output offset left as the reset switch opens
 reset_time         50 ns         Time constant of the closed reset switch
+out_headroom       50 mV         Highest output below the supply
+top_width          10 mV         Width of the soft minimum at the output's top
+v_overload         0.65 V        Output level at which ``ovl`` switches, 13/16 of vref
+overload_width     2 mV          Transition width of ``ovl``
 enc                850 e         Equivalent noise charge at the CR-RC shaper
 shaper_tau         1 us          Shaper time constant that ``enc`` refers to
 logic_width        20 mV         Transition width of the logic inputs
