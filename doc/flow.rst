@@ -89,8 +89,8 @@ Load on every output               10 fF
 
 The budgets describe a tester that changes the inputs within 100 ns after the clock edge and strobes the outputs
 100 ns before the next one. An input delay of 0 ns is the strictest case for hold. The asynchronous reset ``rst_n``
-carries the same budget, so its release is timed by recovery and removal checks, and ``test`` keeps it although it
-passes a two-flop synchroniser.
+carries the same budget, so its release is timed by recovery and removal checks, and ``test`` and ``ovl`` keep it
+although each passes a two-flop synchroniser.
 
 The budgets count from the mean clock arrival at the registers. The SDC sources ``/opt/signoff/sdc.tcl`` and takes
 its clock reference from ``at_mean_arrival clk``, which is ``-clock clk`` before the tree and adds a
@@ -101,23 +101,23 @@ as ``LONKET_SDC`` as well.
 Results
 -------
 
-These figures come from ``signoff sim signoff/lonket.toml flow`` on this machine, which gave the same figures in
-two runs. The flow took 216 s and 196 s (3 min 38 s and 3 min 17 s for the whole command), of which detailed routing
-took 116 s and 104 s.
+These figures come from ``signoff sim -j 1 --out build/sim/flow signoff/lonket.toml flow`` on this machine, on the
+sequencer with its overload input. The flow took 105 s (1 min 46 s for the whole command), of which detailed routing
+took 52 s.
 
 ==================  ==========  ==========  ========  ===========
 Figure              slow        fast        Printed   Limit
 ==================  ==========  ==========  ========  ===========
-setup_slack_ns      396.3210    398.4216    396.3210  at least 0
-hold_slack_ns       0.3548      0.1151      0.1151    at least 0
+setup_slack_ns      396.8173    398.6127    396.8173  at least 0
+hold_slack_ns       0.3107      0.1012      0.1012    at least 0
 route_violations                                   0  at most 0
 ==================  ==========  ==========  ========  ===========
 
-The worst setup path runs from ``code_count[4]`` to a ``target`` register at slow, and it is set by the 100 ns input
-budget. The worst hold path runs from a ``code`` register to its output port at fast. The routed block holds 56
-flip-flops and 441 cells, of which 9 are clock buffers and 88 are buffers that the flow added at the ports and in
-repair (28 of them for hold after the tree). The cells cover 6572 um2 of the 10001 um2 core (66 %). The clock skew is
-0.23 ns. The detailed router left 196, 66, 31 and 0 violations after its four iterations.
+The worst setup path runs from ``strobe_count[1]`` to a ``codes_left`` register at slow, and it is set by the 100 ns
+input budget. The worst hold path runs from ``code_count[0]`` to a ``codes_left`` register at fast. The routed block
+holds 58 flip-flops and 466 cells, of which 17 are clock buffers and 95 are buffers that the flow added at the ports
+and in repair. The cells cover 6795 um2 of the 10001 um2 core (68 %). The clock skew is 0.23 ns. The detailed router
+left 114, 62, 39 and 0 violations after its four iterations.
 
 The flow's own DRC and LVS targets are not run, and no timing sign-off other than the flow's own is made of the
 sequencer. The flow extracts the parasitics once and uses them at both corners.

@@ -21,8 +21,8 @@ set_load 0.01 [all_outputs]
 # Tester budgets, counted from the mean clock arrival at the registers once the
 # tree is built. The tester changes its inputs within 100 ns after the edge and
 # strobes the outputs 100 ns before the next one. rst_n keeps the budget so that
-# its release is timed by recovery and removal checks, and test keeps it although
-# it passes a two-flop synchroniser.
+# its release is timed by recovery and removal checks, and test and ovl keep it
+# although each passes a two-flop synchroniser.
 set outside [at_mean_arrival clk]
 set inputs [all_inputs -no_clocks]
 set_input_delay {*}$outside -max 100.0 $inputs
