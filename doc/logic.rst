@@ -215,7 +215,10 @@ Planted fault
 
 ``tests/faults/reset_opens_with_inject.patch`` counts a strobe's 20 reset cycles from the edge on which inj falls,
 so rst opens on edge 22 together with inj. The ``[[fault]]`` entry in ``signoff/lonket.toml`` expects
-logic_failures to fail.
+logic_failures to fail. On a patched copy the bench gave ``failures = 69`` (30 of one edge, 30 of inj before rst,
+the strobe counts and the reset test's check of the inject phase) and judged no peak, because inj crossed the model's
+threshold before rst did and every charge went into the closed reset switch. A copy whose sequencer ignores ``ovl`` in
+readout gave ``failures = 43``, in the rules overload reset, closing reset, overload recovery, busy and strobe timing.
 
 Tests
 -----
@@ -231,3 +234,10 @@ leaves the code out of reset. You remake the tables with ``make logic-cases``.
 ``tests/test_sequencer.py`` runs ``tests/cases/sequencer_tb.sv`` in Icarus, which checks every cycle of the runs, the
 exits from test, the overload answer in readout and in every phase of a run, a held overload, ``ovl`` in the
 start-up reset, and the clearing of ``ovf``.
+
+Results
+-------
+
+``signoff sim signoff/lonket.toml logic`` on the RTL as committed gave ``failures = 0``, ``unknown_outputs = 0``,
+``strobes = 28``, ``overload_resets = 3`` and ``peak_error_lsb = 0.0552`` in 1 min 42 s on a shared machine. Three
+charge steps were counted and left unjudged for the overloads of step 2. The reset test took 2123 samples.
