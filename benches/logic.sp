@@ -50,7 +50,7 @@ Cbusy busy 0 10f
 Covf ovf 0 10f
 
 * channel model with its detector
-N1 vdd 0 vref b0 b1 b2 b3 b4 b5 b6 inj rst in out vdac ovl chan
+N1 vdd 0 vref b0 b1 b2 b3 b4 b5 b6 inj rst 0 0 in out vdac ovl chan
 * The checks predict each shaper peak from this card, so every parameter
 * that they use is set here, at the model's defaults.
 .model chan lonket_channel charge_gain=1.246e11 c_inj=2e-12 q_switch=0 rise_time=40e-9

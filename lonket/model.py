@@ -182,8 +182,25 @@ wrdata inject.txt plate inject held
 """
 
 
-def channel_lines():
-    return """* code at 0 and the plate on vss
+RATES = (0, 1, 2, 3)
+COMPARED_RATES = (0, 3)
+
+
+def rate_lines(rate):
+    """Return the static rate lines, driven through 1 kOhm as the benches drive them."""
+    if rate not in RATES:
+        raise BenchError(f"no rate setting {rate!r}")
+    levels = ["{vdd}" if rate >> bit & 1 else "0" for bit in range(2)]
+    return "".join(f"Vrate{bit} rate{bit}_source 0 {level}\nRrate{bit} rate{bit}_source rate{bit} 1k\n"
+                   for bit, level in enumerate(levels))
+
+
+def run_name(stem, rate):
+    return stem if rate == 0 else f"{stem}_rate{rate}"
+
+
+def channel_lines(rate=0):
+    return rate_lines(rate) + """* code at 0 and the plate on vss
 Vrstn rstn_source 0 {vdd}
 Rrstn rstn_source rst_n 1k
 Vinj inj_source 0 {vdd}
@@ -198,11 +215,11 @@ Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 Vwafer wafer 0 0
 Covl ovl 0 5f
-Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 """
 
 
-def amplifier_deck(header, netlist, cells):
+def amplifier_deck(header, netlist, cells, rate=0):
     small = SMALL_CHARGE / 5e-9
     full = FULL_CHARGE / 5e-9
     return f"""Lonket model fit, charge amplifier
@@ -218,7 +235,7 @@ Xbufrst rst rst_d vdd 0 sg13g2_buf_1
 Cdetector in 0 10p
 Ismall in 0 pulse(0 {small:.6g} {SMALL_TIME:.6g} 1n 1n 4n 1)
 Ifull in 0 pulse(0 {full:.6g} {FULL_TIME:.6g} 1n 1n 4n 1)
-{channel_lines()}Cshaper out 0 1p
+{channel_lines(rate)}Cshaper out 0 1p
 
 .control
 save v(out)
@@ -227,7 +244,7 @@ let csa = v(out)
 set numdgt=12
 set wr_vecnames
 set wr_singlescale
-wrdata amplifier.txt csa
+wrdata {run_name("amplifier", rate)}.txt csa
 .endc
 .end
 """
@@ -238,7 +255,7 @@ def model_card(parameters):
     return ".model channel_model lonket_channel\n" + "\n".join(lines) + "\n"
 
 
-def compare_deck(header, netlist, cells, parameters):
+def compare_deck(header, netlist, cells, parameters, rate=0):
     return f"""Lonket model against transistors
 .include {header}
 .include {netlist}
@@ -280,11 +297,11 @@ Xbufovl ovl_buf ovl vdd 0 sg13g2_buf_1
 
 * transistors, wafer-test compensation clear, the overload flag into the sequencer
 Vwafer wafer 0 0
-Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+{rate_lines(rate)}Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cdetector in 0 10p
 {shaper("out", "tr")}
 * model, reading the reference before its buffer
-{model_card(parameters)}Nmodel vdd 0 vref_source b0 b1 b2 b3 b4 b5 b6 inj rst model_in model_out model_vdac model_ovl channel_model
+{model_card(parameters)}Nmodel vdd 0 vref_source b0 b1 b2 b3 b4 b5 b6 inj rst rate0 rate1 model_in model_out model_vdac model_ovl channel_model
 Cmodel_ovl model_ovl 0 5f
 Cmodel_detector model_in 0 10p
 {shaper("model_out", "md")}
@@ -306,7 +323,7 @@ let bit6 = v(b6)
 set numdgt=12
 set wr_vecnames
 set wr_singlescale
-wrdata compare.txt transistors model inject reset bit0 bit1 bit2 bit3 bit4 bit5 bit6
+wrdata {run_name("compare", rate)}.txt transistors model inject reset bit0 bit1 bit2 bit3 bit4 bit5 bit6
 .endc
 .end
 """
@@ -496,8 +513,10 @@ def run(folder):
     vref = corner_value("vref")
     cells = folder / "channel.spice"
     cells.write_text(upper_cells())
-    for stale in (post_dac.LEVELS_FILE, "inject.txt", "amplifier.txt", post_noise.SPECTRA_FILE, "compare.txt"):
-        (folder / stale).unlink(missing_ok=True)
+    stale = [post_dac.LEVELS_FILE, "inject.txt", post_noise.SPECTRA_FILE]
+    stale += [f"{run_name(stem, rate)}.txt" for stem in ("amplifier", "compare") for rate in RATES]
+    for name in stale:
+        (folder / name).unlink(missing_ok=True)
 
     # DAC levels, from the dac bench's deck
     simulate(folder, "levels", from_bench("dac.sp", [header, netlist]))
@@ -515,37 +534,54 @@ def run(folder):
     print(f"model: c_inj {c_inj * 1e12:.5f} pF, switch charge {q_switch * 1e15:.4f} fC, "
           f"worst charge off the fit {inject_fit * 1e15:.4f} fC", file=sys.stderr)
 
-    # charge amplifier
-    simulate(folder, "amplifier", amplifier_deck(header, netlist, cells))
-    time, columns = read_columns(folder / "amplifier.txt", ["csa"])
-    amplifier = amplifier_figures(time, columns["csa"])
-    print(f"model: rest {amplifier['v_rest']:.4f} V, reset offset {amplifier['reset_offset'] * 1e3:.4f} mV, "
-          f"gain {amplifier['charge_gain'] * 1e-9:.3f} mV/pC ({amplifier['small_gain'] * 1e-9:.3f} at 0.1 pC), "
-          f"rise {amplifier['rise_time'] * 1e9:.2f} ns, decay {amplifier['decay_rate']:.1f} V/s over "
-          f"{amplifier['decay_voltage'] * 1e3:.2f} mV (fit within {amplifier['decay_fit_mv']:.4f} mV)",
-          file=sys.stderr)
+    # charge amplifier at each rate setting; rate 0 gives every figure but the decay of the others
+    amplifiers = {}
+    for rate in RATES:
+        name = run_name("amplifier", rate)
+        simulate(folder, name, amplifier_deck(header, netlist, cells, rate))
+        time, columns = read_columns(folder / f"{name}.txt", ["csa"])
+        amplifier = amplifiers[rate] = amplifier_figures(time, columns["csa"])
+        print(f"model: rate {rate}, rest {amplifier['v_rest']:.4f} V, reset offset "
+              f"{amplifier['reset_offset'] * 1e3:.4f} mV, gain {amplifier['charge_gain'] * 1e-9:.3f} mV/pC "
+              f"({amplifier['small_gain'] * 1e-9:.3f} at 0.1 pC), rise {amplifier['rise_time'] * 1e9:.2f} ns, "
+              f"decay {amplifier['decay_rate']:.1f} V/s over {amplifier['decay_voltage'] * 1e3:.2f} mV "
+              f"(fit within {amplifier['decay_fit_mv']:.4f} mV)", file=sys.stderr)
 
     # noise
     simulate(folder, "noise", from_bench("noise.sp", [header, netlist, cells]))
     enc = post_noise.figures(post_noise.read_raw_ascii(folder / post_noise.SPECTRA_FILE))["enc_e"]
     print(f"model: ENC {enc:.1f} e", file=sys.stderr)
 
-    # model against transistors over the sequencer's codes
+    # parameters of the model card
     parameters = {f"weight{bit}": weights[bit] for bit in range(CODE_BITS)}
     parameters.update(dac_offset=dac_offset, c_inj=c_inj, q_switch=q_switch, enc=enc)
     for name in ("charge_gain", "rise_time", "decay_rate", "decay_voltage", "v_rest", "reset_offset"):
-        parameters[name] = amplifier[name]
+        parameters[name] = amplifiers[0][name]
+    for rate in RATES[1:]:
+        parameters[f"decay_rate{rate}"] = amplifiers[rate]["decay_rate"]
+        parameters[f"decay_voltage{rate}"] = amplifiers[rate]["decay_voltage"]
     (folder / "parameters.txt").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
-    simulate(folder, "compare", compare_deck(header, netlist, cells, parameters))
-    time, waveforms = read_columns(folder / "compare.txt", [
-        "transistors", "model", "inject", "reset"] + [f"bit{bit}" for bit in range(CODE_BITS)])
-    codes, transistors, model = compare_peaks(time, waveforms)
-    worst, errors = peak_error_pct(transistors, model)
-    for code, tran_peak, model_peak, error in zip(codes, transistors, model, errors):
-        print(f"model: code {code:3d} transistors {tran_peak * 1e3:8.4f} mV, model "
-              f"{model_peak * 1e3:8.4f} mV, {error:6.3f} %", file=sys.stderr)
+
+    # model against transistors over the sequencer's codes
+    worst = {}
+    for rate in COMPARED_RATES:
+        name = run_name("compare", rate)
+        simulate(folder, name, compare_deck(header, netlist, cells, parameters, rate))
+        time, waveforms = read_columns(folder / f"{name}.txt", [
+            "transistors", "model", "inject", "reset"] + [f"bit{bit}" for bit in range(CODE_BITS)])
+        codes, transistors, model = compare_peaks(time, waveforms)
+        worst[rate], errors = peak_error_pct(transistors, model)
+        for code, tran_peak, model_peak, error in zip(codes, transistors, model, errors):
+            print(f"model: rate {rate}, code {code:3d} transistors {tran_peak * 1e3:8.4f} mV, model "
+                  f"{model_peak * 1e3:8.4f} mV, {error:6.3f} %", file=sys.stderr)
     return worst, parameters
+
+
+def decay_of(parameters, rate):
+    """Return the decay rate and knee voltage of one rate setting from the model card."""
+    suffix = "" if rate == 0 else str(rate)
+    return parameters[f"decay_rate{suffix}"], parameters[f"decay_voltage{suffix}"]
 
 
 def main():
@@ -555,15 +591,20 @@ def main():
     except (BenchError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"peak_error_pct = {worst:.4f}")
+    print(f"peak_error_pct = {worst[0]:.4f}")
+    for rate in COMPARED_RATES[1:]:
+        print(f"peak_error_rate{rate}_pct = {worst[rate]:.4f}")
     print(f"charge_gain_mv_per_pc = {parameters['charge_gain'] * 1e-9:.4f}")
     print(f"c_inj_pf = {parameters['c_inj'] * 1e12:.5f}")
     print(f"switch_charge_fc = {parameters['q_switch'] * 1e15:.4f}")
     print(f"reset_offset_mv = {parameters['reset_offset'] * 1e3:.4f}")
-    print(f"decay_small_us = {parameters['decay_voltage'] / parameters['decay_rate'] * 1e6:.2f}")
-    current = feedback_current(parameters["decay_rate"], parameters["charge_gain"])
-    print(f"feedback_current_na = {current * 1e9:.3f}")
-    print(f"pileup_rate_khz = {pileup_rate(current) * 1e-3:.3f}")
+    for rate in RATES:
+        rate_name = "" if rate == 0 else f"_rate{rate}"
+        decay_rate, decay_voltage = decay_of(parameters, rate)
+        current = feedback_current(decay_rate, parameters["charge_gain"])
+        print(f"decay_small{rate_name}_us = {decay_voltage / decay_rate * 1e6:.2f}")
+        print(f"feedback_current{rate_name}_na = {current * 1e9:.3f}")
+        print(f"pileup_rate{rate_name}_khz = {pileup_rate(current) * 1e-3:.3f}")
     print(f"model_enc_e = {parameters['enc']:.1f}")
     return 0
 

@@ -158,7 +158,7 @@ def model_deck(weights_by_seed):
     for seed, weights in weights_by_seed.items():
         card = " ".join(f"weight{bit}={weight:.12g}" for bit, weight in enumerate(weights))
         lines.append(f".model dac{seed} lonket_channel {card}")
-        lines.append(f"N{seed} vdd 0 vref b0 b1 b2 b3 b4 b5 b6 inj rst in{seed} out{seed} vdac{seed} ovl{seed} dac{seed}")
+        lines.append(f"N{seed} vdd 0 vref b0 b1 b2 b3 b4 b5 b6 inj rst 0 0 in{seed} out{seed} vdac{seed} ovl{seed} dac{seed}")
         lines.append(f"Cin{seed} in{seed} 0 10p")
     lines += [".control", f"pre_osdi {MODEL}", "set num_threads=1", f"dc Vcode 0 {CODES - 1} 1",
               "set wr_vecnames", "set wr_singlescale", "set numdgt=12",

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac, ovl);
-    inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac, ovl;
-    electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, out, vdac, ovl;
+module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, rate0, rate1, in, out, vdac, ovl);
+    inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, rate0, rate1, in, out, vdac, ovl;
+    electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, rate0, rate1, in, out, vdac, ovl;
     electrical bottom, charge, lagged, noise;
 
     // test-charge DAC, bit weights as fractions of vref
@@ -28,6 +28,14 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, 
     parameter real rise_time = 40e-9 from (0:inf);
     parameter real decay_rate = 260.0 from (0:inf);
     parameter real decay_voltage = 0.026 from (0:inf);
+
+    // decay law at rate 1, 2 and 3, 2, 4 and 8 feedback copies
+    parameter real decay_rate1 = 520.0 from (0:inf);
+    parameter real decay_voltage1 = 0.026 from (0:inf);
+    parameter real decay_rate2 = 1040.0 from (0:inf);
+    parameter real decay_voltage2 = 0.026 from (0:inf);
+    parameter real decay_rate3 = 2080.0 from (0:inf);
+    parameter real decay_voltage3 = 0.026 from (0:inf);
     parameter real v_rest = 0.3;
     parameter real r_input = 100.0 from (0:inf);
     parameter real reset_offset = 0.75e-3;
@@ -49,6 +57,7 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, 
     real threshold, bit0, bit1, bit2, bit3, bit4, bit5, bit6;
     real on_ground, resetting, level, excess, i_charge, density;
     real ceiling, over, held, level_out;
+    real rate_low, rate_high, setting0, setting1, setting2, setting3, rate, knee;
 
     analog function real asserted;
         input value, threshold, width;
@@ -69,6 +78,17 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, 
         on_ground = asserted(V(inj, vss), threshold, logic_width);
         resetting = asserted(V(rst, vss), threshold, logic_width);
 
+        // rate setting, static
+        rate_low = asserted(V(rate0, vss), threshold, logic_width);
+        rate_high = asserted(V(rate1, vss), threshold, logic_width);
+        setting0 = (1 - rate_low) * (1 - rate_high);
+        setting1 = rate_low * (1 - rate_high);
+        setting2 = (1 - rate_low) * rate_high;
+        setting3 = rate_low * rate_high;
+        rate = setting0 * decay_rate + setting1 * decay_rate1 + setting2 * decay_rate2 + setting3 * decay_rate3;
+        knee = setting0 * decay_voltage + setting1 * decay_voltage1 + setting2 * decay_voltage2
+                + setting3 * decay_voltage3;
+
         // DAC level
         level = dac_offset + V(vref, vss) * (weight0 * bit0 + weight1 * bit1 + weight2 * bit2
                 + weight3 * bit3 + weight4 * bit4 + weight5 * bit5 + weight6 * bit6);
@@ -85,11 +105,12 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, in, 
         // Integrator in output volts:
         //   dv/dt = G i - D (1 - exp(-v / Vd)) - s_rst v / t_rst - V_rst ds_rst/dt
         // The feedback device with its gate follower discharges at a fixed
-        // current for large steps and like a resistor for small ones. The
-        // reset switch leaves V_rst behind as it opens.
+        // current for large steps and like a resistor for small ones, and D
+        // and Vd are those of the rate setting. The reset switch leaves V_rst
+        // behind as it opens.
         excess = V(charge, vss);
         I(charge, vss) <+ ddt(excess) - charge_gain * i_charge
-                + decay_rate * (1 - limexp(-excess / decay_voltage))
+                + rate * (1 - limexp(-excess / knee))
                 + resetting * excess / reset_time
                 + reset_offset * ddt(resetting);
 

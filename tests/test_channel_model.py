@@ -33,7 +33,7 @@ def test_charge_step_and_reset_offset(tmp_path):
 Vinj inj 0 pwl(0 1.2 1u 1.2 1.0002u 0 20u 0 20.0002u 1.2)
 Vrst rst 0 pwl(0 1.2 15u 1.2 15.0002u 0)
 Cdet in 0 10p
-N1 vdd 0 vref z z z z z z b6 inj rst in out vdac ovl chan"""
+N1 vdd 0 vref z z z z z z b6 inj rst 0 0 in out vdac ovl chan"""
     simulate(tmp_path, body, "tran 2n 21u\nwrdata out.txt v(out) v(vdac)")
     vectors = measure.read_wrdata(tmp_path / "out.txt")
     time = np.real(next(iter(vectors.values())))
@@ -53,7 +53,7 @@ def test_noise_gives_its_enc(tmp_path):
 Vrst rst 0 0
 Cdet in 0 10p
 Inoise 0 in dc 0 ac 1
-N1 vdd 0 vref z z z z z z z inj rst in out vdac ovl chan"""
+N1 vdd 0 vref z z z z z z z inj rst 0 0 in out vdac ovl chan"""
     simulate(tmp_path, body, "noise v(out) Inoise dec 20 10 1g\nsetplot noise1\n"
                              "wrdata noise.txt onoise_spectrum inoise_spectrum")
     vectors = measure.read_wrdata(tmp_path / "noise.txt")
@@ -70,7 +70,7 @@ def test_small_signal_decay(tmp_path):
 Vrst rst 0 0
 Cdet in 0 10p
 Ipulse in 0 pulse(0 2u 1u 1n 1n 4n 1)
-N1 vdd 0 vref z z z z z z z inj rst in out vdac ovl chan"""
+N1 vdd 0 vref z z z z z z z inj rst 0 0 in out vdac ovl chan"""
     simulate(tmp_path, body, "tran 10n 31u\nwrdata out.txt v(out)")
     vectors = measure.read_wrdata(tmp_path / "out.txt")
     time = np.real(next(iter(vectors.values())))
@@ -89,7 +89,7 @@ def test_overload_holds_the_top_and_reset_dumps_it(tmp_path):
 Vrst rst 0 pwl(0 0 31u 0 31.0002u 1.2 33u 1.2 33.0002u 0)
 Cdet in 0 10p
 Ipulse in 0 pwl(0 0 1u 0 1.001u 318u 1.005u 318u 1.006u 0 11u 0 11.001u 3.18m 11.005u 3.18m 11.006u 0)
-N1 vdd 0 vref z z z z z z z inj rst in out vdac ovl chan"""
+N1 vdd 0 vref z z z z z z z inj rst 0 0 in out vdac ovl chan"""
     simulate(tmp_path, body, "tran 5n 36u 0 5n\nwrdata out.txt v(out) v(ovl)")
     vectors = measure.read_wrdata(tmp_path / "out.txt")
     time = np.real(next(iter(vectors.values())))
@@ -112,3 +112,26 @@ N1 vdd 0 vref z z z z z z z inj rst in out vdac ovl chan"""
     assert late == pytest.approx(0.3 + 2e-3, abs=0.5e-3)
     assert np.interp(35e-6, time, ovl) < 1e-3
     assert np.interp(31.5e-6, time, ovl) < 1e-3
+
+
+@pytest.mark.parametrize("rate0, rate1, rate, knee", [
+    (0.0, 0.0, 290.0, 0.024), (1.2, 0.0, 610.0, 0.025), (0.0, 1.2, 1250.0, 0.027), (1.2, 1.2, 2400.0, 0.031)])
+def test_rate_setting_picks_its_decay(tmp_path, rate0, rate1, rate, knee):
+    print(f"checking rate0 {rate0} V, rate1 {rate1} V: {rate:g} V/s over {knee * 1e3:g} mV")
+    body = f""".model rated lonket_channel charge_gain=1.25e11 decay_rate=290 decay_voltage=0.024
++ decay_rate1=610 decay_voltage1=0.025 decay_rate2=1250 decay_voltage2=0.027 decay_rate3=2400 decay_voltage3=0.031
+Vinj inj 0 1.2
+Vrst rst 0 0
+Vrate0 rate0 0 {rate0}
+Vrate1 rate1 0 {rate1}
+Cdet in 0 10p
+Ipulse in 0 pulse(0 318u 1u 1n 1n 4n 1)
+N1 vdd 0 vref z z z z z z z inj rst rate0 rate1 in out vdac ovl rated"""
+    simulate(tmp_path, body, "tran 10n 21u\nwrdata out.txt v(out)")
+    vectors = measure.read_wrdata(tmp_path / "out.txt")
+    time = np.real(next(iter(vectors.values())))
+    excess = np.real(vectors["v(out)"]) - 0.3
+    early, late = np.interp(1.5e-6, time, excess), np.interp(20e-6, time, excess)
+    expected = model.decay_trace(np.array([20e-6]), 1.5e-6, early, rate, knee)[0]
+    print(f"full-scale step {early:.4f} V, {late:.4f} V after 18.5 us, expected {expected:.4f} V")
+    assert late == pytest.approx(expected, rel=2e-3)

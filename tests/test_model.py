@@ -179,3 +179,24 @@ def test_feedback_current_and_pileup_rate():
 def test_pileup_rejects_zero_gain():
     with pytest.raises(ValueError):
         model.feedback_current(250.0, 0.0)
+
+
+# rate settings
+
+def test_rate_lines_drive_the_bits_of_the_setting():
+    print("checking the rate lines of each setting")
+    for rate, levels in ((0, ("0", "0")), (1, ("{vdd}", "0")), (2, ("0", "{vdd}")), (3, ("{vdd}", "{vdd}"))):
+        lines = model.rate_lines(rate)
+        assert f"Vrate0 rate0_source 0 {levels[0]}\n" in lines
+        assert f"Vrate1 rate1_source 0 {levels[1]}\n" in lines
+
+
+def test_rate_lines_refuse_a_setting_outside_the_port():
+    with pytest.raises(model.BenchError, match="no rate setting"):
+        model.rate_lines(4)
+
+
+def test_decay_of_each_setting_comes_from_its_own_parameters():
+    parameters = {"decay_rate": 260.0, "decay_voltage": 0.026, "decay_rate3": 2100.0, "decay_voltage3": 0.03}
+    assert model.decay_of(parameters, 0) == (260.0, 0.026)
+    assert model.decay_of(parameters, 3) == (2100.0, 0.03)
