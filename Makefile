@@ -83,7 +83,7 @@ plot-peak: venv layout model
 plot-dac: venv layout model
 	$(PLOT) lonket.plot_dac --yield $(YIELD_CSV)
 
-.PHONY: cases crossings yield flow logic logic-cases
+.PHONY: cases crossings yield flow logic logic-cases rate-change
 
 # remake the ngspice-written inputs of the wrdata tests
 WRDATA_CASES := tran_pairs tran_scale_written tran_single ac_complex ac_two_complex ac_single
@@ -113,6 +113,10 @@ crossings: venv
 # DAC linearity yield over 200 seeds on the model, outside CI
 yield: venv model
 	$(PYTHON) -m lonket.yields
+
+# a rate change while biased at typical, for the datasheet
+rate-change:
+	signoff sim signoff/lonket.toml rate_change --corner tt
 
 # the sequencer through the stock OpenROAD flow, in build/flow
 flow:

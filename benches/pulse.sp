@@ -1,8 +1,8 @@
 Lonket detector pulse response
 .include ../netlist/lonket_channel.spice
 
-* detector capacitance and wafer-test compensation
-.param cdet=10p wafer=0
+* detector capacitance, wafer-test compensation and feedback rate
+.param cdet=10p wafer=0 rate=0
 
 * supply and references
 Vsupply vdd_source 0 {vdd}
@@ -39,7 +39,13 @@ Ifull in 0 pulse(0 318u 40u 1n 1n 4n 1)
 Vwafer wafer_source 0 {wafer*vdd}
 Rwafer wafer_source wafer 1k
 
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* feedback rate, rate = 0 unless the run sets it
+Vrate0 rate0_source 0 {vdd*(rate-2*floor(rate/2))}
+Rrate0 rate0_source rate0 1k
+Vrate1 rate1_source 0 {vdd*floor(rate/2)}
+Rrate1 rate1_source rate1 1k
+
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 * CR-RC shaper, 1 us, behind its 1 pF input
 Cshaper out 0 1p

@@ -2,8 +2,8 @@ Lonket whole-channel test-charge sequence
 .include ../netlist/lonket_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* detector capacitance and wafer-test compensation
-.param cdet=10p wafer=0
+* detector capacitance, wafer-test compensation and feedback rate
+.param cdet=10p wafer=0 rate=0
 
 * supply, ramped from zero
 Vsupply supply 0 PWL(0 0 2u {vdd})
@@ -59,7 +59,13 @@ Xbufinj inj inj_l vdd 0 sg13g2_buf_1
 Vwafer wafer_source 0 PWL(0 0 2u {wafer*vdd})
 Rwafer wafer_source wafer 1k
 
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* feedback rate, rate = 0 unless the run sets it
+Vrate0 rate0_source 0 {vdd*(rate-2*floor(rate/2))}
+Rrate0 rate0_source rate0 1k
+Vrate1 rate1_source 0 {vdd*floor(rate/2)}
+Rrate1 rate1_source rate1 1k
+
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cdetector in 0 {cdet}
 
 * shaper input, then a buffered 1 us CR and RC

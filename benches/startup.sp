@@ -1,8 +1,8 @@
 Lonket start-up from a supply ramp
 .include ../netlist/lonket_channel.spice
 
-* detector capacitance and wafer-test compensation
-.param cdet=10p wafer=0
+* detector capacitance, wafer-test compensation and feedback rate
+.param cdet=10p wafer=0 rate=0
 
 * supply ramp from zero and references
 Vsupply vdd_source 0 pwl(0 0 10u {vdd})
@@ -38,7 +38,13 @@ Cshaper out 0 1p
 Vwafer wafer_source 0 pwl(0 0 10u {wafer*vdd})
 Rwafer wafer_source wafer 1k
 
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+* feedback rate, rate = 0 unless the run sets it
+Vrate0 rate0_source 0 pwl(0 0 10u {vdd*(rate-2*floor(rate/2))})
+Rrate0 rate0_source rate0 1k
+Vrate1 rate1_source 0 pwl(0 0 10u {vdd*floor(rate/2)})
+Rrate1 rate1_source rate1 1k
+
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 .control
 set num_threads=1

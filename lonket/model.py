@@ -183,7 +183,7 @@ wrdata inject.txt plate inject held
 
 
 def channel_lines():
-    return """* code at 0 and the plate on vss
+    return """* code at 0, the plate on vss and feedback rate 0
 Vrstn rstn_source 0 {vdd}
 Rrstn rstn_source rst_n 1k
 Vinj inj_source 0 {vdd}
@@ -197,7 +197,9 @@ Rb4 code_source b4 1k
 Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 Vwafer wafer 0 0
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Vrate0 rate0 0 0
+Vrate1 rate1 0 0
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 """
 
 
@@ -276,9 +278,11 @@ Xbuf6 b6 d6 vdd 0 sg13g2_buf_1
 Xbufrst rst rst_l vdd 0 sg13g2_buf_1
 Xbufinj inj inj_l vdd 0 sg13g2_buf_1
 
-* transistors, wafer-test compensation clear
+* transistors, wafer-test compensation clear, feedback rate 0
 Vwafer wafer 0 0
-Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Vrate0 rate0 0 0
+Vrate1 rate1 0 0
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cdetector in 0 10p
 {shaper("out", "tr")}
 * model, reading the reference before its buffer

@@ -88,15 +88,18 @@ DC_GAIN_FLOORS_DB = {
 
 # Devices that must be saturated, with the extra margin that each aims for. A
 # device under its aim is printed, not failed. Bias devices are named under
-# the bias instance. Left out by design: the pseudo-resistors XMfb and
-# xbias.XMfl, which sit near zero Vds; the switches XMrst, XMwaf and
-# xbias.XMsw; the rst_n inverter xbias.XMip, xbias.XMin, which switches rail
-# to rail; and the gn clamp XMcl, which is off in readout.
+# the bias instance. Left out by design: the pseudo-resistors XMfb0 to XMfb7
+# and xbias.XMfl, which sit near zero Vds; the switches XMrst, XMwaf,
+# xbias.XMsw and each feedback copy's sink switch XMfbw and pull-up XMfbu;
+# the rate decoder and the rst_n inverter xbias.XMip, xbias.XMin, which
+# switch rail to rail; the gn clamp XMcl, which is off in readout; and the
+# sink of every idle feedback copy, whose switch leaves it disconnected with
+# its drain near vss.
 #
 # Diodes are left out too, because their Vds is their Vgs by construction. In
-# weak inversion at 85 C that is under vdss (the followers XMfbr and
-# xbias.XMflr carry their nano-ampere current at 20 to 60 mV, xbias.XMod at
-# 50 mV), which sets the ratio of each copy and is measured as the feedback
+# weak inversion at 85 C that is under vdss (the followers XMfbr0 to XMfbr7
+# and xbias.XMflr carry their nano-ampere current at 20 to 60 mV, xbias.XMod
+# at 50 mV), which sets the ratio of each copy and is measured as the feedback
 # current itself. The sink replica xbias.XMsn with its cascode xbias.XMsc is
 # one such diode, since XMsc's drain sits at the sinks' Vgs.
 SATURATED = {
@@ -111,9 +114,6 @@ SATURATED = {
     "XMbnt": 0.0, "XMbna": 0.0, "XMbnb": 0.0, "XMbnla": 0.0, "XMbnlb": 0.0,
     "XMbp": 0.0, "XMbpl": 0.0, "XMbpa": 0.0, "XMbpla": 0.0,
 
-    # nano-ampere sink of the feedback follower
-    "XMfbs": 0.0,
-
     # bias mirror outputs and cascodes
     "xbias.XMtc": 0.0, "xbias.XMtn": 0.0,
     "xbias.XMrp": 0.0, "xbias.XMrf": 0.0, "xbias.XMrs": 0.0,
@@ -124,8 +124,64 @@ SATURATED = {
     "xbias.XMop": 0.0, "xbias.XMfls": 0.0,
 }
 OUTPUT_STACK = ("XMsb", "XMcb", "XMpcb", "XMpb")
-NANO_SINKS = ("XMfbs", "xbias.XMfls")
-FEEDBACK_SINK = "XMfbs"
+REST_FILTER_SINK = "xbias.XMfls"
+
+# Feedback copies: rate r switches in the first 2**r of them
+COPIES = 8
+RATES = (0, 1, 2, 3)
+
+
+def read_rate(text):
+    """Return the rate setting from its parameter text, 0 to 3."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"rate {text!r} is not a number") from None
+    if value not in RATES:
+        raise BenchError(f"rate {text!r} is not one of {', '.join(map(str, RATES))}")
+    return int(value)
+
+
+def active_copies(rate):
+    """Return the number of feedback copies that rate switches in."""
+    if rate not in RATES:
+        raise BenchError(f"rate {rate!r} is not one of {', '.join(map(str, RATES))}")
+    return 2 ** rate
+
+
+def feedback_sinks(rate):
+    """Return the sinks of the active feedback copies at rate."""
+    return tuple(f"XMfbs{copy}" for copy in range(active_copies(rate)))
+
+
+def saturated_labels(rate):
+    """Return {label: aim} of every device that must be saturated at rate."""
+    labels = dict(SATURATED)
+    labels.update({sink: 0.0 for sink in feedback_sinks(rate)})
+    return labels
+
+
+def nano_sinks(rate):
+    return feedback_sinks(rate) + (REST_FILTER_SINK,)
+
+
+def pull_ups(rate):
+    """Return the gate pull-ups of the active feedback copies, which must stay off."""
+    return tuple(f"XMfbu{copy}" for copy in range(active_copies(rate)))
+
+
+def pull_up_leakage(table, rate):
+    """Return the largest current of an active copy's pull-up over its sink's, in per cent."""
+    shares = []
+    for pull_up, sink in zip(pull_ups(rate), feedback_sinks(rate)):
+        values = [table.get(device_key(label), {}).get("ids") for label in (pull_up, sink)]
+        if None in values:
+            raise BenchError(f"no current for {pull_up} or {sink}")
+        if not values[1] > 0.0:
+            raise BenchError(f"{sink} carries {values[1]:.3g} A")
+        shares.append(abs(values[0]) / values[1] * 100.0)
+    return max(shares)
+
 
 # The reset switch's on-resistance is 1/gds with rst high, once out and in
 # have settled together.
@@ -138,13 +194,25 @@ BLOCKS = {"xcsa": AMPLIFIER, "xbias": "lonket_bias"}
 QUANTITIES = ("vds", "vdss", "ids", "gm", "gds")
 MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
-# The full-scale point holds out this far above in by a source in series with
-# the feedback device's drain. The feedback device then carries no DC current,
-# so out, the cascode drains and the feedback replica sit where a full-scale
-# pulse puts them, while the loop still sets every other node.
-FULL_SCALE_V = 0.2
-FULL_SCALE_HOLD = {"terminals": [("XMfb", 1, "in", "in_held")], "plus": "in_held", "minus": "in"}
-POINTS = {"rest": 0.0, "full": FULL_SCALE_V}
+# The full-scale point holds out one full-scale step above in by a source in
+# series with each feedback copy's drain. The copies then carry no DC current
+# between them, so out, the cascode drains and the followers sit where a
+# full-scale pulse puts them, while the loop still sets every other node. The
+# step is measured first by a 1.59 pC pulse at the same corner (0.220 V at
+# fast), and the same sources read each copy's current into in.
+FULL_SCALE_CHARGE = 1.59e-12
+PULSE_WIDTH = 5e-9
+PULSE_TIME = 1e-6
+STEP_READ = 0.3e-6
+FULL_SCALE_HOLD = {
+    "terminals": [(f"XMfb{copy}", 1, "in", f"in_held{copy}") for copy in range(COPIES)],
+    "sources": [(f"Vfull{copy}", f"in_held{copy}", "in") for copy in range(COPIES)],
+}
+POINTS = ("rest", "full")
+STEP_FILE = "full_step.txt"
+HOLD_FILE = "hold_{point}.txt"
+STEP_RANGE = (0.1, 0.4)
+
 
 # The first Newton step of an operating point can meet a singular matrix
 # inside the test-charge generator, because its R-2R ladder floats while the
@@ -260,7 +328,8 @@ def break_loops(netlist):
     for name, spec in BREAKS.items():
         probes.append(f"Vprobe_{name} {spec['amplifier']} {spec['rest']} dc 0 ac 0")
         probes.append(f"Iprobe_{name} 0 {spec['amplifier']} dc 0 ac 0")
-    probes.append(f"Vfull {FULL_SCALE_HOLD['plus']} {FULL_SCALE_HOLD['minus']} dc 0")
+    for name, plus, minus in FULL_SCALE_HOLD["sources"]:
+        probes.append(f"{name} {plus} {minus} dc 0")
     return "\n".join(lines[:start + 1] + body + probes + lines[end:]) + "\n"
 
 
@@ -312,12 +381,31 @@ def point_file(point):
     return f"devices_{point}.txt"
 
 
+def hold_vectors():
+    return [f"i(v.{CHANNEL_PATH}.{name.lower()})" for name, _, _ in FULL_SCALE_HOLD["sources"]]
+
+
+def step_lines():
+    """Return control lines that measure the full-scale step and write it."""
+    before = PULSE_TIME - 0.05e-6
+    after = PULSE_TIME + STEP_READ
+    return [
+        "* full-scale step at this corner",
+        f"tran 1n {after + 0.1e-6:g}",
+        f"meas tran step_base find v(out) at={before:g}",
+        f"meas tran step_settled find v(out) at={after:g}",
+        "let full_step = step_settled - step_base",
+        'set full_step = "$&full_step"',
+    ]
+
+
 def point_lines(devices):
     """Return control lines that write every device's quantities at each operating point."""
-    hold = f"@v.{CHANNEL_PATH}.vfull[dc]"
+    holds = [f"@v.{CHANNEL_PATH}.{name.lower()}[dc]" for name, _, _ in FULL_SCALE_HOLD["sources"]]
     lines = []
-    for point, offset in POINTS.items():
-        lines += [f"* {point} point", f"alter {hold} = {offset:g}", "op"]
+    for point in POINTS:
+        offset = "0" if point == "rest" else "$full_step"
+        lines += [f"* {point} point"] + [f"alter {hold} = {offset}" for hold in holds] + ["op"]
         names = []
         for label, model in devices.items():
             for quantity in QUANTITIES:
@@ -325,7 +413,10 @@ def point_lines(devices):
                 lines.append(f"let {name} = {device_vector(label, model, quantity)}")
                 names.append(name)
         lines.append(f"wrdata {point_file(point)} " + " ".join(names))
-    lines.append(f"alter {hold} = 0")
+        lines.append(f"wrdata {HOLD_FILE.format(point=point)} " + " ".join(hold_vectors()))
+        if point == "rest":
+            lines += ["let full_step = $full_step", f"wrdata {STEP_FILE} full_step"]
+    lines += [f"alter {hold} = 0" for hold in holds]
     return lines
 
 
@@ -341,7 +432,8 @@ def switch_lines(model):
 def control_block(devices, switch_model):
     lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = sorted({vector for name in BREAKS for vector in probe_vectors(name)})
-    lines.append("save " + " ".join(saved) + " v(out) v(in)")
+    lines.append("save " + " ".join(saved) + " " + " ".join(hold_vectors()) + " v(out) v(in)")
+    lines += step_lines()
     lines += point_lines(devices)
 
     # rest levels, read back as a check of the operating point
@@ -370,11 +462,11 @@ def control_block(devices, switch_model):
     return "\n".join(lines)
 
 
-def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0):
+def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0, rate=0):
     return f"""Lonket loop gains by Tian's method
 .include {header}
 .include {cells}
-.param cdet={detector} wafer={wafer:g}
+.param cdet={detector} wafer={wafer:g} rate={rate}
 .csparam rst_high={{vdd}}
 
 * A 10 TOhm shunt on every node, 0.1 pA at 1 V against the nano-ampere sinks, lets
@@ -416,15 +508,22 @@ Rb4 code_source b4 1k
 Rb5 code_source b5 1k
 Rb6 code_source b6 1k
 
-* detector and shaper input
+* detector with a full-scale pulse, and shaper input
 Cdetector in 0 {{cdet}}
+Ifull in 0 pulse(0 {FULL_SCALE_CHARGE / PULSE_WIDTH:g} {PULSE_TIME:g} 1n 1n {PULSE_WIDTH - 1e-9:g} 1)
 Cshaper out 0 1p
+
+* feedback rate
+Vrate0 rate0_source 0 {{vdd*(rate-2*floor(rate/2))}}
+Rrate0 rate0_source rate0 1k
+Vrate1 rate1_source 0 {{vdd*floor(rate/2)}}
+Rrate1 rate1_source rate1 1k
 
 * wafer-test compensation, clear unless the run sets it
 Vwafer wafer_source 0 {{wafer*vdd}}
 Rwafer wafer_source wafer 1k
 
-Xchan vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Xchan vdd 0 iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 {control_block(devices, switch_model)}
 .end
@@ -600,18 +699,56 @@ def group_margin(rows, group):
     return min(margins[label] for label in group)
 
 
-def feedback_currents(tables, sink=FEEDBACK_SINK):
-    """Return the feedback replica's current at rest and at full scale in A, and full over rest."""
+def feedback_currents(tables, sinks=feedback_sinks(0)):
+    """Return the active followers' sink current at rest and at full scale in A, summed, and full over rest."""
+    if not sinks:
+        raise BenchError("no feedback sink to read")
     currents = []
     for point in POINTS:
-        values = tables.get(point, {}).get(device_key(sink))
-        if values is None or "ids" not in values:
-            raise BenchError(f"no current for {sink} at the {point} point")
-        if not values["ids"] > 0.0:
-            raise BenchError(f"{sink} carries {values['ids']:.3g} A at the {point} point")
-        currents.append(values["ids"])
+        total = 0.0
+        for sink in sinks:
+            values = tables.get(point, {}).get(device_key(sink))
+            if values is None or "ids" not in values:
+                raise BenchError(f"no current for {sink} at the {point} point")
+            if not values["ids"] > 0.0:
+                raise BenchError(f"{sink} carries {values['ids']:.3g} A at the {point} point")
+            total += values["ids"]
+        currents.append(total)
     rest, full = currents
     return rest, full, full / rest
+
+
+def read_step(path):
+    """Return the full-scale step in V that the deck measured."""
+    vectors = measure.read_wrdata(path)
+    if "full_step" not in vectors:
+        raise BenchError(f"{path}: no full_step column")
+    step = float(np.real(vectors["full_step"][0]))
+    low, high = STEP_RANGE
+    if not low <= step <= high:
+        raise BenchError(f"{path}: a full-scale step of {step:.4g} V is outside {low:g} to {high:g} V")
+    return step
+
+
+def read_holds(path):
+    """Return each feedback copy's current into in, in A, from a hold file."""
+    vectors = measure.read_wrdata(path)
+    currents = []
+    for vector in hold_vectors():
+        if vector not in vectors:
+            raise BenchError(f"{path}: no {vector} column")
+        value = float(np.real(vectors[vector][0]))
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {vector} is not finite")
+        currents.append(value)
+    return currents
+
+
+def idle_current(currents, rate):
+    """Return the current that the idle copies put into in, in A (zero at rate 3)."""
+    if len(currents) != COPIES:
+        raise BenchError(f"{len(currents)} copy currents, not {COPIES}")
+    return sum(currents[active_copies(rate):])
 
 
 def switch_resistance(table, switch=RESET_SWITCH):
@@ -700,21 +837,25 @@ def run(folder):
         raise BenchError(f"SIGNOFF_NETLIST does not name a file: {netlist!r}")
 
     # write the broken copy and the deck
+    rate = read_rate(os.environ.get("SIGNOFF_RATE", "0"))
+    labels = saturated_labels(rate)
     text = Path(netlist).read_text()
-    devices = saturated_devices(text)
+    devices = saturated_devices(text, labels)
+    devices.update(saturated_devices(text, pull_ups(rate)))
     switch_model = saturated_devices(text, [RESET_SWITCH])[RESET_SWITCH]
     cells = folder / "loops.spice"
     cells.write_text(break_loops(text) + upper_cells())
     deck = folder / "stability.sp"
     detector = os.environ.get("SIGNOFF_CDET", "10p")
     wafer = float(os.environ.get("SIGNOFF_WAFER", "0"))
-    deck.write_text(bench_deck(header, cells, devices, switch_model, detector, wafer))
+    deck.write_text(bench_deck(header, cells, devices, switch_model, detector, wafer, rate))
     stale = [result_file(loop, injection) for loop, _, _ in LOOPS for injection in ("voltage", "current")]
+    stale += [HOLD_FILE.format(point=point) for point in POINTS] + [STEP_FILE]
     for name in stale + [point_file(point) for point in POINTS] + [SWITCH_FILE]:
         (folder / name).unlink(missing_ok=True)
 
     # simulate every injection in one ngspice run
-    print(f"stability: running ngspice on {deck}, detector {detector}, wafer {wafer:g}, "
+    print(f"stability: running ngspice on {deck}, detector {detector}, wafer {wafer:g}, rate {rate}, "
           f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}", file=sys.stderr)
     with open(folder / LOG_FILES[0], "w") as output, open(folder / LOG_FILES[1], "w") as errors:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
@@ -729,13 +870,17 @@ def run(folder):
         if not REST_LOW <= out <= REST_HIGH:
             raise BenchError(f"rst {level}: out rests at {out:.4f} V, outside {REST_LOW} to {REST_HIGH} V")
 
+    step = read_step(folder / STEP_FILE)
+    print(f"stability: full-scale step {step * 1e3:.2f} mV, where the full-scale point holds out", file=sys.stderr)
+
     # saturation margins at rest and at full scale
     failures = []
+    holds = {}
     tables = {}
     margins = {"saturation": [], "output_stack": [], "nano_sink": []}
     for point in POINTS:
         table = tables[point] = read_points(folder / point_file(point))
-        rows = saturation_margins(table)
+        rows = saturation_margins(table, labels)
         print(f"stability: {point} point, Vds minus vdss of each device", file=sys.stderr)
         for label, margin, aim in rows:
             values = table[device_key(label)]
@@ -744,15 +889,24 @@ def run(folder):
                   f"id {scaled(values['ids'], 'A')}  gm/id {values['gm'] / values['ids']:5.1f}  "
                   f"gds {scaled(values['gds'], 'S')}{note}", file=sys.stderr)
         failures += saturation_failures(point, rows)
-        stack, nano = group_margin(rows, OUTPUT_STACK), group_margin(rows, NANO_SINKS)
+        stack, nano = group_margin(rows, OUTPUT_STACK), group_margin(rows, nano_sinks(rate))
         print(f"stability: {point} point, output stack {stack * 1e3:+.1f} mV, nano-ampere sinks "
               f"{nano * 1e3:+.1f} mV", file=sys.stderr)
         margins["saturation"].append(worst_margin(rows))
         margins["output_stack"].append(stack)
         margins["nano_sink"].append(nano)
-    rest, full, ratio = feedback_currents(tables)
-    print(f"stability: feedback replica {rest * 1e9:.3f} nA at rest, {full * 1e9:.3f} nA at full scale",
+        holds[point] = read_holds(folder / HOLD_FILE.format(point=point))
+        print(f"stability: {point} point, current into in of each feedback copy "
+              + " ".join(f"{current * 1e12:.1f}" for current in holds[point]) + " pA", file=sys.stderr)
+    leakage = pull_up_leakage(tables["rest"], rate)
+    print(f"stability: the active copies' pull-ups leak at most {leakage:.3f} % of their sinks' current at rest",
           file=sys.stderr)
+    rest, full, ratio = feedback_currents(tables, feedback_sinks(rate))
+    print(f"stability: {active_copies(rate)} feedback sinks carry {rest * 1e9:.3f} nA at rest, "
+          f"{full * 1e9:.3f} nA at full scale", file=sys.stderr)
+    idle_rest, idle_full = (idle_current(holds[point], rate) for point in POINTS)
+    print(f"stability: {COPIES - active_copies(rate)} idle copies put {idle_rest * 1e9:.4f} nA into in at rest, "
+          f"{idle_full * 1e9:.4f} nA at full scale", file=sys.stderr)
     switch = switch_resistance(read_points(folder / SWITCH_FILE))
     print(f"stability: reset switch {switch:.2f} Ohm with rst high", file=sys.stderr)
 
@@ -781,7 +935,10 @@ def run(folder):
         if group != "saturation":
             results += [(f"{group}_margin_{point}_mv", value * 1e3, ".1f") for point, value in zip(POINTS, values)]
     results += [("feedback_rest_na", rest * 1e9, ".3f"), ("feedback_full_na", full * 1e9, ".3f"),
-                ("feedback_full_ratio", ratio, ".4f"), ("reset_switch_ohm", switch, ".2f")]
+                ("feedback_full_ratio", ratio, ".4f"), ("idle_in_na", idle_rest * 1e9, ".4f"),
+                ("idle_in_full_na", idle_full * 1e9, ".4f"),
+                ("pull_up_leak_pct", leakage, ".3f"), ("full_step_mv", step * 1e3, ".2f"),
+                ("reset_switch_ohm", switch, ".2f")]
     return results, failures
 
 

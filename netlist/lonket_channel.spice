@@ -3,9 +3,9 @@
 .include lonket_csa.spice
 .include lonket_testcharge.spice
 
-.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6
+.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6
 Xbias vdd vss iref rst_n vrest vbtail vbsink vbncas vbnref vbnano vbclamp lonket_bias
-Xcsa vdd vss in out rst wafer vrest vbtail vbsink vbncas vbnref vbnano vbclamp lonket_csa
+Xcsa vdd vss in out rst wafer rate0 rate1 vrest vbtail vbsink vbncas vbnref vbnano vbclamp lonket_csa
 Xtest vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj vdac in lonket_testcharge
 
 * bias bus wiring

@@ -1,5 +1,5 @@
 * Lonket charge amplifier
-.subckt lonket_csa vdd vss in out rst wafer vrest vbtail vbsink vbncas vbnref vbnano vbclamp
+.subckt lonket_csa vdd vss in out rst wafer rate0 rate1 vrest vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * input pair, 160 uA a side
 XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.8 mS; 400 um2 sets the 1/f line, and a longer pair lost more on capacitance
@@ -36,10 +36,91 @@ XMbpl gp vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u
 XMbpa gpa xa vdd vdd sg13_lv_pmos w=80u l=0.5u ng=4 ad=15.2p as=21.2p pd=81.52u ps=122.1u $ copy of XMbp on the input side, so xa and xb sit at one level
 XMbpla gpa vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ matches XMbpl
 
-* feedback device and gate follower, about 1 nA replica
-XMfb in gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ weak inversion; its n-well on gfb forward-biases the source by Vsg, which takes 70 mV off Vsg at slow, while a wider device would leak more than the replica at ff and 85 C
-XMfbr gfb gfb out gfb sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfb; same Vsg and well bias, so the large-signal current follows the sink
-XMfbs gfb vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ under 1 nA at every corner, so gfb keeps vdss at slow; XMfb still carries 1.5 to 2.6 nA at large signal at 85 C, three times the input leakage at ff
+* rate decoder, static CMOS; en1 from rate 1 up, en2 from rate 2 up, en4 at rate 3
+XMdnp1 ratea rate0 nor_mid vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NOR of rate0 and rate1, series pMOS twice the inverter's
+XMdnp2 nor_mid rate1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMdnn1 ratea rate0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMdnn2 ratea rate1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMd1p en1 ratea vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd1n en1 ratea vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMdbp rateb rate1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ buffer of rate1
+XMdbn rateb rate1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMd2p en2 rateb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd2n en2 rateb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMdap1 ratec rate0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NAND of rate0 and rate1
+XMdap2 ratec rate1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdan1 ratec rate0 nand_mid vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdan2 nand_mid rate1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd4p en4 ratec vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd4n en4 ratec vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* feedback copies, each a device, its gate follower and its own sink; rate switches in 1, 2, 4 or 8
+* At full scale copy 0 conducts 0.79 nA at tt, 1.02 nA at slow and 1.65 nA at fast (rate bench). The
+* leakage into in, of the input pair and the idle copies, adds 0.3, 0.1 and 1.3 nA to the average
+* anode current that rate 0 carries.
+XMfb0 in gfb0 out wfb0 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ weak inversion; its n-well, on the gate through XMfba0, forward-biases the source by Vsg, which takes 70 mV off Vsg at slow, while a wider device would leak more than the replica at ff and 85 C
+XMfbr0 gfb0 gfb0 out gfb0 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ follower, a replica of XMfb0 at the same Vsg and well bias; at tt and slow XMfb0 conducts the sink's current at full scale, but at fast, where Vsg is 20 to 60 mV, about twice it (1.65 against 0.85 nA, rate and stability benches)
+XMfbs0 sfb0 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.8 to 1.0 nA; 7 mV over vdss at slow and 94 mV at tt, but 18 mV under it at ss, bcs, 1.08 V, -20 C, where out rests at 0.280 V (stability bench)
+XMfbw0 gfb0 vdd sfb0 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ disconnects an idle copy's sink; copy 0 has its switches held on, so every copy sees the same ones
+XMfbu0 gfb0 vdd vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u $ holds an idle copy's gate at vdd; 10 um long, so it leaks about 7 pA at ff, 1.32 V, 85 C, under 2 % of the sink
+XMfba0 wfb0 vdd gfb0 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u $ device's well on its gate while active
+XMfbb0 wfb0 vdd out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u $ device's well on out while idle, which takes the junction to in off and leaves gate tunnelling, 68 pA against 217 pA with the well at vdd (ff, 1.32 V, 85 C)
+
+XMfb1 in gfb1 out wfb1 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 1
+XMfbr1 gfb1 gfb1 out gfb1 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
+XMfbs1 sfb1 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbw1 gfb1 en1 sfb1 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbu1 gfb1 en1 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
+XMfba1 wfb1 en1 gfb1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbb1 wfb1 en1 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+
+XMfb2 in gfb2 out wfb2 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 2
+XMfbr2 gfb2 gfb2 out gfb2 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
+XMfbs2 sfb2 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbw2 gfb2 en2 sfb2 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbu2 gfb2 en2 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
+XMfba2 wfb2 en2 gfb2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbb2 wfb2 en2 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+
+XMfb3 in gfb3 out wfb3 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 3
+XMfbr3 gfb3 gfb3 out gfb3 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
+XMfbs3 sfb3 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbw3 gfb3 en2 sfb3 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbu3 gfb3 en2 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
+XMfba3 wfb3 en2 gfb3 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbb3 wfb3 en2 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+
+XMfb4 in gfb4 out wfb4 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 4
+XMfbr4 gfb4 gfb4 out gfb4 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
+XMfbs4 sfb4 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbw4 gfb4 en4 sfb4 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbu4 gfb4 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
+XMfba4 wfb4 en4 gfb4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbb4 wfb4 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+
+XMfb5 in gfb5 out wfb5 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 5
+XMfbr5 gfb5 gfb5 out gfb5 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
+XMfbs5 sfb5 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbw5 gfb5 en4 sfb5 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbu5 gfb5 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
+XMfba5 wfb5 en4 gfb5 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbb5 wfb5 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+
+XMfb6 in gfb6 out wfb6 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 6
+XMfbr6 gfb6 gfb6 out gfb6 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
+XMfbs6 sfb6 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbw6 gfb6 en4 sfb6 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbu6 gfb6 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
+XMfba6 wfb6 en4 gfb6 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbb6 wfb6 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+
+XMfb7 in gfb7 out wfb7 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 7
+XMfbr7 gfb7 gfb7 out gfb7 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
+XMfbs7 sfb7 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbw7 gfb7 en4 sfb7 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMfbu7 gfb7 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
+XMfba7 wfb7 en4 gfb7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbb7 wfb7 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
 
 * feedback capacitor and reset switch
 XCf in out cap_cmim w=73u l=73u $ 8 pF; top plate on in
@@ -74,4 +155,17 @@ XCwfa fold_a vss cparasitic c=30f
 XCwfb fold_b vss cparasitic c=30f
 XCwt tail vss cparasitic c=50f
 XCwm mir vss cparasitic c=20f
+XCwfi in vss cparasitic c=20f
+XCwfo out vss cparasitic c=20f
+XCwe1 en1 vss cparasitic c=10f
+XCwe2 en2 vss cparasitic c=10f
+XCwe4 en4 vss cparasitic c=20f
+XCwg0 gfb0 vss cparasitic c=5f
+XCwg1 gfb1 vss cparasitic c=5f
+XCwg2 gfb2 vss cparasitic c=5f
+XCwg3 gfb3 vss cparasitic c=5f
+XCwg4 gfb4 vss cparasitic c=5f
+XCwg5 gfb5 vss cparasitic c=5f
+XCwg6 gfb6 vss cparasitic c=5f
+XCwg7 gfb7 vss cparasitic c=5f
 .ends lonket_csa

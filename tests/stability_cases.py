@@ -63,6 +63,8 @@ def main():
         origin = f"`signoff sim signoff/lonket.toml stability --corner {corner}`"
         for point in ("rest", "full"):
             keep(folder / f"devices_{point}.txt", CASES / f"stability_{corner}_devices_{point}.txt", origin)
+            keep(folder / f"hold_{point}.txt", CASES / f"stability_{corner}_hold_{point}.txt", origin)
+        keep(folder / "full_step.txt", CASES / f"stability_{corner}_full_step.txt", origin)
         keep(folder / "switch_high.txt", CASES / f"stability_{corner}_switch_high.txt", origin)
 
     # logs with accepted singular-matrix notes; keep the old ones if the run

@@ -31,7 +31,7 @@ def stand_in(gain=1.0, tau_small=100e-6, tau_full=100e-6):
     inductance = 1.0 / (OMEGA ** 2 * capacitance)
     resistance = 2.0 * DAMPING * math.sqrt(inductance / capacitance)
     return f"""* linear stand-in channel
-.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6
+.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6
 Ridle vdd vss {IDLE_OHMS:g}
 Vrest rest vss 0.3
 Vsense rest sense 0

@@ -159,8 +159,7 @@ XMpa xa mir vdd vdd sg13_lv_pmos w=18u l=1u
 XMpb xb mir vdd vdd sg13_lv_pmos w=18u l=1u
 XMpca mir gpa xa xa sg13_lv_pmos w=40u l=0.5u
 XMpcb out gp xb vdd sg13_lv_pmos w=60u l=0.5u
-XMfb in gfb out out sg13_lv_pmos w=10u l=4u
-XCf in out cap_cmim w=73u l=73u
+""" + "".join(f"XMfb{copy} in gfb{copy} out wfb{copy} sg13_lv_pmos w=24u l=4u\n" for copy in range(8)) + """XCf in out cap_cmim w=73u l=73u
 .ends lonket_csa
 """
 
@@ -191,16 +190,17 @@ def test_mirror_and_input_boost_breaks():
     assert "Vprobe_boost_pa gpa gpa_gate dc 0 ac 0" in lines
     assert "Iprobe_boost_pa 0 gpa dc 0 ac 0" in lines
 
-    # the full-scale hold sits in series with the feedback device's drain
-    assert "XMfb in_held gfb out out sg13_lv_pmos w=10u l=4u" in lines
-    assert "Vfull in_held in dc 0" in lines
+    # the full-scale hold sits in series with each feedback copy's drain
+    for copy in range(8):
+        assert f"XMfb{copy} in_held{copy} gfb{copy} out wfb{copy} sg13_lv_pmos w=24u l=4u" in lines
+        assert f"Vfull{copy} in_held{copy} in dc 0" in lines
 
 
 def test_every_probe_is_closed_at_dc():
     print("checking that every probe and the full-scale hold are 0 V or 0 A at DC")
     lines = [line.split() for line in stability.break_loops(CELL).splitlines()]
     sources = [tokens for tokens in lines if tokens and tokens[0][0] in "VI"]
-    assert len(sources) == 2 * len(stability.BREAKS) + 1
+    assert len(sources) == 2 * len(stability.BREAKS) + stability.COPIES
     for tokens in sources:
         assert tokens[3:5] == ["dc", "0"], " ".join(tokens)
 
@@ -218,7 +218,9 @@ def test_every_probe_is_closed_at_dc():
     ("XMpb xb mir", "XMpb xb mirx"),
     ("XMpa xa mir", "XMpx xa mir"),
     ("XMpca mir gpa", "XMpca mir gpx"),
-    ("XMfb in gfb", "XMfb inx gfb"),
+    ("XMfb0 in gfb0", "XMfb0 inx gfb0"),
+    ("XMfb7 in gfb7", "XMfb7 inx gfb7"),
+    ("XMfb3 in gfb3", "XMfb3 in gfb3 out\nXMfb3 in gfb3"),
 ])
 def test_missing_break_point_fails(old, new):
     print(f"checking a cell with {old!r} changed to {new!r}")
@@ -286,30 +288,31 @@ def test_bias_margins_come_from_their_own_columns(path):
 def test_slow_nano_sinks_hold_least_margin():
     print("checking that the slow rest point is saturated, with the nano-ampere sinks nearest vdss")
     raw = raw_columns(SLOW_REST)
-    rows = stability.saturation_margins(stability.read_points(SLOW_REST))
-    under = sorted(label for label in stability.SATURATED
+    labels = stability.saturated_labels(0)
+    rows = stability.saturation_margins(stability.read_points(SLOW_REST), labels)
+    under = sorted(label for label in labels
                    if raw[stability.device_key(label) + "_vds"] < raw[stability.device_key(label) + "_vdss"])
     assert stability.saturation_failures("rest", rows) == [] and under == []
 
     # sinks nearest their edge
-    nano = stability.group_margin(rows, stability.NANO_SINKS)
+    nano = stability.group_margin(rows, stability.nano_sinks(0))
     assert nano == pytest.approx(
-        min(raw["xmfbs_vds"] - raw["xmfbs_vdss"], raw["xbias_xmfls_vds"] - raw["xbias_xmfls_vdss"]), abs=1e-12)
+        min(raw["xmfbs0_vds"] - raw["xmfbs0_vdss"], raw["xbias_xmfls_vds"] - raw["xbias_xmfls_vdss"]), abs=1e-12)
     assert stability.worst_margin(rows) == nano
     assert 0.0 < nano < 0.02
 
 
-@pytest.mark.parametrize("label, key, margin", [("XMfbs", "xmfbs", -0.0708), ("xbias.XMfls", "xbias_xmfls", -0.0564)])
+@pytest.mark.parametrize("label, key, margin", [("XMfbs0", "xmfbs0", -0.0708), ("xbias.XMfls", "xbias_xmfls", -0.0564)])
 def test_nano_sink_under_vdss_fails(label, key, margin):
     print(f"checking the fast rest point with {label} {margin * 1e3:g} mV under vdss")
     table = stability.read_points(FAST_REST)
     for values in table.values():
         values["vds"] = max(values["vds"], values["vdss"] + 0.01)
     table[key]["vds"] = table[key]["vdss"] + margin
-    rows = stability.saturation_margins(table)
+    rows = stability.saturation_margins(table, stability.saturated_labels(0))
     assert stability.saturation_failures("rest", rows) == [
         f"{label} out of saturation at the rest point, Vds {margin * 1e3:+.1f} mV from vdss"]
-    assert stability.group_margin(rows, stability.NANO_SINKS) == pytest.approx(margin)
+    assert stability.group_margin(rows, stability.nano_sinks(0)) == pytest.approx(margin)
     assert stability.group_margin(rows, stability.OUTPUT_STACK) >= 0.01 - 1e-12
 
 
@@ -337,8 +340,8 @@ def test_worst_margin_in_both_orders(first, second):
 
 @pytest.mark.parametrize("group, first, second", [
     ("OUTPUT_STACK", "xmsb", "xmpb"), ("OUTPUT_STACK", "xmpb", "xmsb"),
-    ("OUTPUT_STACK", "xmcb", "xmpcb"), ("NANO_SINKS", "xmfbs", "xbias_xmfls"),
-    ("NANO_SINKS", "xbias_xmfls", "xmfbs"),
+    ("OUTPUT_STACK", "xmcb", "xmpcb"), ("NANO_SINKS", "xmfbs0", "xbias_xmfls"),
+    ("NANO_SINKS", "xbias_xmfls", "xmfbs0"),
 ])
 def test_group_margin_in_both_orders(group, first, second):
     print(f"checking the {group} margin with {first} at 5 mV and {second} at 2 mV")
@@ -348,8 +351,9 @@ def test_group_margin_in_both_orders(group, first, second):
     table[first]["vds"] = table[first]["vdss"] + 0.005
     table[second]["vds"] = table[second]["vdss"] + 0.002
     table["xmin"]["vds"] = table["xmin"]["vdss"] + 0.001
-    rows = stability.saturation_margins(table)
-    assert stability.group_margin(rows, getattr(stability, group)) == pytest.approx(0.002)
+    rows = stability.saturation_margins(table, stability.saturated_labels(0))
+    members = stability.OUTPUT_STACK if group == "OUTPUT_STACK" else stability.nano_sinks(0)
+    assert stability.group_margin(rows, members) == pytest.approx(0.002)
     assert stability.worst_margin(rows) == pytest.approx(0.001)
 
 
@@ -370,7 +374,7 @@ def test_pmos_margin_uses_magnitudes():
 
 def test_feedback_currents_from_kept_points():
     print("checking the feedback replica's current at the slow rest and full-scale points")
-    rest, full = raw_columns(SLOW_REST)["xmfbs_ids"], raw_columns(SLOW_FULL)["xmfbs_ids"]
+    rest, full = raw_columns(SLOW_REST)["xmfbs0_ids"], raw_columns(SLOW_FULL)["xmfbs0_ids"]
     tables = {"rest": stability.read_points(SLOW_REST), "full": stability.read_points(SLOW_FULL)}
     assert stability.feedback_currents(tables) == pytest.approx((rest, full, full / rest), rel=1e-12)
 
@@ -381,23 +385,32 @@ def test_feedback_currents_from_kept_points():
 @pytest.mark.parametrize("rest, full, ratio", [(1.7e-9, 2.97e-9, 1.7470588), (2.97e-9, 1.7e-9, 0.5723906)])
 def test_feedback_ratio_in_both_orders(rest, full, ratio):
     print(f"checking a replica of {rest * 1e9:g} nA at rest and {full * 1e9:g} nA at full scale")
-    tables = {point: {"xmfbs": {"ids": current}, "xbias_xmfls": {"ids": 5e-9}}
+    tables = {point: {"xmfbs0": {"ids": current}, "xmfbs1": {"ids": 9e-9}, "xbias_xmfls": {"ids": 5e-9}}
               for point, current in (("rest", rest), ("full", full))}
     assert stability.feedback_currents(tables) == pytest.approx((rest, full, ratio), rel=1e-6)
+
+
+@pytest.mark.parametrize("rate, rest, full", [(0, 1e-9, 1.1e-9), (1, 3e-9, 3.3e-9), (3, 36e-9, 39.6e-9)])
+def test_feedback_currents_add_the_active_sinks(rate, rest, full):
+    print(f"checking the sinks summed at rate {rate}, sink k carrying k + 1 nA at rest")
+    tables = {point: {f"xmfbs{copy}": {"ids": (copy + 1) * 1e-9 * scale} for copy in range(8)}
+              for point, scale in (("rest", 1.0), ("full", 1.1))}
+    assert stability.feedback_currents(tables, stability.feedback_sinks(rate)) == \
+        pytest.approx((rest, full, 1.1), rel=1e-9)
 
 
 @pytest.mark.parametrize("case", ["no full point", "no device", "no current", "zero current"])
 def test_garbled_feedback_current_fails(case):
     print(f"checking the feedback replica's current with {case}")
-    tables = {"rest": {"xmfbs": {"ids": 2e-9}}, "full": {"xmfbs": {"ids": 2.1e-9}}}
+    tables = {"rest": {"xmfbs0": {"ids": 2e-9}}, "full": {"xmfbs0": {"ids": 2.1e-9}}}
     if case == "no full point":
         del tables["full"]
     elif case == "no device":
-        tables["full"] = {"xmfbr": {"ids": 2.1e-9}}
+        tables["full"] = {"xmfbr0": {"ids": 2.1e-9}}
     elif case == "no current":
-        del tables["rest"]["xmfbs"]["ids"]
+        del tables["rest"]["xmfbs0"]["ids"]
     else:
-        tables["rest"]["xmfbs"]["ids"] = 0.0
+        tables["rest"]["xmfbs0"]["ids"] = 0.0
     with pytest.raises(stability.BenchError):
         stability.feedback_currents(tables)
 
@@ -437,13 +450,22 @@ def test_garbled_switch_fails(change):
 
 def test_deck_holds_full_scale_and_reads_the_closed_switch():
     print("checking the control lines of the full-scale point and of the switch")
-    lines = stability.control_block(stability.saturated_devices(cell_text()), "sg13_lv_nmos").splitlines()
-    hold = lines.index("alter @v.xchan.xcsa.vfull[dc] = 0.2")
-    assert lines[hold + 1] == "op"
-    assert lines.index("alter @v.xchan.xcsa.vfull[dc] = 0") < min(
+    devices = stability.saturated_devices(cell_text(), stability.saturated_labels(0))
+    lines = stability.control_block(devices, "sg13_lv_nmos").splitlines()
+
+    # the step is measured before the points, and every copy is held at it
+    step = lines.index("let full_step = step_settled - step_base")
+    assert lines.index("tran 1n 1.4e-06") < step < lines.index('set full_step = "$&full_step"')
+    assert lines.index("wrdata full_step.txt full_step") > lines.index("let full_step = $full_step")
+    holds = [number for number, line in enumerate(lines) if line.endswith("[dc] = $full_step")]
+    assert [lines[number].split()[1] for number in holds] == \
+        [f"@v.xchan.xcsa.vfull{copy}[dc]" for copy in range(8)]
+    assert step < holds[0] and lines[holds[-1] + 1] == "op"
+    assert lines.index("alter @v.xchan.xcsa.vfull7[dc] = 0", holds[-1]) < min(
         number for number, line in enumerate(lines) if line.startswith("ac "))
     assert "let xbias_xmfls_vds = @n.xchan.xbias.xmfls.nsg13_lv_nmos[vds]" in lines
-    assert "let xmfbs_ids = @n.xchan.xcsa.xmfbs.nsg13_lv_nmos[ids]" in lines
+    assert "let xmfbs0_ids = @n.xchan.xcsa.xmfbs0.nsg13_lv_nmos[ids]" in lines
+    assert "wrdata hold_full.txt " + " ".join(f"i(v.xchan.xcsa.vfull{copy})" for copy in range(8)) in lines
 
     # the switch is read after rst goes high and before the reset loop's runs
     high = lines.index("alter @vrst[dc] = $&rst_high")
@@ -726,22 +748,28 @@ def test_bias_devices_are_probed_under_the_bias():
         stability.split_label("xtest.XM1")
 
 
-SWITCHES_AND_RESISTORS = {"XMfb", "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl"}
-DIODES = {"XMfbr", "xbias.XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMrd",
-          "xbias.XMnc", "xbias.XMct", "xbias.XMcd", "xbias.XMsn", "xbias.XMsc"}
+COPY_SWITCHES = {f"XMfb{kind}{copy}" for kind in ("", "w", "u", "a", "b") for copy in range(8)}
+DECODER = {"XMdnp1", "XMdnp2", "XMdnn1", "XMdnn2", "XMd1p", "XMd1n", "XMdbp", "XMdbn", "XMd2p", "XMd2n",
+           "XMdap1", "XMdap2", "XMdan1", "XMdan2", "XMd4p", "XMd4n"}
+IDLE_SINKS = {f"XMfbs{copy}" for copy in range(1, 8)}
+SWITCHES_AND_RESISTORS = COPY_SWITCHES | DECODER | IDLE_SINKS | {
+    "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl"}
+DIODES = {f"XMfbr{copy}" for copy in range(8)} | {
+    "xbias.XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMrd",
+    "xbias.XMnc", "xbias.XMct", "xbias.XMcd", "xbias.XMsn", "xbias.XMsc"}
 
 
 def test_switches_and_pseudo_resistors_are_left_out():
     print("checking that switches, pseudo-resistors, the inverter, the clamp and the diodes are not listed")
     left_out = SWITCHES_AND_RESISTORS | DIODES
-    assert not left_out & set(stability.SATURATED)
+    assert not left_out & set(stability.saturated_labels(0))
 
     # every other MOS of both cells is listed
     cells = stability.cell_devices(cell_text())
     every = {label for cell, prefix in ((stability.AMPLIFIER, ""), ("lonket_bias", "xbias."))
              for instance, model in cells[cell].items() if model in stability.MODELS
              for label in [prefix + instance]}
-    listed = {label.lower() for label in stability.SATURATED}
+    listed = {label.lower() for label in stability.saturated_labels(0)}
     assert {label.lower() for label in every} - listed == {label.lower() for label in left_out}
 
 
@@ -762,3 +790,100 @@ def test_left_out_diodes_are_diodes():
     # the sink replica and its cascode form one diode
     cascode, sink = cells[("lonket_bias", "XMsc")], cells[("lonket_bias", "XMsn")]
     assert cascode[2] == sink[0] and cascode[0] == sink[1]
+
+
+@pytest.mark.parametrize("rate, copies", [(0, 1), (1, 2), (2, 4), (3, 8)])
+def test_rate_switches_in_its_copies(rate, copies):
+    print(f"checking the sinks and pull-ups of rate {rate}")
+    assert stability.active_copies(rate) == copies
+    assert stability.feedback_sinks(rate) == tuple(f"XMfbs{copy}" for copy in range(copies))
+    assert stability.pull_ups(rate) == tuple(f"XMfbu{copy}" for copy in range(copies))
+
+    # an idle copy's sink is left out of the saturation check
+    labels = stability.saturated_labels(rate)
+    assert {label for label in labels if label.startswith("XMfbs")} == set(stability.feedback_sinks(rate))
+    assert stability.nano_sinks(rate)[-1] == "xbias.XMfls"
+
+
+@pytest.mark.parametrize("text, rate", [("0", 0), ("3", 3), ("2.0", 2)])
+def test_rate_from_its_parameter(text, rate):
+    print(f"checking the rate parameter {text!r}")
+    assert stability.read_rate(text) == rate
+
+
+@pytest.mark.parametrize("text", ["4", "-1", "1.5", "", "three"])
+def test_garbled_rate_fails(text):
+    print(f"checking the rate parameter {text!r}")
+    with pytest.raises(stability.BenchError):
+        stability.read_rate(text)
+
+
+def test_kept_step_and_hold_currents():
+    print("checking the fast full-scale step and the idle copies' current into in")
+    step = stability.read_step(CASES / "stability_fast_full_step.txt")
+    assert 0.2 < step < 0.23
+    rest = stability.read_holds(CASES / "stability_fast_hold_rest.txt")
+    assert len(rest) == 8
+
+    # each idle copy leaks tens of pA into in when hot, and copy 0 carries it all back with the input's own
+    assert all(20e-12 < current < 150e-12 for current in rest[1:])
+    assert rest[0] < -sum(rest[1:])
+    assert stability.idle_current(rest, 0) == pytest.approx(sum(rest[1:]), rel=1e-12)
+
+
+@pytest.mark.parametrize("rate, idle", [(0, 28e-12), (1, 27e-12), (2, 22e-12), (3, 0.0)])
+def test_idle_current_known_answer(rate, idle):
+    print(f"checking the idle current at rate {rate} with copy k carrying k pA")
+    currents = [copy * 1e-12 for copy in range(8)]
+    assert stability.idle_current(currents, rate) == pytest.approx(idle, abs=1e-18)
+
+
+def test_garbled_hold_file_fails(tmp_path):
+    print("checking hold files with a missing copy, a missing file and a value that is not finite")
+    path = tmp_path / "hold_rest.txt"
+    names = [f"i(v.xchan.xcsa.vfull{copy})" for copy in range(8)]
+    path.write_text("v.xchan.xcsa.vprobe_main#branch " + " ".join(names[:7]) + "\n" + " ".join(["1e-12"] * 8) + "\n")
+    with pytest.raises(stability.BenchError, match="vfull7"):
+        stability.read_holds(path)
+    with pytest.raises((stability.BenchError, ValueError, OSError)):
+        stability.read_holds(tmp_path / "none.txt")
+    with pytest.raises(stability.BenchError):
+        stability.idle_current([1e-12] * 7, 0)
+
+
+@pytest.mark.parametrize("value", ["0.02", "0.6", "nan"])
+def test_step_outside_its_range_fails(tmp_path, value):
+    print(f"checking a full-scale step of {value} V")
+    path = tmp_path / "full_step.txt"
+    path.write_text(f"v.xchan.xcsa.vprobe_main#branch full_step\n0 {value}\n")
+    with pytest.raises((stability.BenchError, ValueError)):
+        stability.read_step(path)
+
+
+@pytest.mark.parametrize("first, second", [(7e-12, 2e-12), (2e-12, 7e-12)])
+def test_pull_up_leakage_takes_the_worst_copy(first, second):
+    print(f"checking pull-ups leaking {first * 1e12:g} and {second * 1e12:g} pA into 1 nA sinks")
+    table = {"xmfbu0": {"ids": first}, "xmfbu1": {"ids": -second},
+             "xmfbs0": {"ids": 1e-9}, "xmfbs1": {"ids": 1e-9}}
+    assert stability.pull_up_leakage(table, 1) == pytest.approx(0.7, rel=1e-9)
+    assert stability.pull_up_leakage(table, 0) == pytest.approx(first * 1e11, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["no pull-up", "no sink", "dead sink"])
+def test_garbled_pull_up_leakage_fails(case):
+    print(f"checking the pull-up leakage with {case}")
+    table = {"xmfbu0": {"ids": 1e-12}, "xmfbs0": {"ids": 1e-9}}
+    if case == "no pull-up":
+        del table["xmfbu0"]
+    elif case == "no sink":
+        del table["xmfbs0"]["ids"]
+    else:
+        table["xmfbs0"]["ids"] = 0.0
+    with pytest.raises(stability.BenchError):
+        stability.pull_up_leakage(table, 0)
+
+
+def test_kept_pull_up_leakage_is_small():
+    print("checking the pull-up's leakage at the kept fast rest point")
+    share = stability.pull_up_leakage(stability.read_points(FAST_REST), 0)
+    assert 0.1 < share < 2.0
