@@ -84,6 +84,7 @@ meas tran full_early find v(out) at=41u
 meas tran full_late find v(out) at=61u
 let full_step = full_settled - full_base
 let gain_mv_per_pc = full_step / 1.59 * 1e3
+let full_step_mv = full_step * 1e3
 let overshoot_pct = (full_peak - full_settled) / full_step * 100
 let full_decay_us = 20 / ln((full_early - full_base) / (full_late - full_base))
 let level_10 = full_base + 0.1 * full_step
@@ -105,6 +106,7 @@ if full_decay_us < small_decay_us
 end
 
 echo "gain_mv_per_pc = $&gain_mv_per_pc"
+echo "full_step_mv = $&full_step_mv"
 echo "small_gain_mv_per_pc = $&small_gain"
 echo "rise_ns = $&rise_ns"
 echo "overshoot_pct = $&overshoot_pct"

@@ -218,3 +218,82 @@ The first crossings run of the final amplifier held the stability bench's 30 sam
 Crossings of the final amplifier
 --------------------------------
 ``make crossings`` on the final amplifier, with the hot 1.08 V crossings with wcs passives added, meets every loop row in every detector state at seven of the eight crossings, with the mirror's diode loop lowest (56.2 degrees at ff, 1.08 V, -20 C). Four cases miss, and ``signoff/pending`` lists each. At ss with bcs passives at -20 C the output rests at 0.280 V and the nano-ampere sinks sit 18.4 mV under vdss, so the stability bench gives no figure there. At ss with wcs passives at 85 C the rest level is 0.352 V against the 0.35 V of startup_rest_v, 2.5 mV of it from saturating the tail source. The two pull the rest level in opposite directions, and the slow corner's sinks keep only 1.3 mV over 30 samples, so neither was moved. At ss, 1.08 V and 85 C XMsa falls 0.9 mV under vdss in one mismatch sample. ENC is 958.9 e at ff with wcs passives (961 e before the tail source change), over the 950 e margin and under the 1000 e limit.
+
+Idle feedback copies leaked into the input
+------------------------------------------
+The first cut of the feedback rate held each idle copy's gate and n-well at vdd. At fast the seven idle copies then put 1.51 nA into ``in`` at rest (216 pA a copy), against the input pair's own 0.52 nA. Copy 0 carried it all back to ``out``, so the output rested 28 mV under ``in`` (0.304 V against 0.323 V without the copies) and the output cascode XMcb fell 8.4 mV under vdss (``signoff sim signoff/lonket.toml stability --corner fast``, per-copy currents from its hold sources). A deck of one idle device at ff, 1.32 V, 85 C, with ``out`` at the level of ``in`` (rest) and 0.2 V above it (full scale), split the current into the drain junction, reverse-biased by the well at vdd (144 pA), and gate tunnelling through the drain overlap (81 pA at 1.02 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Idle gate
+     - Idle well
+     - Into ``in`` at rest
+     - At full scale
+   * - vdd
+     - vdd
+     - 217 pA
+     - 217 pA
+   * - vdd
+     - ``out``
+     - 68 pA
+     - 113 pA
+   * - 0.7 V
+     - 0.7 V
+     - 78 pA
+     - 79 pA
+   * - 0.5 V
+     - 0.5 V
+     - 41 pA
+     - 929 pA
+
+A gate under about ``out`` plus 0.3 V conducts at full scale, as the last row shows, and no bias line of the amplifier sits that high at 1.08 V, so the gate stays at vdd. Each copy's device now has a well of its own, which XMfba puts on the gate while the copy is active and XMfbb on ``out`` while it is idle. The follower keeps its well on its gate, because its drain sits at vdd when idle. At fast the seven idle copies now put 0.50 nA into ``in`` (71 pA a copy), out rests at 0.315 V and XMcb keeps 2.8 mV. At the crossing of ff transistors with wcs passives, 1.08 V and 85 C they put 0.29 nA into ``in``, and 0.011 nA at slow (stability bench, ``idle_in_na``).
+
+Feedback rate
+-------------
+Rate 3 switches in eight copies of the feedback device, each with its follower and its sink at the density of rate 0, so the follower's Vsg and the sink's headroom are those of rate 0. The rate bench (``signoff sim signoff/lonket.toml rate --corner CORNER``) runs the four settings in one run. Each setting's decay is read as the pulse bench reads it, over 20 us divided by the copies, and its average current is the DC anode current that lifts ``out`` by the full-scale step measured at rate 0 at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - Corner
+     - Decay after 0.1 pC
+     - Decay after 1.59 pC
+     - Average current
+     - Full-scale events
+     - ENC
+   * - 0
+     - tt / slow / fast
+     - 255 / 226 / 114 us
+     - 1449 / 1353 / 550 us
+     - 1.07 / 1.10 / 2.99 nA
+     - 673 / 695 / 1878 a second
+     - 790 / 737 / 902 e
+   * - 1
+     - tt / slow / fast
+     - 146 / 117 / 73 us
+     - 741 / 660 / 348 us
+     - 1.86 / 2.13 / 4.58 nA
+     - 1168 / 1337 / 2882 a second
+     -
+   * - 2
+     - tt / slow / fast
+     - 76 / 57 / 42 us
+     - 312 / 255 / 185 us
+     - 3.44 / 4.16 / 7.77 nA
+     - 2161 / 2619 / 4885 a second
+     -
+   * - 3
+     - tt / slow / fast
+     - 38 / 28 / 22 us
+     - 106 / 104 / 73 us
+     - 6.58 / 8.24 / 14.1 nA
+     - 4136 / 5183 / 8886 a second
+     - 912 / 902 / 1078 e
+
+The feedback current that the rate-3 row holds is the devices' own channel current at that point, summed over all eight copies: 8.02, 7.98 and 8.07 times that of rate 0 at tt, slow and fast. The average current grows less, by 6.1, 7.5 and 4.7 times, because the leakage into ``in`` (the input pair's and the idle copies') counts toward the average current at every rate, and most at fast. The decay after a full-scale event is longer than after a small one, because a full step drives each device into saturation, where it discharges Cf at its constant current. Rate 3 shortens the small-signal decay 6.8 times at tt, 8.1 times at slow and 5.3 times at fast, where the leakage that copy 0 carries at rate 0 also lowers its resistance.
+
+At rate 3 the output rests nearer ``in`` than at rate 0, because eight copies carry the input leakage back with less offset: 0.316 V against 0.309 V at tt, 0.330 V against 0.314 V at fast. At the crossing of ff transistors with wcs passives, 1.08 V and 85 C, the rest at rate 3 is 0.351 V, over startup_rest_v's 0.35 V (0.340 V at rate 0; ``signoff sim build/crossings/crossings.toml rate --corner ff_wcs``).
+
+A rate change while biased (``make rate-change``, tt) kicks ``out`` by 11 fC of input charge when the copies switch in and by 71 fC, about 10 fC a copy, when they switch out, as the pull-ups take the gates to vdd within 2 us. A newly active copy's gate falls from vdd at its sink's current and reaches its level in 62 us, and ``out`` settles within 1 mV of its new rest, 7.4 mV higher at rate 3, after 46 us. After switching out it settles within 1 mV after 62 us.

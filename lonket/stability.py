@@ -195,10 +195,10 @@ QUANTITIES = ("vds", "vdss", "ids", "gm", "gds")
 MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
 # The full-scale point holds out one full-scale step above in by a source in
-# series with each feedback copy's drain. The copies then carry no DC current
-# between them, so out, the cascode drains and the followers sit where a
+# series with each feedback copy's drain. The copies then carry only the
+# leakage into in, so out, the cascode drains and the followers sit where a
 # full-scale pulse puts them, while the loop still sets every other node. The
-# step is measured first by a 1.59 pC pulse at the same corner (0.220 V at
+# step is measured first by a 1.59 pC pulse at the same corner (216 mV at
 # fast), and the same sources read each copy's current into in.
 FULL_SCALE_CHARGE = 1.59e-12
 PULSE_WIDTH = 5e-9
