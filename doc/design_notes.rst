@@ -238,6 +238,10 @@ The first cut of the feedback rate held each idle copy's gate and n-well at vdd.
      - ``out``
      - 68 pA
      - 113 pA
+   * - vdd
+     - 0.32 V (vbncas at fast)
+     - 74 pA
+     - 74 pA
    * - 0.7 V
      - 0.7 V
      - 78 pA
@@ -247,11 +251,15 @@ The first cut of the feedback rate held each idle copy's gate and n-well at vdd.
      - 41 pA
      - 929 pA
 
-A gate under about ``out`` plus 0.3 V conducts at full scale, as the last row shows, and no bias line of the amplifier sits that high at 1.08 V, so the gate stays at vdd. Each copy's device now has a well of its own, which XMfba puts on the gate while the copy is active and XMfbb on ``out`` while it is idle. The follower keeps its well on its gate, because its drain sits at vdd when idle. At fast the seven idle copies now put 0.50 nA into ``in`` (71 pA a copy), out rests at 0.315 V and XMcb keeps 2.8 mV. At the crossing of ff transistors with wcs passives, 1.08 V and 85 C they put 0.29 nA into ``in``, and 0.011 nA at slow (stability bench, ``idle_in_na``).
+A gate under about ``out`` plus 0.3 V conducts at full scale, as the last row shows, and no bias line of the amplifier sits that high at 1.08 V, so the gate stays at vdd. Each copy's device has a well of its own, which XMfba puts on the gate while the copy is active. The follower keeps its well on its gate, because its drain sits at vdd when idle.
+
+The second cut put the idle well on ``out`` through a pMOS switch. The leakage fell to 71 pA a copy at fast, but the gain fell by 1.3 % at tt, to 123.0 mV/pC against 124.7 mV/pC with the idle copies left out or with their wells at vdd (a 0.9 us pulse deck at tt on copies of the netlist), and sequence_slope_mv fell to 0.5678 to 0.5709 mV a code, under its band at every corner (``signoff sim`` of the sequence bench at 1.08 V). A well that follows ``out`` puts the device's drain junction and overlaps, about 13 fF a copy, across Cf. A 0.3 pF cmim on each idle well did not mend it while the well still followed ``out`` at DC (123.1 mV/pC, rate bench at tt), and the same cap behind a switch left the benches' operating point at tt to a transient operating point. The idle well now sits on vbncas, a still line that rests within 10 mV of ``in`` when hot (0.32 V at fast, 0.34 V at ff with wcs passives), through a transmission gate (XMfbb, XMfbp) that holds it at every corner. The gain is back at 124.6, 113.3 and 138.1 mV/pC at tt, slow and fast. At fast the seven idle copies put 0.51 nA into ``in`` (73 pA a copy), out rests at 0.315 V and XMcb keeps 2.5 mV. At slow they put 0.011 nA into ``in`` (stability bench, ``idle_in_na``).
+
+Note that an overload that takes ``out`` more than about 0.5 V over vbncas forward-biases each idle device's source junction into its well, so the idle copies then draw current from ``out`` into vbncas and, as lateral pnp devices, inject up to about 0.4 uA into ``in`` (the same one-device deck with ``out`` at 1.32 V). Within the output's range the junction stays under 0.25 V and draws under 1 nA a copy.
 
 Feedback rate
 -------------
-Rate 3 switches in eight copies of the feedback device, each with its follower and its sink at the density of rate 0, so the follower's Vsg and the sink's headroom are those of rate 0. The rate bench (``signoff sim signoff/lonket.toml rate --corner CORNER``) runs the four settings in one run. Each setting's decay is read as the pulse bench reads it, over 20 us divided by the copies, and its average current is the DC anode current that lifts ``out`` by the full-scale step measured at rate 0 at that corner.
+Rate 3 switches in eight copies of the feedback device, each with its follower and its sink at the density of rate 0, so the follower's Vsg and the sink's headroom are those of rate 0. The rate bench (``signoff sim signoff/lonket.toml rate --corner CORNER``) runs the four settings in one run. Each setting's decay is read as the pulse bench reads it, over 20 us divided by the copies, and its average current is the DC anode current that lifts ``out`` by the full-scale step measured at rate 0 at that corner. ENC is from the noise bench at rate 0 and with ``--at rate=3``.
 
 .. list-table::
    :header-rows: 1
@@ -265,35 +273,37 @@ Rate 3 switches in eight copies of the feedback device, each with its follower a
      - ENC
    * - 0
      - tt / slow / fast
-     - 255 / 226 / 114 us
-     - 1449 / 1353 / 550 us
-     - 1.07 / 1.10 / 2.99 nA
-     - 673 / 695 / 1878 a second
-     - 790 / 737 / 902 e
+     - 255 / 228 / 114 us
+     - 1338 / 1341 / 556 us
+     - 1.07 / 1.10 / 2.73 nA
+     - 674 / 695 / 1719 a second
+     - 791 / 737 / 904 e
    * - 1
      - tt / slow / fast
-     - 146 / 117 / 73 us
-     - 741 / 660 / 348 us
-     - 1.86 / 2.13 / 4.58 nA
-     - 1168 / 1337 / 2882 a second
+     - 145 / 117 / 72 us
+     - 693 / 654 / 336 us
+     - 1.86 / 2.13 / 4.36 nA
+     - 1168 / 1337 / 2743 a second
      -
    * - 2
      - tt / slow / fast
-     - 76 / 57 / 42 us
-     - 312 / 255 / 185 us
-     - 3.44 / 4.16 / 7.77 nA
-     - 2161 / 2619 / 4885 a second
+     - 75 / 58 / 41 us
+     - 270 / 259 / 162 us
+     - 3.44 / 4.16 / 7.62 nA
+     - 2163 / 2619 / 4795 a second
      -
    * - 3
      - tt / slow / fast
      - 38 / 28 / 22 us
-     - 106 / 104 / 73 us
+     - 106 / 104 / 72 us
      - 6.58 / 8.24 / 14.1 nA
-     - 4136 / 5183 / 8886 a second
+     - 4139 / 5183 / 8897 a second
      - 912 / 902 / 1078 e
 
-The feedback current that the rate-3 row holds is the devices' own channel current at that point, summed over all eight copies: 8.02, 7.98 and 8.07 times that of rate 0 at tt, slow and fast. The average current grows less, by 6.1, 7.5 and 4.7 times, because the leakage into ``in`` (the input pair's and the idle copies') counts toward the average current at every rate, and most at fast. The decay after a full-scale event is longer than after a small one, because a full step drives each device into saturation, where it discharges Cf at its constant current. Rate 3 shortens the small-signal decay 6.8 times at tt, 8.1 times at slow and 5.3 times at fast, where the leakage that copy 0 carries at rate 0 also lowers its resistance.
+The feedback current that rate3_feedback_ratio holds is the devices' own channel current at that point, summed over all eight copies: 8.02, 7.98 and 8.07 times that of rate 0 at tt, slow and fast. The average current grows less, by 6.1, 7.5 and 5.2 times, because the leakage into ``in`` (the input pair's and the idle copies') counts toward the average current at every rate, and most at fast. The decay after a full-scale event is longer than after a small one, because a full step drives each device into saturation, where it discharges Cf at its constant current. Rate 3 shortens the small-signal decay 6.8 times at tt, 8.2 times at slow and 5.3 times at fast, where the leakage that copy 0 carries at rate 0 also lowers its resistance.
 
-At rate 3 the output rests nearer ``in`` than at rate 0, because eight copies carry the input leakage back with less offset: 0.316 V against 0.309 V at tt, 0.330 V against 0.314 V at fast. At the crossing of ff transistors with wcs passives, 1.08 V and 85 C, the rest at rate 3 is 0.351 V, over startup_rest_v's 0.35 V (0.340 V at rate 0; ``signoff sim build/crossings/crossings.toml rate --corner ff_wcs``).
+At rate 3 the output rests nearer ``in`` than at rate 0, because eight copies carry the input leakage back with less offset: 0.316 V against 0.309 V at tt, 0.330 V against 0.314 V at fast.
 
-A rate change while biased (``make rate-change``, tt) kicks ``out`` by 11 fC of input charge when the copies switch in and by 71 fC, about 10 fC a copy, when they switch out, as the pull-ups take the gates to vdd within 2 us. A newly active copy's gate falls from vdd at its sink's current and reaches its level in 62 us, and ``out`` settles within 1 mV of its new rest, 7.4 mV higher at rate 3, after 46 us. After switching out it settles within 1 mV after 62 us.
+At the crossing of ff transistors with wcs passives, 1.08 V and 85 C, every specification row holds at rate 0 with the idle copies in the netlist: ENC 970.6 e, decay 132.8 us, gain 113.0 mV/pC, rise 38.3 ns, every loop 60.6 degrees or more, and the rest 0.341 V, with 0.30 nA from the idle copies into ``in`` (``signoff sim`` of the noise, pulse, start-up and stability benches on ``build/crossings/crossings.toml`` at ff_wcs). At rate 3 the rest there is 0.351 V, over startup_rest_v's 0.35 V (rate bench at that crossing), which ``signoff/pending`` lists.
+
+A rate change while biased (``make rate-change``, tt) moves ``out`` by 9.4 fC of input charge when the copies switch in, and by 74 fC, about 10.6 fC a copy, when they switch out, as the pull-ups take the gates to vdd within 2 us. A newly active copy's gate falls from vdd at its sink's current and reaches its level in 63 us, and ``out`` settles within 1 mV of its new rest, 7.4 mV higher at rate 3, after 46 us. After switching out it settles within 1 mV after 115 us, at the decay of rate 0.

@@ -195,8 +195,8 @@ QUANTITIES = ("vds", "vdss", "ids", "gm", "gds")
 MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 
 # The full-scale point holds out one full-scale step above in by a source in
-# series with each feedback copy's drain. The copies then carry only the
-# leakage into in, so out, the cascode drains and the followers sit where a
+# series with each active feedback copy's drain. The copies then carry only
+# the leakage into in, so out, the cascode drains and the followers sit where a
 # full-scale pulse puts them, while the loop still sets every other node. The
 # step is measured first by a 1.59 pC pulse at the same corner (216 mV at
 # fast), and the same sources read each copy's current into in.
@@ -399,13 +399,18 @@ def step_lines():
     ]
 
 
-def point_lines(devices):
-    """Return control lines that write every device's quantities at each operating point."""
+def point_lines(devices, rate=0):
+    """Return control lines that write every device's quantities at each operating point.
+
+    Only the active copies' drains move to the full-scale point. An idle
+    copy's drain stays on in, where its leakage goes.
+    """
     holds = [f"@v.{CHANNEL_PATH}.{name.lower()}[dc]" for name, _, _ in FULL_SCALE_HOLD["sources"]]
+    active = holds[:active_copies(rate)]
     lines = []
     for point in POINTS:
         offset = "0" if point == "rest" else "$full_step"
-        lines += [f"* {point} point"] + [f"alter {hold} = {offset}" for hold in holds] + ["op"]
+        lines += [f"* {point} point"] + [f"alter {hold} = {offset}" for hold in active] + ["op"]
         names = []
         for label, model in devices.items():
             for quantity in QUANTITIES:
@@ -416,7 +421,7 @@ def point_lines(devices):
         lines.append(f"wrdata {HOLD_FILE.format(point=point)} " + " ".join(hold_vectors()))
         if point == "rest":
             lines += ["let full_step = $full_step", f"wrdata {STEP_FILE} full_step"]
-    lines += [f"alter {hold} = 0" for hold in holds]
+    lines += [f"alter {hold} = 0" for hold in active]
     return lines
 
 
@@ -429,12 +434,12 @@ def switch_lines(model):
     return lines + [f"wrdata {SWITCH_FILE} {names}"]
 
 
-def control_block(devices, switch_model):
+def control_block(devices, switch_model, rate=0):
     lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = sorted({vector for name in BREAKS for vector in probe_vectors(name)})
     lines.append("save " + " ".join(saved) + " " + " ".join(hold_vectors()) + " v(out) v(in)")
     lines += step_lines()
-    lines += point_lines(devices)
+    lines += point_lines(devices, rate)
 
     # rest levels, read back as a check of the operating point
     lines += ["op", "wrdata rest_low.txt v(out) v(in)"]
@@ -525,7 +530,7 @@ Rwafer wafer_source wafer 1k
 
 Xchan vdd 0 iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
-{control_block(devices, switch_model)}
+{control_block(devices, switch_model, rate)}
 .end
 """
 

@@ -56,71 +56,79 @@ XMd4n en4 ratec vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u p
 
 * feedback copies, each a device, its gate follower and its own sink; rate switches in 1, 2, 4 or 8
 * At full scale copy 0 conducts 0.79 nA at tt, 1.02 nA at slow and 1.65 nA at fast (rate bench). The
-* leakage into in, of the input pair and the idle copies, adds 0.3, 0.1 and 1.3 nA to the average
+* leakage into in, of the input pair and the idle copies, adds 0.3, 0.1 and 1.1 nA to the average
 * anode current that rate 0 carries.
 XMfb0 in gfb0 out wfb0 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ weak inversion; its n-well, on the gate through XMfba0, forward-biases the source by Vsg, which takes 70 mV off Vsg at slow, while a wider device would leak more than the replica at ff and 85 C
 XMfbr0 gfb0 gfb0 out gfb0 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ follower, a replica of XMfb0 at the same Vsg and well bias; at tt and slow XMfb0 conducts the sink's current at full scale, but at fast, where Vsg is 20 to 60 mV, about twice it (1.65 against 0.85 nA, rate and stability benches)
 XMfbs0 sfb0 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.8 to 1.0 nA; 7 mV over vdss at slow and 94 mV at tt, but 18 mV under it at ss, bcs, 1.08 V, -20 C, where out rests at 0.280 V (stability bench)
 XMfbw0 gfb0 vdd sfb0 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ disconnects an idle copy's sink; copy 0 has its switches held on, so every copy sees the same ones
-XMfbu0 gfb0 vdd vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u $ holds an idle copy's gate at vdd; 10 um long, so it leaks about 7 pA at ff, 1.32 V, 85 C, under 2 % of the sink
-XMfba0 wfb0 vdd gfb0 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u $ device's well on its gate while active
-XMfbb0 wfb0 vdd out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u $ device's well on out while idle, which takes the junction to in off and leaves gate tunnelling, 68 pA against 217 pA with the well at vdd (ff, 1.32 V, 85 C)
+XMfbu0 gfb0 vdd vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ holds an idle copy's gate at vdd; 10 um long, so it leaks about 7 pA at ff, 1.32 V, 85 C, under 2 % of the sink
+XMfba0 wfb0 vdd gfb0 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ device's well on its gate while active, as the follower's
+XMfbb0 wfb0 vss vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ idle device's well on vbncas, which sits near in when hot; the drain junction then leaks little and gate tunnelling is left, 74 pA against 217 pA with the well at vdd (ff, 1.32 V, 85 C)
+XMfbp0 wfb0 vdd vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ with XMfbb a transmission gate, so the idle well stays still at every corner; a well that followed out put its junctions and overlaps across Cf and took the gain down by 1.3 % at tt
 
 XMfb1 in gfb1 out wfb1 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 1
 XMfbr1 gfb1 gfb1 out gfb1 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
 XMfbs1 sfb1 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfbw1 gfb1 en1 sfb1 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfbu1 gfb1 en1 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
-XMfba1 wfb1 en1 gfb1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
-XMfbb1 wfb1 en1 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbu1 gfb1 en1 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMfba1 wfb1 en1 gfb1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbb1 wfb1 ratea vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbp1 wfb1 en1 vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 XMfb2 in gfb2 out wfb2 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 2
 XMfbr2 gfb2 gfb2 out gfb2 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
 XMfbs2 sfb2 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfbw2 gfb2 en2 sfb2 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfbu2 gfb2 en2 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
-XMfba2 wfb2 en2 gfb2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
-XMfbb2 wfb2 en2 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbu2 gfb2 en2 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMfba2 wfb2 en2 gfb2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbb2 wfb2 rateb vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbp2 wfb2 en2 vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 XMfb3 in gfb3 out wfb3 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 3
 XMfbr3 gfb3 gfb3 out gfb3 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
 XMfbs3 sfb3 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfbw3 gfb3 en2 sfb3 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfbu3 gfb3 en2 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
-XMfba3 wfb3 en2 gfb3 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
-XMfbb3 wfb3 en2 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbu3 gfb3 en2 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMfba3 wfb3 en2 gfb3 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbb3 wfb3 rateb vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbp3 wfb3 en2 vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 XMfb4 in gfb4 out wfb4 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 4
 XMfbr4 gfb4 gfb4 out gfb4 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
 XMfbs4 sfb4 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfbw4 gfb4 en4 sfb4 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfbu4 gfb4 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
-XMfba4 wfb4 en4 gfb4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
-XMfbb4 wfb4 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbu4 gfb4 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMfba4 wfb4 en4 gfb4 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbb4 wfb4 ratec vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbp4 wfb4 en4 vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 XMfb5 in gfb5 out wfb5 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 5
 XMfbr5 gfb5 gfb5 out gfb5 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
 XMfbs5 sfb5 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfbw5 gfb5 en4 sfb5 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfbu5 gfb5 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
-XMfba5 wfb5 en4 gfb5 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
-XMfbb5 wfb5 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbu5 gfb5 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMfba5 wfb5 en4 gfb5 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbb5 wfb5 ratec vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbp5 wfb5 en4 vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 XMfb6 in gfb6 out wfb6 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 6
 XMfbr6 gfb6 gfb6 out gfb6 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
 XMfbs6 sfb6 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfbw6 gfb6 en4 sfb6 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfbu6 gfb6 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
-XMfba6 wfb6 en4 gfb6 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
-XMfbb6 wfb6 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbu6 gfb6 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMfba6 wfb6 en4 gfb6 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbb6 wfb6 ratec vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbp6 wfb6 en4 vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 XMfb7 in gfb7 out wfb7 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ copy 7
 XMfbr7 gfb7 gfb7 out gfb7 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u
 XMfbs7 sfb7 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMfbw7 gfb7 en4 sfb7 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMfbu7 gfb7 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.97u ps=0.97u
-XMfba7 wfb7 en4 gfb7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
-XMfbb7 wfb7 en4 out out sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.27u ps=1.27u
+XMfbu7 gfb7 en4 vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMfba7 wfb7 en4 gfb7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbb7 wfb7 ratec vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMfbp7 wfb7 en4 vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * feedback capacitor and reset switch
 XCf in out cap_cmim w=73u l=73u $ 8 pF; top plate on in

@@ -453,15 +453,14 @@ def test_deck_holds_full_scale_and_reads_the_closed_switch():
     devices = stability.saturated_devices(cell_text(), stability.saturated_labels(0))
     lines = stability.control_block(devices, "sg13_lv_nmos").splitlines()
 
-    # the step is measured before the points, and every copy is held at it
+    # the step is measured before the points, and the active copy is held at it
     step = lines.index("let full_step = step_settled - step_base")
     assert lines.index("tran 1n 1.4e-06") < step < lines.index('set full_step = "$&full_step"')
     assert lines.index("wrdata full_step.txt full_step") > lines.index("let full_step = $full_step")
     holds = [number for number, line in enumerate(lines) if line.endswith("[dc] = $full_step")]
-    assert [lines[number].split()[1] for number in holds] == \
-        [f"@v.xchan.xcsa.vfull{copy}[dc]" for copy in range(8)]
+    assert [lines[number].split()[1] for number in holds] == ["@v.xchan.xcsa.vfull0[dc]"]
     assert step < holds[0] and lines[holds[-1] + 1] == "op"
-    assert lines.index("alter @v.xchan.xcsa.vfull7[dc] = 0", holds[-1]) < min(
+    assert lines.index("alter @v.xchan.xcsa.vfull0[dc] = 0", holds[-1]) < min(
         number for number, line in enumerate(lines) if line.startswith("ac "))
     assert "let xbias_xmfls_vds = @n.xchan.xbias.xmfls.nsg13_lv_nmos[vds]" in lines
     assert "let xmfbs0_ids = @n.xchan.xcsa.xmfbs0.nsg13_lv_nmos[ids]" in lines
@@ -748,7 +747,7 @@ def test_bias_devices_are_probed_under_the_bias():
         stability.split_label("xtest.XM1")
 
 
-COPY_SWITCHES = {f"XMfb{kind}{copy}" for kind in ("", "w", "u", "a", "b") for copy in range(8)}
+COPY_SWITCHES = {f"XMfb{kind}{copy}" for kind in ("", "w", "u", "a", "b", "p") for copy in range(8)}
 DECODER = {"XMdnp1", "XMdnp2", "XMdnn1", "XMdnn2", "XMd1p", "XMd1n", "XMdbp", "XMdbn", "XMd2p", "XMd2n",
            "XMdap1", "XMdap2", "XMdan1", "XMdan2", "XMd4p", "XMd4n"}
 IDLE_SINKS = {f"XMfbs{copy}" for copy in range(1, 8)}
@@ -887,3 +886,12 @@ def test_kept_pull_up_leakage_is_small():
     print("checking the pull-up's leakage at the kept fast rest point")
     share = stability.pull_up_leakage(stability.read_points(FAST_REST), 0)
     assert 0.1 < share < 2.0
+
+
+@pytest.mark.parametrize("rate", [0, 1, 2, 3])
+def test_only_active_copies_move_to_full_scale(rate):
+    print(f"checking the held copies at rate {rate}")
+    devices = stability.saturated_devices(cell_text(), stability.saturated_labels(rate))
+    lines = stability.control_block(devices, "sg13_lv_nmos", rate).splitlines()
+    held = [line.split()[1] for line in lines if line.endswith("[dc] = $full_step")]
+    assert held == [f"@v.xchan.xcsa.vfull{copy}[dc]" for copy in range(2 ** rate)]
