@@ -307,3 +307,33 @@ At rate 3 the output rests nearer ``in`` than at rate 0, because eight copies ca
 At the crossing of ff transistors with wcs passives, 1.08 V and 85 C, every specification row holds at rate 0 with the idle copies in the netlist: ENC 970.6 e, decay 132.8 us, gain 113.0 mV/pC, rise 38.3 ns, every loop 60.6 degrees or more, and the rest 0.341 V, with 0.30 nA from the idle copies into ``in`` (``signoff sim`` of the noise, pulse, start-up and stability benches on ``build/crossings/crossings.toml`` at ff_wcs). At rate 3 the rest there is 0.351 V, over startup_rest_v's 0.35 V (rate bench at that crossing), which ``signoff/pending`` lists.
 
 A rate change while biased (``make rate-change``, tt) moves ``out`` by 9.4 fC of input charge when the copies switch in, and by 74 fC, about 10.6 fC a copy, when they switch out, as the pull-ups take the gates to vdd within 2 us. A newly active copy's gate falls from vdd at its sink's current and reaches its level in 63 us, and ``out`` settles within 1 mV of its new rest, 7.4 mV higher at rate 3, after 46 us. After switching out it settles within 1 mV after 115 us, at the decay of rate 0.
+
+Output cascode under vdss at fast in mismatch samples
+-----------------------------------------------------
+The leakage of the idle feedback copies lowers the output's rest at fast, where copy 0 carries it back to ``out``, and the boosted output cascode XMcb loses the margin it had (12 mV without mismatch before the rate). saturation_samples_mv is missed at fast. Each figure below is XMcb's Vds less vdss at the rest point at fast, from ``signoff sim signoff/lonket.toml stability --corner fast`` (without mismatch) and the same run with its 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Idle device
+     - Idle current into ``in``
+     - XMcb, no mismatch
+     - XMcb, worst of 30 samples
+   * - 1
+     - gate and well at vdd
+     - 1.51 nA
+     - -8.4 mV
+     - not run
+   * - 2
+     - gate at vdd, well on ``out``
+     - 0.50 nA
+     - +2.8 mV
+     - not run, the gain fell 1.3 %
+   * - 3
+     - gate at vdd, well on vbncas (kept)
+     - 0.51 nA
+     - +2.5 mV
+     - -3.8 mV, 5 samples under vdss
+
+What is left into ``in`` is gate tunnelling through the drain overlap, set by the idle gate's 1 V over ``in``. A gate on vbtail, about 0.9 V at fast, would about halve it and leave XMcb about 5 mV more by the offset that copy 0 carries, but it sits only 0.04 V over the top of the output's range at slow and loads vbtail at every rate change, so it was not taken. A higher rest level at fast, which the flat rest level of the rest generator gives, restores the margin, and the row stands in ``signoff/pending`` until then.

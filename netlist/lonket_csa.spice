@@ -62,7 +62,7 @@ XMfb0 in gfb0 out wfb0 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u 
 XMfbr0 gfb0 gfb0 out gfb0 sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ follower, a replica of XMfb0 at the same Vsg and well bias; at tt and slow XMfb0 conducts the sink's current at full scale, but at fast, where Vsg is 20 to 60 mV, about twice it (1.65 against 0.85 nA, rate and stability benches)
 XMfbs0 sfb0 vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 0.8 to 1.0 nA; 7 mV over vdss at slow and 94 mV at tt, but 18 mV under it at ss, bcs, 1.08 V, -20 C, where out rests at 0.280 V (stability bench)
 XMfbw0 gfb0 vdd sfb0 vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ disconnects an idle copy's sink; copy 0 has its switches held on, so every copy sees the same ones
-XMfbu0 gfb0 vdd vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ holds an idle copy's gate at vdd; 10 um long, so it leaks about 7 pA at ff, 1.32 V, 85 C, under 2 % of the sink
+XMfbu0 gfb0 vdd vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ holds an idle copy's gate at vdd; 10 um long, so that off it leaks 0.7 % of the sink's current at fast (stability bench)
 XMfba0 wfb0 vdd gfb0 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ device's well on its gate while active, as the follower's
 XMfbb0 wfb0 vss vbncas vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ idle device's well on vbncas, which sits near in when hot; the drain junction then leaks little and gate tunnelling is left, 74 pA against 217 pA with the well at vdd (ff, 1.32 V, 85 C)
 XMfbp0 wfb0 vdd vbncas vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ with XMfbb a transmission gate, so the idle well stays still at every corner; a well that followed out put its junctions and overlaps across Cf and took the gain down by 1.3 % at tt
