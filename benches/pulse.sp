@@ -1,8 +1,8 @@
 Lonket detector pulse response
 .include ../netlist/lonket_channel.spice
 
-* detector capacitance and wafer-test compensation
-.param cdet=10p wafer=0
+* detector capacitance, wafer-test compensation and feedback rate
+.param cdet=10p wafer=0 rate=0
 
 * supply and references
 Vsupply vdd_source 0 {vdd}
@@ -39,9 +39,15 @@ Ifull in 0 pulse(0 318u 40u 1n 1n 4n 1)
 Vwafer wafer_source 0 {wafer*vdd}
 Rwafer wafer_source wafer 1k
 
+* feedback rate, rate = 0 unless the run sets it
+Vrate0 rate0_source 0 {vdd*(rate-2*floor(rate/2))}
+Rrate0 rate0_source rate0 1k
+Vrate1 rate1_source 0 {vdd*floor(rate/2)}
+Rrate1 rate1_source rate1 1k
+
 * overload flag into the sequencer's input
 Covl ovl 0 5f
-Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
 * CR-RC shaper, 1 us, behind its 1 pF input
 Cshaper out 0 1p
@@ -82,6 +88,7 @@ meas tran full_early find v(out) at=41u
 meas tran full_late find v(out) at=61u
 let full_step = full_settled - full_base
 let gain_mv_per_pc = full_step / 1.59 * 1e3
+let full_step_mv = full_step * 1e3
 let overshoot_pct = (full_peak - full_settled) / full_step * 100
 let full_decay_us = 20 / ln((full_early - full_base) / (full_late - full_base))
 let level_10 = full_base + 0.1 * full_step
@@ -103,6 +110,7 @@ if full_decay_us < small_decay_us
 end
 
 echo "gain_mv_per_pc = $&gain_mv_per_pc"
+echo "full_step_mv = $&full_step_mv"
 echo "small_gain_mv_per_pc = $&small_gain"
 echo "rise_ns = $&rise_ns"
 echo "overshoot_pct = $&overshoot_pct"
