@@ -3,7 +3,9 @@
 `timescale 1ns/1ps
 
 module sequence_top #(
-    parameter int STROBES = 2
+    parameter int STROBES = 2,
+    parameter int STEP = 15,
+    parameter int COUNT = 9
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,14 +18,14 @@ module sequence_top #(
     output logic       ovf
 );
 
-    // Codes 7 to 127 in steps of 15, STROBES strobes each
+    // Codes from 7 in steps of STEP, STROBES strobes each
     lonket_sequencer sequencer (
         .clk          (clk),
         .rst_n        (rst_n),
         .test         (test),
         .start_code   (7'd7),
-        .code_step    (7'd15),
-        .code_count   (8'd9),
+        .code_step    (7'(STEP)),
+        .code_count   (8'(COUNT)),
         .strobe_count (4'(STROBES)),
         .ovl          (ovl),
         .code         (code),

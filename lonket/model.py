@@ -38,7 +38,11 @@ INJECT_HALF = 3e-6
 HOLD_CAPACITANCE = 100e-9
 CHARGE_SETTLE = 0.2e-6
 
-COMPARE_STOP = 152e-6
+# The comparison at rate 0 runs every code of the sequence bench. Rate 3 runs
+# its ends and middle, codes 7, 67 and 127, to keep the bench's time.
+COMPARE_CODES = {0: (15, 9), 3: (60, 3)}
+COMPARE_START = 26e-6
+STROBE_TIME = 14e-6
 
 # Messages that make a run worthless, besides a non-zero exit
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -255,7 +259,12 @@ def model_card(parameters):
     return ".model channel_model lonket_channel\n" + "\n".join(lines) + "\n"
 
 
+def compare_stop(rate):
+    return COMPARE_START + STROBE_TIME * COMPARE_CODES[rate][1]
+
+
 def compare_deck(header, netlist, cells, parameters, rate=0):
+    step, count = COMPARE_CODES[rate]
     return f"""Lonket model against transistors
 .include {header}
 .include {netlist}
@@ -306,9 +315,9 @@ Cmodel_ovl model_ovl 0 5f
 Cmodel_detector model_in 0 10p
 {shaper("model_out", "md")}
 .control
-shell iverilog -g2012 -s sequence_top -Psequence_top.STROBES=1 -o model_top.vvp {ROOT / TOP} {ROOT / SEQUENCER}
+shell iverilog -g2012 -s sequence_top -Psequence_top.STROBES=1 -Psequence_top.STEP={step} -Psequence_top.COUNT={count} -o model_top.vvp {ROOT / TOP} {ROOT / SEQUENCER}
 save tr_shaped md_shaped inj rst b0 b1 b2 b3 b4 b5 b6
-tran 10n {COMPARE_STOP:.6g} 0 50n
+tran 10n {compare_stop(rate):.6g} 0 50n
 let transistors = v(tr_shaped)
 let model = v(md_shaped)
 let inject = v(inj)
@@ -457,19 +466,19 @@ def pileup_rate(current):
     return measure._positive(current, "current") / FULL_CHARGE
 
 
-def expected_codes():
-    return [START_CODE + CODE_STEP * index for index in range(CODE_COUNT)]
+def expected_codes(step=CODE_STEP, count=CODE_COUNT):
+    return [START_CODE + step * index for index in range(count)]
 
 
-def compare_peaks(time, waveforms):
+def compare_peaks(time, waveforms, step=CODE_STEP, count=CODE_COUNT):
     """Return the codes and the transistor and model peaks of every strobe.
 
     Both sides take their baseline in the same window before the step.
     """
     edges, threshold = post_sequence.injection_edges(time, waveforms)
     codes = [post_sequence.code_at(time, waveforms, edge, threshold) for edge in edges]
-    if codes != expected_codes():
-        raise ValueError(f"strobe codes {codes}, expected {expected_codes()}")
+    if codes != expected_codes(step, count):
+        raise ValueError(f"strobe codes {codes}, expected {expected_codes(step, count)}")
     peaks = {"transistors": [], "model": []}
     for edge in edges:
         for side in peaks:
@@ -534,7 +543,7 @@ def run(folder):
     print(f"model: c_inj {c_inj * 1e12:.5f} pF, switch charge {q_switch * 1e15:.4f} fC, "
           f"worst charge off the fit {inject_fit * 1e15:.4f} fC", file=sys.stderr)
 
-    # charge amplifier at each rate setting; rate 0 gives every figure but the decay of the others
+    # charge amplifier at each rate setting, which sets its own charge gain and decay law
     amplifiers = {}
     for rate in RATES:
         name = run_name("amplifier", rate)
@@ -558,8 +567,8 @@ def run(folder):
     for name in ("charge_gain", "rise_time", "decay_rate", "decay_voltage", "v_rest", "reset_offset"):
         parameters[name] = amplifiers[0][name]
     for rate in RATES[1:]:
-        parameters[f"decay_rate{rate}"] = amplifiers[rate]["decay_rate"]
-        parameters[f"decay_voltage{rate}"] = amplifiers[rate]["decay_voltage"]
+        for name in ("charge_gain", "decay_rate", "decay_voltage"):
+            parameters[f"{name}{rate}"] = amplifiers[rate][name]
     (folder / "parameters.txt").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
 
@@ -570,7 +579,7 @@ def run(folder):
         simulate(folder, name, compare_deck(header, netlist, cells, parameters, rate))
         time, waveforms = read_columns(folder / f"{name}.txt", [
             "transistors", "model", "inject", "reset"] + [f"bit{bit}" for bit in range(CODE_BITS)])
-        codes, transistors, model = compare_peaks(time, waveforms)
+        codes, transistors, model = compare_peaks(time, waveforms, *COMPARE_CODES[rate])
         worst[rate], errors = peak_error_pct(transistors, model)
         for code, tran_peak, model_peak, error in zip(codes, transistors, model, errors):
             print(f"model: rate {rate}, code {code:3d} transistors {tran_peak * 1e3:8.4f} mV, model "
@@ -579,9 +588,9 @@ def run(folder):
 
 
 def decay_of(parameters, rate):
-    """Return the decay rate and knee voltage of one rate setting from the model card."""
+    """Return the charge gain, decay rate and knee voltage of one rate setting from the model card."""
     suffix = "" if rate == 0 else str(rate)
-    return parameters[f"decay_rate{suffix}"], parameters[f"decay_voltage{suffix}"]
+    return tuple(parameters[f"{name}{suffix}"] for name in ("charge_gain", "decay_rate", "decay_voltage"))
 
 
 def main():
@@ -600,8 +609,8 @@ def main():
     print(f"reset_offset_mv = {parameters['reset_offset'] * 1e3:.4f}")
     for rate in RATES:
         rate_name = "" if rate == 0 else f"_rate{rate}"
-        decay_rate, decay_voltage = decay_of(parameters, rate)
-        current = feedback_current(decay_rate, parameters["charge_gain"])
+        charge_gain, decay_rate, decay_voltage = decay_of(parameters, rate)
+        current = feedback_current(decay_rate, charge_gain)
         print(f"decay_small{rate_name}_us = {decay_voltage / decay_rate * 1e6:.2f}")
         print(f"feedback_current{rate_name}_na = {current * 1e9:.3f}")
         print(f"pileup_rate{rate_name}_khz = {pileup_rate(current) * 1e-3:.3f}")

@@ -394,8 +394,8 @@ def step_lines():
     before = PULSE_TIME - 0.05e-6
     after = PULSE_TIME + STEP_READ
     return [
-        "* full-scale step at this corner",
-        f"tran 1n {after + 0.1e-6:g}",
+        "* full-scale step at this corner, at the pulse bench's 5 ns step",
+        f"tran 1n {after + 0.1e-6:g} 0 5n",
         f"meas tran step_base find v(out) at={before:g}",
         f"meas tran step_settled find v(out) at={after:g}",
         "let full_step = step_settled - step_base",

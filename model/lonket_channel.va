@@ -29,7 +29,10 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, rate
     parameter real decay_rate = 260.0 from (0:inf);
     parameter real decay_voltage = 0.026 from (0:inf);
 
-    // decay law at rate 1, 2 and 3, 2, 4 and 8 feedback copies
+    // charge gain and decay law at rate 1, 2 and 3, with 2, 4 and 8 feedback copies
+    parameter real charge_gain1 = charge_gain from (0:inf);
+    parameter real charge_gain2 = charge_gain from (0:inf);
+    parameter real charge_gain3 = charge_gain from (0:inf);
     parameter real decay_rate1 = 520.0 from (0:inf);
     parameter real decay_voltage1 = 0.026 from (0:inf);
     parameter real decay_rate2 = 1040.0 from (0:inf);
@@ -55,9 +58,9 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, rate
     parameter real logic_width = 0.02 from (0:inf);
 
     real threshold, bit0, bit1, bit2, bit3, bit4, bit5, bit6;
-    real on_ground, resetting, level, excess, i_charge, density;
+    real on_ground, resetting, level, excess, i_charge, q_plate, density;
     real ceiling, over, held, level_out;
-    real rate_low, rate_high, setting0, setting1, setting2, setting3, rate, knee;
+    real rate_low, rate_high, setting0, setting1, setting2, setting3, gain, rate, knee;
 
     analog function real asserted;
         input value, threshold, width;
@@ -85,6 +88,8 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, rate
         setting1 = rate_low * (1 - rate_high);
         setting2 = (1 - rate_low) * rate_high;
         setting3 = rate_low * rate_high;
+        gain = setting0 * charge_gain + setting1 * charge_gain1 + setting2 * charge_gain2
+                + setting3 * charge_gain3;
         rate = setting0 * decay_rate + setting1 * decay_rate1 + setting2 * decay_rate2 + setting3 * decay_rate3;
         knee = setting0 * decay_voltage + setting1 * decay_voltage1 + setting2 * decay_voltage2
                 + setting3 * decay_voltage3;
@@ -100,16 +105,19 @@ module lonket_channel(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, inj, rst, rate
         // Charge that raises the output. The input sits at v_rest, so the
         // injection capacitor moves charge as its bottom plate moves.
         I(in, vss) <+ (V(in, vss) - v_rest) / r_input;
-        i_charge = (v_rest - V(in, vss)) / r_input - c_inj * ddt(V(bottom, vss)) + q_switch * ddt(on_ground);
+        i_charge = (v_rest - V(in, vss)) / r_input;
+        q_plate = c_inj * V(bottom, vss) - q_switch * on_ground;
 
         // Integrator in output volts:
         //   dv/dt = G i - D (1 - exp(-v / Vd)) - s_rst v / t_rst - V_rst ds_rst/dt
         // The feedback device with its gate follower discharges at a fixed
-        // current for large steps and like a resistor for small ones, and D
+        // current for large steps and like a resistor for small ones. G, D
         // and Vd are those of the rate setting. The reset switch leaves V_rst
         // behind as it opens.
+        // The rate lines are static, so the gain is taken inside ddt to keep
+        // the plate's charge a plain capacitance for the simulator.
         excess = V(charge, vss);
-        I(charge, vss) <+ ddt(excess) - charge_gain * i_charge
+        I(charge, vss) <+ ddt(excess + gain * q_plate) - gain * i_charge
                 + rate * (1 - limexp(-excess / knee))
                 + resetting * excess / reset_time
                 + reset_offset * ddt(resetting);

@@ -114,11 +114,13 @@ N1 vdd 0 vref z z z z z z z inj rst 0 0 in out vdac ovl chan"""
     assert np.interp(31.5e-6, time, ovl) < 1e-3
 
 
-@pytest.mark.parametrize("rate0, rate1, rate, knee", [
-    (0.0, 0.0, 290.0, 0.024), (1.2, 0.0, 610.0, 0.025), (0.0, 1.2, 1250.0, 0.027), (1.2, 1.2, 2400.0, 0.031)])
-def test_rate_setting_picks_its_decay(tmp_path, rate0, rate1, rate, knee):
-    print(f"checking rate0 {rate0} V, rate1 {rate1} V: {rate:g} V/s over {knee * 1e3:g} mV")
+@pytest.mark.parametrize("rate0, rate1, gain, rate, knee", [
+    (0.0, 0.0, 1.25e11, 290.0, 0.024), (1.2, 0.0, 1.2e11, 610.0, 0.025), (0.0, 1.2, 1.15e11, 1250.0, 0.027),
+    (1.2, 1.2, 1.1e11, 2400.0, 0.031)])
+def test_rate_setting_picks_its_gain_and_decay(tmp_path, rate0, rate1, gain, rate, knee):
+    print(f"checking rate0 {rate0} V, rate1 {rate1} V: {gain * 1e-9:g} mV/pC, {rate:g} V/s over {knee * 1e3:g} mV")
     body = f""".model rated lonket_channel charge_gain=1.25e11 decay_rate=290 decay_voltage=0.024
++ charge_gain1=1.2e11 charge_gain2=1.15e11 charge_gain3=1.1e11
 + decay_rate1=610 decay_voltage1=0.025 decay_rate2=1250 decay_voltage2=0.027 decay_rate3=2400 decay_voltage3=0.031
 Vinj inj 0 1.2
 Vrst rst 0 0
@@ -134,4 +136,5 @@ N1 vdd 0 vref z z z z z z z inj rst rate0 rate1 in out vdac ovl rated"""
     early, late = np.interp(1.5e-6, time, excess), np.interp(20e-6, time, excess)
     expected = model.decay_trace(np.array([20e-6]), 1.5e-6, early, rate, knee)[0]
     print(f"full-scale step {early:.4f} V, {late:.4f} V after 18.5 us, expected {expected:.4f} V")
+    assert early == pytest.approx(gain * 1.59e-12, rel=8e-3)
     assert late == pytest.approx(expected, rel=2e-3)

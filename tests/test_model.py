@@ -196,7 +196,8 @@ def test_rate_lines_refuse_a_setting_outside_the_port():
         model.rate_lines(4)
 
 
-def test_decay_of_each_setting_comes_from_its_own_parameters():
-    parameters = {"decay_rate": 260.0, "decay_voltage": 0.026, "decay_rate3": 2100.0, "decay_voltage3": 0.03}
-    assert model.decay_of(parameters, 0) == (260.0, 0.026)
-    assert model.decay_of(parameters, 3) == (2100.0, 0.03)
+def test_each_setting_takes_its_own_parameters():
+    parameters = {"charge_gain": 1.25e11, "decay_rate": 260.0, "decay_voltage": 0.026,
+                  "charge_gain3": 1.22e11, "decay_rate3": 2100.0, "decay_voltage3": 0.03}
+    assert model.decay_of(parameters, 0) == (1.25e11, 260.0, 0.026)
+    assert model.decay_of(parameters, 3) == (1.22e11, 2100.0, 0.03)
