@@ -10,11 +10,10 @@ which writes ``build/model/lonket_channel.osdi``. Load it with ``pre_osdi`` in a
 ``osdi`` line in ``.spiceinit``) and place it as::
 
     .model chan lonket_channel charge_gain=1.246e11
-    N1 vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj rst in out vdac ovl chan
+    N1 vdd vss vref b0 b1 b2 b3 b4 b5 b6 inj rst rate0 rate1 in out vdac ovl chan
 
 The ports are those of ``lonket_channel`` less ``iref``, ``rst_n`` and ``wafer``, plus ``vdac``, the DAC output, with
-``ovl`` last. The model is
-continuous in time, so it runs in any transient, AC or noise analysis.
+``ovl`` last. The model is continuous in time, so it runs in any transient, AC or noise analysis.
 
 Equations
 ---------
@@ -31,7 +30,9 @@ The output excess v above ``v_rest`` obeys
     dv/dt = G i - D (1 - exp(-v / Vd)) - s_rst v / t_rst - V_rst ds_rst/dt
 
 where G is ``charge_gain``, D is ``decay_rate``, Vd is ``decay_voltage``, s_rst is the state of ``rst`` and V_rst is
-``reset_offset``. The feedback device's gate follower keeps its source-gate voltage fixed, so it discharges large
+``reset_offset``. The rate lines pick G, D and Vd of their setting (``charge_gain1`` to ``3``, ``decay_rate1`` to
+``3`` and ``decay_voltage1`` to ``3`` for rates 1 to 3). G falls with the rate because more copies of the feedback
+device discharge the step before their followers settle, 1.7 % at rate 3 at tt. The feedback device's gate follower keeps its source-gate voltage fixed, so it discharges large
 steps at the fixed current D/G and small ones with a time constant of Vd/D. The reset switch leaves V_rst on the
 output as it opens. The integrator keeps the whole charge, but the output follows a soft minimum of v and
 vdd less ``out_headroom`` less ``v_rest``, so an overload holds the output under the supply until the decay or the
@@ -54,6 +55,11 @@ charge_gain        1.246e11 V/C  Output step per charge drawn from the input
 rise_time          40 ns         Output rise, 10 to 90 %
 decay_rate         260 V/s       Output slope of a large step
 decay_voltage      26 mV         Output excess below which the decay turns exponential
+charge_gain1 to 3  charge_gain   Charge gain at rate 1, 2 and 3
+decay_rate1 to 3   520, 1040,    Output slope of a large step at rate 1, 2 and 3
+                   2080 V/s
+decay_voltage1     26 mV         Knee of the decay at rate 1, 2 and 3
+to 3
 v_rest             0.3 V         Rest level of ``in`` and ``out``
 r_input            100 Ohm       Input resistance to the virtual ground
 reset_offset       0.75 mV       Output offset left as the reset switch opens
@@ -87,18 +93,22 @@ inject        The same block with its output held by a 100 nF capacitor, stepped
               The capacitor's steps give the charge, and a line through them gives c_inj and q_switch
 amplifier     The channel with ``rst`` opened through a kit buffer, then 0.1 pC and 1.59 pC from the 10 pF detector.
               The level under ``rst`` is the rest. The decay after both pulses is fitted to D and Vd, and each step
-              and the reset offset are traced back along that fit to their instants
+              and the reset offset are traced back along that fit to their instants. It runs at each rate setting,
+              and rates 1 to 3 give their own G, D and Vd
 noise         The noise bench's deck and post script, .noise of the channel in readout weighted by the CR-RC
               response, for ``enc``
 compare       The channel and the fitted model side by side, both driven by the sequencer in d_cosim through the
-              same kit buffers, codes 7 to 127 in steps of 15, each with its own shaper
+              same kit buffers, codes 7 to 127 in steps of 15, each with its own shaper. A second run at rate 3
+              takes codes 7, 67 and 127
 ============  ===================================================================================================
 
 Both sides take each peak above the same baseline window, 0.25 us to 0.02 us before the step, because the reset
 offset's shaper tail is still moving there. The bench prints ``peak_error_pct``, the largest difference between
-model and transistor peaks as a percentage of the transistors' peak, and the fitted charge gain, injection
-capacitance, switch charge, reset offset, small-signal decay constant, feedback current, pile-up rate and ENC.
-A corner takes about six minutes, four and a half of them in the compare run.
+model and transistor peaks as a percentage of the transistors' peak, ``peak_error_rate3_pct``, the same at rate 3, and
+the fitted charge gain, injection capacitance, switch charge, reset offset and ENC, with the small-signal decay
+constant, feedback current and pile-up rate of each setting. The model's noise is that of rate 0 at every setting.
+A corner takes about seven minutes, four and a half of them in the compare run at rate 0 and one and a half in the
+one at rate 3 (``signoff sim signoff/lonket.toml model --corner tt``, which gave 0.17 % at rate 0 and 0.74 % at rate 3).
 
 Yield
 -----
