@@ -30,8 +30,8 @@ The output excess v above ``v_rest`` obeys
     dv/dt = G i - D (1 - exp(-v / Vd)) - s_rst v / t_rst - V_rst ds_rst/dt
 
 where G is ``charge_gain``, D is ``decay_rate``, Vd is ``decay_voltage``, s_rst is the state of ``rst`` and V_rst is
-``reset_offset``. The rate lines pick G, D and Vd of their setting (``charge_gain1`` to ``3``, ``decay_rate1`` to
-``3`` and ``decay_voltage1`` to ``3`` for rates 1 to 3). G falls with the rate because more copies of the feedback
+``reset_offset``. The rate lines pick G, D and Vd of their setting (``charge_gain1`` to ``charge_gain3``, ``decay_rate1`` to
+``decay_rate3`` and ``decay_voltage1`` to ``decay_voltage3`` for rates 1 to 3). G falls with the rate because more copies of the feedback
 device discharge the step before their followers settle, 1.7 % at rate 3 at tt. The feedback device's gate follower keeps its source-gate voltage fixed, so it discharges large
 steps at the fixed current D/G and small ones with a time constant of Vd/D. The reset switch leaves V_rst on the
 output as it opens. The integrator keeps the whole charge, but the output follows a soft minimum of v and
@@ -55,11 +55,10 @@ charge_gain        1.246e11 V/C  Output step per charge drawn from the input
 rise_time          40 ns         Output rise, 10 to 90 %
 decay_rate         260 V/s       Output slope of a large step
 decay_voltage      26 mV         Output excess below which the decay turns exponential
-charge_gain1 to 3  charge_gain   Charge gain at rate 1, 2 and 3
-decay_rate1 to 3   520, 1040,    Output slope of a large step at rate 1, 2 and 3
+charge_gain1..3    charge_gain   Charge gain at rate 1, 2 and 3
+decay_rate1..3     520, 1040,    Output slope of a large step at rate 1, 2 and 3
                    2080 V/s
-decay_voltage1     26 mV         Knee of the decay at rate 1, 2 and 3
-to 3
+decay_voltage1..3  26 mV         Knee of the decay at rate 1, 2 and 3
 v_rest             0.3 V         Rest level of ``in`` and ``out``
 r_input            100 Ohm       Input resistance to the virtual ground
 reset_offset       0.75 mV       Output offset left as the reset switch opens
