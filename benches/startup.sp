@@ -4,11 +4,18 @@ Lonket start-up from a supply ramp
 * detector capacitance and wafer-test compensation
 .param cdet=10p wafer=0
 
+* vref arrives vref_delay after the supply, and vref_dip=1 drops it to zero at 150 us for 20 us
+.param vref_delay=0 vref_dip=0
+.csparam read_time={120u+vref_delay+vref_dip*160u}
+.csparam stop_time={121u+vref_delay+vref_dip*160u}
+
 * supply ramp from zero and references
 Vsupply vdd_source 0 pwl(0 0 10u {vdd})
 Rsupply vdd_source vdd 0.5
 Cdecouple vdd 0 2n
-Vref vref_source 0 pwl(0 0 10u {vref})
+Vref vref_source 0 pwl(0 0 {vref_delay} 0 {vref_delay+10u} {vref}
++ {150u+vref_delay} {vref} {151u+vref_delay} {vref*(1-vref_dip)}
++ {170u+vref_delay} {vref*(1-vref_dip)} {180u+vref_delay} {vref})
 Rref vref_source vref 10
 Iref 0 iref 5u
 Rirefout iref 0 20meg
@@ -42,19 +49,32 @@ Xchannel vdd 0 iref vref rst_n in out rst wafer inj b0 b1 b2 b3 b4 b5 b6 lonket_
 
 .control
 set num_threads=1
-save out xchannel.vrest vdd_source vref_source
-tran 10n 120u
+save out xchannel.xcsa.vrest xchannel.vraw xchannel.startup vdd_source vref_source
+tran 10n $&stop_time
 
-* vrest at the release of rst_n, out 100 us later
-meas tran release_vrest_v find v(xchannel.vrest) at=20u
-meas tran settled_out_v find v(out) at=120u
-meas tran supply_v find v(vdd_source) at=120u
+* supply and reference at the read
+meas tran supply_v find v(vdd_source) at=$&read_time
+meas tran reference_v find v(vref_source) at=$&read_time
+set supply = $&supply_v
+set reference = $&reference_v
+
+* last release of startup, and vrest there
+let half_supply = supply_v / 2
+meas tran release_s when v(xchannel.startup)=$&half_supply fall=last
+let release_us = release_s * 1e6
+meas tran release_vraw_v find v(xchannel.vraw) at=$&release_s
+meas tran release_vrest_v find v(xchannel.xcsa.vrest) at=$&release_s
+echo "release_us = $&release_us"
+echo "release_vraw_v = $&release_vraw_v"
 echo "release_vrest_v = $&release_vrest_v"
+
+* out 100 us after vref is up
+meas tran settled_out_v find v(out) at=$&read_time
+meas tran settled_startup_v find v(xchannel.startup) at=$&read_time
 echo "settled_out_v = $&settled_out_v"
 set settled = $&settled_out_v
-set supply = $&supply_v
-meas tran reference_v find v(vref_source) at=120u
-set reference = $&reference_v
+set settled_startup = $&settled_startup_v
+set half = $&half_supply
 
 * readout operating point with rst_n high and rst low, where vrest ends up
 alter @Vsupply[pwl] = [ 0 $supply 1 $supply ]
@@ -64,14 +84,26 @@ alter @Vrst[pwl] = [ 0 0 1 0 ]
 alter @Vinj[pwl] = [ 0 $supply 1 $supply ]
 op
 let dc_out_v = v(out)
-let dc_vrest_v = v(xchannel.vrest)
+let dc_vrest_v = v(xchannel.xcsa.vrest)
+let dc_startup_v = v(xchannel.startup)
 
 let rest_v = $settled
 if abs(dc_out_v - 0.3) > abs(rest_v - 0.3)
   let rest_v = dc_out_v
 end
+
+* a channel still held in start-up has no rest level
+if $settled_startup > $half
+  echo "startup is still high at the read"
+  let rest_v = 0
+end
+if dc_startup_v > $half
+  echo "startup stays high at the readout operating point"
+  let rest_v = 0
+end
 echo "dc_out_v = $&dc_out_v"
 echo "dc_vrest_v = $&dc_vrest_v"
+echo "dc_startup_v = $&dc_startup_v"
 echo "rest_v = $&rest_v"
 .endc
 .end

@@ -88,17 +88,20 @@ DC_GAIN_FLOORS_DB = {
 
 # Devices that must be saturated, with the extra margin that each aims for. A
 # device under its aim is printed, not failed. Bias devices are named under
-# the bias instance. Left out by design: the pseudo-resistors XMfb and
-# xbias.XMfl, which sit near zero Vds; the switches XMrst, XMwaf and
-# xbias.XMsw; the rst_n inverter xbias.XMip, xbias.XMin, which switches rail
-# to rail; and the gn clamp XMcl, which is off in readout.
+# the bias instance. Left out by design: the pseudo-resistors XMfb and XMfl,
+# which sit near zero Vds; the switches XMrst, XMsrst, XMwaf and XMsw; the gn
+# clamp XMcl, which is off in readout; the start-up logic of the bias
+# (xbias.XMvn and the inverters and gates after it, and the delay's XMdr, XMds
+# and XMdc, whose sink rests at zero Vds once the count is done), which
+# switches rail to rail; and the tail line's boost (xbias.XMtpb, XMtps, XMtnb,
+# XMtns), which is off in readout.
 #
 # Diodes are left out too, because their Vds is their Vgs by construction. In
-# weak inversion at 85 C that is under vdss (the followers XMfbr and
-# xbias.XMflr carry their nano-ampere current at 20 to 60 mV, xbias.XMod at
-# 50 mV), which sets the ratio of each copy and is measured as the feedback
-# current itself. The sink replica xbias.XMsn with its cascode xbias.XMsc is
-# one such diode, since XMsc's drain sits at the sinks' Vgs.
+# weak inversion at 85 C that is under vdss (the followers XMfbr and XMflr
+# carry their nano-ampere current at 20 to 60 mV, xbias.XMod at 50 mV), which
+# sets the ratio of each copy and is measured as the feedback current itself.
+# The sink replica xbias.XMsn with its cascode xbias.XMsc is one such diode,
+# since XMsc's drain sits at the sinks' Vgs.
 SATURATED = {
     # input pair and tail
     "XMin": 0.0, "XMref": 0.0, "XMtail": 0.05,
@@ -111,20 +114,19 @@ SATURATED = {
     "XMbnt": 0.0, "XMbna": 0.0, "XMbnb": 0.0, "XMbnla": 0.0, "XMbnlb": 0.0,
     "XMbp": 0.0, "XMbpl": 0.0, "XMbpa": 0.0, "XMbpla": 0.0,
 
-    # nano-ampere sink of the feedback follower
-    "XMfbs": 0.0,
+    # nano-ampere sinks of the feedback follower and the rest filter
+    "XMfbs": 0.0, "XMfls": 0.0,
 
     # bias mirror outputs and cascodes
     "xbias.XMtc": 0.0, "xbias.XMtn": 0.0,
-    "xbias.XMrp": 0.0, "xbias.XMrf": 0.0, "xbias.XMrs": 0.0,
-    "xbias.XMrf2": 0.0, "xbias.XMns": 0.0, "xbias.XMnp": 0.0,
+    "xbias.XMns": 0.0, "xbias.XMnp": 0.0,
     "xbias.XMsp": 0.0, "xbias.XMcp": 0.0,
 
-    # nano-ampere bias and the rest filter's sink
-    "xbias.XMop": 0.0, "xbias.XMfls": 0.0,
+    # nano-ampere bias and the vref detector's pull-up
+    "xbias.XMop": 0.0, "xbias.XMvm": 0.0, "xbias.XMvp": 0.0,
 }
 OUTPUT_STACK = ("XMsb", "XMcb", "XMpcb", "XMpb")
-NANO_SINKS = ("XMfbs", "xbias.XMfls")
+NANO_SINKS = ("XMfbs", "XMfls")
 FEEDBACK_SINK = "XMfbs"
 
 # The reset switch's on-resistance is 1/gds with rst high, once out and in

@@ -1,5 +1,5 @@
 * Lonket bias generator
-.subckt lonket_bias vdd vss iref rst_n vrest vbtail vbsink vbncas vbnref vbnano vbclamp
+.subckt lonket_bias vdd vss iref vref rst_n vraw startup vovl vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * reference stack, 5 uA
 XMrefc iref iref vbnref vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ cascode diode, half the width of XMtc, so the tail source XMtn sits above vdss when hot
@@ -10,18 +10,59 @@ XMtc vbtail iref tn vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.6
 XMtn tn vbnref vss vss sg13_lv_nmos w=63u l=8u ng=8 ad=11.97p as=14.33p pd=66.01u ps=82.54u $ copies 5 uA; 1 um narrower than XMref, because it sits saturated and XMref at its own Vgs
 XMtp vbtail vbtail vdd vdd sg13_lv_pmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ one finger of the tail, 5 uA
 
-* rest reference, 2.5 uA branches
-XMrp va vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 2.5 uA
-XMrd va va vr vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ dense diode, nearer strong inversion than XMrf
-XRrest vr vss vss rppd w=0.5u l=97u $ about 49 kOhm; with the two Vgs terms it holds vraw within 0.28 to 0.35 V at every corner and crossing, wcs passives at 85 C the highest
-XMrf vdd va vraw vss sg13_lv_nmos w=30u l=2u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ sparse follower; its Vgs difference to XMrd rises with temperature, as vdss does
-XMrs vraw vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ 2.5 uA
+* tail line boost at start-up
+XMtpb vbtail vbtail tpb vdd sg13_lv_pmos w=60u l=4u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u $ three times XMtp at its density, so vbtail does not move when the boost stops
+XMtps tpb run vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ wide, so XMtpb loses little Vsg
+XMtcb vbtail iref tnb vss sg13_lv_nmos w=12u l=2u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u $ three times XMtc, so the boost sink sees XMtn's drain voltage
+XMtnb tnb vbnref tnbs vss sg13_lv_nmos w=189u l=8u ng=24 ad=35.91p as=38.27p pd=198.1u ps=214.5u $ 15 uA; four channels hang about 340 pF on vbtail
+XMtns tnbs startup vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ switch
+
+* rest divider on vref, 40 identical units of about 500 Ohm
+XRd01 vss d01 vss rppd w=2u l=3.6u
+XRd02 d01 d02 vss rppd w=2u l=3.6u
+XRd03 d02 d03 vss rppd w=2u l=3.6u
+XRd04 d03 d04 vss rppd w=2u l=3.6u
+XRd05 d04 d05 vss rppd w=2u l=3.6u
+XRd06 d05 d06 vss rppd w=2u l=3.6u
+XRd07 d06 d07 vss rppd w=2u l=3.6u
+XRd08 d07 d08 vss rppd w=2u l=3.6u
+XRd09 d08 fold vss rppd w=2u l=3.6u
+XRd10 fold d10 vss rppd w=2u l=3.6u
+XRd11 d10 d11 vss rppd w=2u l=3.6u
+XRd12 d11 d12 vss rppd w=2u l=3.6u
+XRd13 d12 d13 vss rppd w=2u l=3.6u
+XRd14 d13 d14 vss rppd w=2u l=3.6u
+XRd15 d14 d15 vss rppd w=2u l=3.6u
+XRd16 d15 d16 vss rppd w=2u l=3.6u
+XRd17 d16 vraw vss rppd w=2u l=3.6u
+XRd18 vraw d18 vss rppd w=2u l=3.6u
+XRd19 d18 d19 vss rppd w=2u l=3.6u
+XRd20 d19 d20 vss rppd w=2u l=3.6u
+XRd21 d20 d21 vss rppd w=2u l=3.6u
+XRd22 d21 d22 vss rppd w=2u l=3.6u
+XRd23 d22 d23 vss rppd w=2u l=3.6u
+XRd24 d23 d24 vss rppd w=2u l=3.6u
+XRd25 d24 d25 vss rppd w=2u l=3.6u
+XRd26 d25 d26 vss rppd w=2u l=3.6u
+XRd27 d26 d27 vss rppd w=2u l=3.6u
+XRd28 d27 d28 vss rppd w=2u l=3.6u
+XRd29 d28 d29 vss rppd w=2u l=3.6u
+XRd30 d29 d30 vss rppd w=2u l=3.6u
+XRd31 d30 vovl vss rppd w=2u l=3.6u
+XRd32 vovl d32 vss rppd w=2u l=3.6u
+XRd33 d32 d33 vss rppd w=2u l=3.6u
+XRd34 d33 d34 vss rppd w=2u l=3.6u
+XRd35 d34 d35 vss rppd w=2u l=3.6u
+XRd36 d35 d36 vss rppd w=2u l=3.6u
+XRd37 d36 d37 vss rppd w=2u l=3.6u
+XRd38 d37 d38 vss rppd w=2u l=3.6u
+XRd39 d38 d39 vss rppd w=2u l=3.6u
+XRd40 d39 vref vss rppd w=2u l=3.6u
 
 * nMOS cascode bias from a replica of the folding stack
-XMrf2 vdd va fold vss sg13_lv_nmos w=1.9u l=2u ad=0.646p as=0.646p pd=4.48u ps=4.48u $ denser than XMrf, so fold sits about 0.14 V (more when hot) below vraw
-XMns fold vbnref vss vss sg13_lv_nmos w=64u l=8u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.8u $ 5 uA, the follower's 2.5 uA and the replica's
 XMnp vbncas vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 2.5 uA
-XMnc vbncas vbncas fold vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ density of XMca, so the folding nodes sit at fold
+XMnc vbncas vbncas fold vss sg13_lv_nmos w=9.6u l=0.5u ad=3.264p as=3.264p pd=19.88u ps=19.88u $ a fifth sparser than XMca, whose drain voltage lowers its threshold, so the folding nodes sit about 8 mV over fold and leave the sinks and the output cascode equal room when hot
+XMns fold vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ takes XMnc's 2.5 uA back out of the divider, so the taps do not move with the bias current
 
 * sink bias through a replica cascode
 XMsp vbsink vbtail vdd vdd sg13_lv_pmos w=40u l=4u ng=2 ad=7.6p as=13.6p pd=40.76u ps=81.36u $ 10 uA; the sinks copy it 17.5 times, and more current here bought little noise for its power
@@ -37,18 +78,32 @@ XMcd clampbase clampbase vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.6
 XMop vbnano vbtail vdd vdd sg13_lv_pmos w=1u l=25u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 50 nA
 XMod vbnano vbnano vss vss sg13_lv_nmos w=10u l=10u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u $ 1 um fingers like the nano-ampere sinks
 
-* rest filter
-XMfl vrest gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ n-well on gfl as in the feedback follower, so gfl keeps vdss at slow; conducts 1.5 nA or more at 85 C, three times the reference input's leakage at ff
-XMflr gfl gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfl
-XMfls gfl vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMfbs
-XCfl vrest vss cap_cmim w=230u l=230u $ 80 pF holds the filter noise down
+* vref detector
+XMvm vmirror vbnref vss vss sg13_lv_nmos w=0.64u l=8u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ about 50 nA, a hundredth of XMref
+XMvd vmirror vmirror vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMvp refbad vmirror vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pull-up; nothing here depends on vbtail, whose boost startup switches
+XMvn refbad vovl vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks 50 nA once vovl passes about 0.4 V
+XMvip refok refbad vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMvin refok refbad vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* fast start while rst_n is low
-XMsw vraw rstb vrest vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ shorts the filter
-XMip rstb rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter, drives one switch gate
-XMin rstb rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half the pMOS, switching threshold near mid-supply
+* release delay
+XCdly delay vdd cap_cmim w=36u l=36u $ 2 pF to vdd, so delay rises with the supply ramp and the count starts from the top
+XMdr delay refok vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restarts the count whenever vref drops
+XMds delay refok dsink vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdc dsink vbnano vss vss sg13_lv_nmos w=10u l=10u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u $ copy of XMod, 50 nA at every corner, so delay reaches the inverter's threshold about 20 us after vref and the nano-ampere bias are up
+XMeip ready delay vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMein ready delay vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* startup, high unless rst_n and ready are both high
+XMsp1 startup ready vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives four channels' switch gates
+XMsp2 startup rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsn1 startup ready snand vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMsn2 snand rst_n vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMuip run startup vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMuin run startup vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads
-XCwr vrest vss cparasitic c=50f
 XCwt vbtail vss cparasitic c=30f
+XCwf fold vss cparasitic c=20f
+XCwd delay vss cparasitic c=10f
 .ends lonket_bias

@@ -1,5 +1,5 @@
 * Lonket charge amplifier
-.subckt lonket_csa vdd vss in out rst wafer vrest vbtail vbsink vbncas vbnref vbnano vbclamp
+.subckt lonket_csa vdd vss in out rst wafer vraw startup vbtail vbsink vbncas vbnref vbnano vbclamp
 
 * input pair, 160 uA a side
 XMin fold_b in tail tail sg13_lv_pmos w=800u l=0.5u ng=40 ad=152p as=158p pd=815.2u ps=855.8u $ weak inversion, gm/ID 24 gives 3.8 mS; 400 um2 sets the 1/f line, and a longer pair lost more on capacitance
@@ -44,6 +44,14 @@ XMfbs gfb vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u p
 * feedback capacitor and reset switch
 XCf in out cap_cmim w=73u l=73u $ 8 pF; top plate on in
 XMrst in rst out vss sg13_lv_nmos w=30u l=0.13u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ a third of the first cut's 200 Ohm keeps the pole with the input capacitance far above the reset loop's crossover
+XMsrst in startup out vss sg13_lv_nmos w=30u l=0.13u ng=2 ad=5.7p as=10.2p pd=30.76u ps=61.36u $ matches XMrst, so the reset loop closed by startup alone is the one that reset_pm_deg holds
+
+* rest filter
+XMfl vrest gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ n-well on gfl as in the feedback follower, so gfl keeps vdss at slow; conducts 1.5 nA or more at 85 C, three times the reference input's leakage at ff
+XMflr gfl gfl vraw gfl sg13_lv_pmos w=24u l=4u ng=2 ad=4.56p as=8.16p pd=24.76u ps=49.52u $ replica of XMfl
+XMfls gfl vbnano vss vss sg13_lv_nmos w=0.5u l=100u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMfbs
+XCfl vrest vss cap_cmim w=230u l=230u $ 80 pF holds the filter noise down
+XMsw vraw startup vrest vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ shorts the filter until vraw is valid
 
 * loop compensation
 XCout out outz cap_cmim w=68u l=68u $ 7 pF holds the main loop's crossover under the boost loops' and the folding pole; the reset loop crosses above the nMOS boost loop at fast and leans on the series zero
@@ -74,4 +82,5 @@ XCwfa fold_a vss cparasitic c=30f
 XCwfb fold_b vss cparasitic c=30f
 XCwt tail vss cparasitic c=50f
 XCwm mir vss cparasitic c=20f
+XCwr vrest vss cparasitic c=50f
 .ends lonket_csa

@@ -268,7 +268,7 @@ def test_bias_margins_come_from_their_own_columns(path):
     raw = raw_columns(path)
     margins = {label: margin for label, margin, _ in stability.saturation_margins(stability.read_points(path))}
     bias = [label for label in stability.SATURATED if label.startswith("xbias.")]
-    assert len(bias) == 12
+    assert len(bias) == 9
     for label in bias:
         key = "xbias_" + label.split(".")[1].lower()
         assert margins[label] == pytest.approx(raw[key + "_vds"] - raw[key + "_vdss"], abs=1e-12)
@@ -283,23 +283,23 @@ def test_bias_margins_come_from_their_own_columns(path):
         stability.saturation_margins(stability.read_points(path), {"XMref": 0.0, "xbias.XMref": 0.0})
 
 
-def test_slow_nano_sinks_hold_least_margin():
-    print("checking that the slow rest point is saturated, with the nano-ampere sinks nearest vdss")
+def test_slow_nano_sinks_hold_their_margin():
+    print("checking that the slow rest point is saturated, with the nano-ampere sinks 20 mV or more over vdss")
     raw = raw_columns(SLOW_REST)
     rows = stability.saturation_margins(stability.read_points(SLOW_REST))
     under = sorted(label for label in stability.SATURATED
                    if raw[stability.device_key(label) + "_vds"] < raw[stability.device_key(label) + "_vdss"])
     assert stability.saturation_failures("rest", rows) == [] and under == []
 
-    # sinks nearest their edge
+    # the flat rest level lifts both sinks clear of vdss at ss and -20 C
     nano = stability.group_margin(rows, stability.NANO_SINKS)
     assert nano == pytest.approx(
-        min(raw["xmfbs_vds"] - raw["xmfbs_vdss"], raw["xbias_xmfls_vds"] - raw["xbias_xmfls_vdss"]), abs=1e-12)
-    assert stability.worst_margin(rows) == nano
-    assert 0.0 < nano < 0.02
+        min(raw["xmfbs_vds"] - raw["xmfbs_vdss"], raw["xmfls_vds"] - raw["xmfls_vdss"]), abs=1e-12)
+    assert stability.worst_margin(rows) <= nano
+    assert 0.02 < nano < 0.1
 
 
-@pytest.mark.parametrize("label, key, margin", [("XMfbs", "xmfbs", -0.0708), ("xbias.XMfls", "xbias_xmfls", -0.0564)])
+@pytest.mark.parametrize("label, key, margin", [("XMfbs", "xmfbs", -0.0708), ("XMfls", "xmfls", -0.0564)])
 def test_nano_sink_under_vdss_fails(label, key, margin):
     print(f"checking the fast rest point with {label} {margin * 1e3:g} mV under vdss")
     table = stability.read_points(FAST_REST)
@@ -337,8 +337,8 @@ def test_worst_margin_in_both_orders(first, second):
 
 @pytest.mark.parametrize("group, first, second", [
     ("OUTPUT_STACK", "xmsb", "xmpb"), ("OUTPUT_STACK", "xmpb", "xmsb"),
-    ("OUTPUT_STACK", "xmcb", "xmpcb"), ("NANO_SINKS", "xmfbs", "xbias_xmfls"),
-    ("NANO_SINKS", "xbias_xmfls", "xmfbs"),
+    ("OUTPUT_STACK", "xmcb", "xmpcb"), ("NANO_SINKS", "xmfbs", "xmfls"),
+    ("NANO_SINKS", "xmfls", "xmfbs"),
 ])
 def test_group_margin_in_both_orders(group, first, second):
     print(f"checking the {group} margin with {first} at 5 mV and {second} at 2 mV")
@@ -381,7 +381,7 @@ def test_feedback_currents_from_kept_points():
 @pytest.mark.parametrize("rest, full, ratio", [(1.7e-9, 2.97e-9, 1.7470588), (2.97e-9, 1.7e-9, 0.5723906)])
 def test_feedback_ratio_in_both_orders(rest, full, ratio):
     print(f"checking a replica of {rest * 1e9:g} nA at rest and {full * 1e9:g} nA at full scale")
-    tables = {point: {"xmfbs": {"ids": current}, "xbias_xmfls": {"ids": 5e-9}}
+    tables = {point: {"xmfbs": {"ids": current}, "xmfls": {"ids": 5e-9}}
               for point, current in (("rest", rest), ("full", full))}
     assert stability.feedback_currents(tables) == pytest.approx((rest, full, ratio), rel=1e-6)
 
@@ -442,7 +442,7 @@ def test_deck_holds_full_scale_and_reads_the_closed_switch():
     assert lines[hold + 1] == "op"
     assert lines.index("alter @v.xchan.xcsa.vfull[dc] = 0") < min(
         number for number, line in enumerate(lines) if line.startswith("ac "))
-    assert "let xbias_xmfls_vds = @n.xchan.xbias.xmfls.nsg13_lv_nmos[vds]" in lines
+    assert "let xmfls_vds = @n.xchan.xcsa.xmfls.nsg13_lv_nmos[vds]" in lines
     assert "let xmfbs_ids = @n.xchan.xcsa.xmfbs.nsg13_lv_nmos[ids]" in lines
 
     # the switch is read after rst goes high and before the reset loop's runs
@@ -710,8 +710,10 @@ def test_saturated_devices_need_every_instance():
     assert devices["XMin"] == "sg13_lv_pmos" and devices["xbias.XMns"] == "sg13_lv_nmos"
     with pytest.raises(stability.BenchError, match="XMbpla"):
         stability.saturated_devices(text.replace("XMbpla ", "XMbplx ", 1))
-    with pytest.raises(stability.BenchError, match="lonket_bias has no MOS instance XMfls"):
+    with pytest.raises(stability.BenchError, match="lonket_csa has no MOS instance XMfls"):
         stability.saturated_devices(text.replace("XMfls ", "XMflx ", 1))
+    with pytest.raises(stability.BenchError, match="lonket_bias has no MOS instance XMvp"):
+        stability.saturated_devices(text.replace("XMvp ", "XMvx ", 1))
     with pytest.raises(stability.BenchError, match="no .subckt lonket_bias"):
         stability.saturated_devices((NETLISTS / "lonket_csa.spice").read_text())
 
@@ -726,14 +728,18 @@ def test_bias_devices_are_probed_under_the_bias():
         stability.split_label("xtest.XM1")
 
 
-SWITCHES_AND_RESISTORS = {"XMfb", "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl"}
-DIODES = {"XMfbr", "xbias.XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMrd",
+SWITCHES_AND_RESISTORS = {"XMfb", "XMfl", "XMrst", "XMsrst", "XMwaf", "XMsw", "XMcl"}
+START_UP = {"xbias.XMvn", "xbias.XMvip", "xbias.XMvin", "xbias.XMdr", "xbias.XMds", "xbias.XMdc",
+            "xbias.XMeip", "xbias.XMein", "xbias.XMsp1", "xbias.XMsp2", "xbias.XMsn1", "xbias.XMsn2",
+            "xbias.XMuip", "xbias.XMuin", "xbias.XMtpb", "xbias.XMtps", "xbias.XMtcb", "xbias.XMtnb",
+            "xbias.XMtns"}
+DIODES = {"XMfbr", "XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMvd",
           "xbias.XMnc", "xbias.XMct", "xbias.XMcd", "xbias.XMsn", "xbias.XMsc"}
 
 
 def test_switches_and_pseudo_resistors_are_left_out():
-    print("checking that switches, pseudo-resistors, the inverter, the clamp and the diodes are not listed")
-    left_out = SWITCHES_AND_RESISTORS | DIODES
+    print("checking that switches, pseudo-resistors, the start-up logic, the clamp and the diodes are not listed")
+    left_out = SWITCHES_AND_RESISTORS | START_UP | DIODES
     assert not left_out & set(stability.SATURATED)
 
     # every other MOS of both cells is listed
