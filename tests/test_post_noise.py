@@ -92,6 +92,20 @@ def known_run(tmp_path):
 
 # known answers
 
+@pytest.mark.parametrize("device, group", [
+    ("n.xchannel.xcsa.xmfl.nsg13_lv_pmos", "rest"),
+    ("n.xchannel.xcsa.xmflr.nsg13_lv_pmos", "rest"),
+    ("n.xchannel.xcsa.xmfls.nsg13_lv_nmos", "rest"),
+    ("n.xchannel.xcsa.xmsw.nsg13_lv_nmos", "rest"),
+    ("n.xchannel.xcsa.xmsrst.nsg13_lv_nmos", "reset"),
+    ("n.xchannel.xcsa.xmfbs.nsg13_lv_nmos", "feedback"),
+    ("n.xchannel.xbias.xrd17.nr1", "bias"),
+])
+def test_rest_filter_and_switches_have_their_groups(device, group):
+    print(f"checking the group of {device}")
+    assert post_noise.group_of(device) == group
+
+
 def test_known_enc_and_gain(known_run):
     result, figures = run_post(known_run)
     assert result.returncode == 0, result.stderr
