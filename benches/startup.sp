@@ -13,7 +13,7 @@ Lonket start-up from a supply ramp
 Vsupply vdd_source 0 pwl(0 0 10u {vdd})
 Rsupply vdd_source vdd 0.5
 Cdecouple vdd 0 2n
-Vref vref_source 0 pwl(0 0 {vref_delay} 0 {vref_delay+10u} {vref}
+Vref vref_source 0 pwl(0 0 {vref_delay+1n} 0 {vref_delay+10u} {vref}
 + {150u+vref_delay} {vref} {151u+vref_delay} {vref*(1-vref_dip)}
 + {170u+vref_delay} {vref*(1-vref_dip)} {180u+vref_delay} {vref})
 Rref vref_source vref 10

@@ -218,3 +218,97 @@ The first crossings run of the final amplifier held the stability bench's 30 sam
 Crossings of the final amplifier
 --------------------------------
 ``make crossings`` on the final amplifier, with the hot 1.08 V crossings with wcs passives added, meets every loop row in every detector state at seven of the eight crossings, with the mirror's diode loop lowest (56.2 degrees at ff, 1.08 V, -20 C). Four cases miss, and ``signoff/pending`` lists each. At ss with bcs passives at -20 C the output rests at 0.280 V and the nano-ampere sinks sit 18.4 mV under vdss, so the stability bench gives no figure there. At ss with wcs passives at 85 C the rest level is 0.352 V against the 0.35 V of startup_rest_v, 2.5 mV of it from saturating the tail source. The two pull the rest level in opposite directions, and the slow corner's sinks keep only 1.3 mV over 30 samples, so neither was moved. At ss, 1.08 V and 85 C XMsa falls 0.9 mV under vdss in one mismatch sample. ENC is 958.9 e at ff with wcs passives (961 e before the tail source change), over the 950 e margin and under the 1000 e limit.
+
+Flat rest level from a divider on vref
+--------------------------------------
+The rest generator's two Vgs terms and rppd spread the output's rest over 72 mV of the corners and crossings (0.280 V at ss, bcs, -20 C to 0.352 V at ss, wcs, 85 C), so the nano-ampere sinks fell under vdss at the cold end while the rest left the startup_rest_v band at the hot end. ``vraw`` now comes from a string of 40 identical rppd units (2 um by 3.6 um, about 500 Ohm each) on vref, tapped at 17 units (0.340 V), and the output rests at 0.3403 to 0.3409 V at tt, slow, fast and every crossing that the stability bench ran (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner CORNER``). The string carries 40 uA from vref and drives ``vraw`` through about 4.9 kOhm, which settles four 80 pF filters within the start-up delay. A second tap at 31 units gives ``vovl`` (0.620 V), and each unit moves a tap by 20 mV.
+
+Folding level from the same divider
+-----------------------------------
+The nMOS cascode bias followed ``va``, which went with the rest generator. The replica diode XMnc now stands on a tap at 9 units (0.180 V), and XMns takes its 2.5 uA back out of the tap, so the taps do not move with the bias current. With XMnc at the density of XMca the folding nodes sat 8 mV higher than the tap, and the output cascode kept only 7.7 mV at fast, against 36 mV for the sink. XMca's drain sits near vdd, and its threshold falls with that drain voltage. XMnc 11 um wide overshot (the sink at ss, 1.08 V, 85 C 8.7 mV), and 9.6 um balances the two: without mismatch the output cascode keeps 16.4 mV at fast and the sink 16.3 mV at ss, 1.08 V, 85 C (stability bench at each corner). The folding level costs no noise: enc_e is 782.6, 729.8 and 885.9 e at tt, slow and fast, against 785.6, 733.2 and 888.6 e before (noise bench).
+
+Lower sink vdss tried for the output stack
+------------------------------------------
+The output stack aims for 20 mV over vdss in the worst of 30 samples. Sinks of 700 um (20 um fingers, the replica XMsn at 40 um) in place of 490 um left 21.8 mV on the output cascode at fast and 22 mV on the sink at ss, 1.08 V, 85 C without mismatch, but XMsc fell further into triode, the cascodes carried 24.6 uA instead of 21.2 uA at fast, the mirror's XMpb lost 9 mV there, and enc_e rose to 789.0, 735.0 and 897.2 e at tt, slow and fast (stability and noise benches). The sinks stay at 490 um. The stack's least margin at slow is XMpcb at the full-scale point, 13.4 mV, because the raised rest takes 34 mV from it, and the folding level cannot move that.
+
+Operating point lost through the start-up loop
+----------------------------------------------
+The first start-up logic counted its delay with a 50 nA copy on ``vbtail`` and boosted ``vbtail`` while ``startup`` was high. At slow and at ss with bcs passives the stability bench's operating point then failed through every homotopy and fell back to a transient operating point, with ``startup`` left high (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner slow``). With ``startup`` held by a source, or with the boost switches held off, it solved. The detector's pull-up now comes from ``vbnref`` through its own small mirror, the delay's sink copies XMod on ``vbnano``, and rst_n, not ``startup``, stops the boost. The detector's gate first sat on the ``vovl`` tap, which the filter switches load through ``vraw``, and the full-scale point at slow failed again until the gate moved to vref itself.
+
+The reset-high point at ss with bcs passives at -20 C still failed in all four detector states. It solved with the divider's rppd units replaced by ideal resistors, or with both start-up switches held off, so the rppd units' nodes are what Newton finds hard there. A 100 GOhm shunt on every node of the stability deck, in place of 10 TOhm, solves every operating point at tt, slow, fast and the eight crossings in every detector state (``signoff sim build/crossings/crossings.toml stability --samples 0``). The channel's own spice options carry a 10 TOhm shunt, which a readout operating point of four channels at fast needed (``signoff sim signoff/lonket.toml startup_quad --corner fast``).
+
+vref detector threshold
+-----------------------
+A 1 um by 2 um detector device on ``vovl`` tripped at vref of 0.10 V at fast and 0.31 V at slow, which would miss most dips. With its gate on vref, a 0.15 um by 20 um device against a pull-up of five times XMvd trips at 0.45 to 0.59 V of vref at tt, slow, fast and five crossings, the highest at ss, 1.08 V, 85 C (a DC sweep of vref on lonket_bias alone). A dip that stays above the trip point is not caught, and it pulls ``vrest`` down quickly while the pseudo-resistor brings it back over milliseconds.
+
+Start-up of one and four channels
+---------------------------------
+``startup`` is high while rst_n is low or vref is under the detector's trip point, and for a delay after both, while a 50 nA copy of the nano-ampere bias discharges 2 pF. It closes each channel's filter switch XMsw and a copy of the reset switch across Cf (XMsrst). Four channels hang about 340 pF on ``vbtail``, so while rst_n is low a second diode at the density of XMtp takes 15 uA more, and ``vbtail`` settles within about 10 us. The table gives the time at which ``startup`` falls, from the start of the supply ramp (startup and startup_quad benches, vref ramped with the supply and rst_n released at 20 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow
+     - fast
+   * - One channel
+     - 24.1 us
+     - 28.6 us
+     - 20.0 us
+   * - Four channels
+     - 30.8 us
+     - 39.3 us
+     - 20.6 us
+   * - One channel, vref 100 us late
+     - 122.8 us
+     - 125.4 us
+     - 118.5 us
+   * - One channel, vref lost at 150 us and back at 180 us
+     - 192.8 us
+     - 195.4 us
+     - 188.5 us
+
+At the release of four channels every shared line is within 0.15 mV of its final level at tt and slow, and within 2.2 mV at fast, where rst_n sets the release. Each rest level reads 0.3403 to 0.3419 V.
+
+With both reset switches closed the reset loop keeps 61.8 to 63.6 degrees on 10 pF, 71.5 to 72.8 on 22 pF and 66.6 to 75.4 on the bare pad with ``wafer`` set, at tt, slow and fast (stability bench on a copy with XMsrst's gate on ``rst``). With XMsrst alone the loop is that of reset_pm_deg, since the two switches are equal.
+
+Rest filter capacitance
+-----------------------
+Each channel's filter capacitor was traded against its area and ENC (noise bench at tt and fast, the filter's devices in the group ``rest``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - XCfl
+     - Area
+     - Filter share at tt
+     - enc_e at tt
+     - Filter share at fast
+     - enc_e at fast
+   * - 40 pF
+     - 0.027 mm2
+     - 102.0 e
+     - 791.2 e
+     - 159.9 e
+     - 902.9 e
+   * - 60 pF
+     - 0.040 mm2
+     - 68.7 e
+     - 784.9 e
+     - 107.7 e
+     - 890.6 e
+   * - 80 pF
+     - 0.053 mm2
+     - 51.5 e
+     - 782.6 e
+     - 80.8 e
+     - 885.9 e
+   * - 120 pF
+     - 0.080 mm2
+     - 34.4 e
+     - 780.9 e
+     - 53.9 e
+     - 882.5 e
+
+The share falls as one over the capacitance, while above 80 pF the total gains under 4 e for half again the area. The filter stays at 80 pF.

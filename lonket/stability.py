@@ -93,7 +93,7 @@ DC_GAIN_FLOORS_DB = {
 # clamp XMcl, which is off in readout; the start-up logic of the bias
 # (xbias.XMvn and the inverters and gates after it, and the delay's XMdr, XMds
 # and XMdc, whose sink rests at zero Vds once the count is done), which
-# switches rail to rail; and the tail line's boost (xbias.XMtpb, XMtps, XMtnb,
+# switches rail to rail; and the tail line's boost (xbias.XMtpb, XMtps, XMtcb, XMtnb,
 # XMtns), which is off in readout.
 #
 # Diodes are left out too, because their Vds is their Vgs by construction. In
@@ -379,10 +379,11 @@ def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0):
 .param cdet={detector} wafer={wafer:g}
 .csparam rst_high={{vdd}}
 
-* A 10 TOhm shunt on every node, 0.1 pA at 1 V against the nano-ampere sinks, lets
-* Newton solve the reset-high point at slow, where the forward-biased follower
-* wells left one mismatch sample to a transient operating point.
-.option rshunt=1e13
+* A 100 GOhm shunt on every node, 10 pA at 1 V or 1 % of the nano-ampere sinks,
+* lets Newton solve the reset-high point. At 10 TOhm it failed at ss with bcs
+* passives at -20 C once the rest divider's rppd units were added, and before
+* that in one mismatch sample at slow.
+.option rshunt=1e11
 
 * supply through package and bond wire, decoupled on the board
 Vsupply vdd_source 0 {{vdd}}

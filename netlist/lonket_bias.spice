@@ -10,12 +10,14 @@ XMtc vbtail iref tn vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.6
 XMtn tn vbnref vss vss sg13_lv_nmos w=63u l=8u ng=8 ad=11.97p as=14.33p pd=66.01u ps=82.54u $ copies 5 uA; 1 um narrower than XMref, because it sits saturated and XMref at its own Vgs
 XMtp vbtail vbtail vdd vdd sg13_lv_pmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ one finger of the tail, 5 uA
 
-* tail line boost at start-up
+* tail line boost while rst_n is low
 XMtpb vbtail vbtail tpb vdd sg13_lv_pmos w=60u l=4u ng=4 ad=11.4p as=15.9p pd=61.52u ps=92.12u $ three times XMtp at its density, so vbtail does not move when the boost stops
-XMtps tpb run vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ wide, so XMtpb loses little Vsg
+XMtps tpb rst_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ wide, so XMtpb loses little Vsg
 XMtcb vbtail iref tnb vss sg13_lv_nmos w=12u l=2u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u $ three times XMtc, so the boost sink sees XMtn's drain voltage
 XMtnb tnb vbnref tnbs vss sg13_lv_nmos w=189u l=8u ng=24 ad=35.91p as=38.27p pd=198.1u ps=214.5u $ 15 uA; four channels hang about 340 pF on vbtail
-XMtns tnbs startup vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ switch
+XMtns tnbs rstb vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u $ switch; rst_n rather than startup stops the boost, because a boost inside the start-up loop cost the operating point at fast
+XMrbp rstb rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrbn rstb rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * rest divider on vref, 40 identical units of about 500 Ohm
 XRd01 vss d01 vss rppd w=2u l=3.6u
@@ -79,28 +81,26 @@ XMop vbnano vbtail vdd vdd sg13_lv_pmos w=1u l=25u ad=0.34p as=0.34p pd=2.68u ps
 XMod vbnano vbnano vss vss sg13_lv_nmos w=10u l=10u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u $ 1 um fingers like the nano-ampere sinks
 
 * vref detector
-XMvm vmirror vbnref vss vss sg13_lv_nmos w=0.64u l=8u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ about 50 nA, a hundredth of XMref
+XMvm vmirror vbnref vss vss sg13_lv_nmos w=0.64u l=8u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ a hundredth of XMref, 22 to 51 nA over the corners
 XMvd vmirror vmirror vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMvp refbad vmirror vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pull-up; nothing here depends on vbtail, whose boost startup switches
-XMvn refbad vovl vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks 50 nA once vovl passes about 0.4 V
-XMvip refok refbad vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMvin refok refbad vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMvp refbad vmirror vdd vdd sg13_lv_pmos w=5u l=4u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ five times XMvd, 110 to 250 nA; the detector takes nothing from vbtail, whose boost rst_n switches
+XMvn refbad vref vss vss sg13_lv_nmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ narrow and long, so it outruns the pull-up only once vref passes 0.45 to 0.59 V at every corner and crossing; its gate is on vref, not on a tap, because a tap that the filter switches load closed a loop that cost the operating point at slow
+XMokp refok refbad vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMokn refok refbad vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * release delay
 XCdly delay vdd cap_cmim w=36u l=36u $ 2 pF to vdd, so delay rises with the supply ramp and the count starts from the top
 XMdr delay refok vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restarts the count whenever vref drops
 XMds delay refok dsink vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMdc dsink vbnano vss vss sg13_lv_nmos w=10u l=10u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u $ copy of XMod, 50 nA at every corner, so delay reaches the inverter's threshold about 20 us after vref and the nano-ampere bias are up
-XMeip ready delay vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMein ready delay vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrdp ready delay vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrdn ready delay vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * startup, high unless rst_n and ready are both high
-XMsp1 startup ready vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives four channels' switch gates
-XMsp2 startup rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMsn1 startup ready snand vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMsn2 snand rst_n vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMuip run startup vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMuin run startup vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMstp1 startup ready vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives four channels' switch gates
+XMstp2 startup rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMstn1 startup ready snand vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMstn2 snand rst_n vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * wire loads
 XCwt vbtail vss cparasitic c=30f

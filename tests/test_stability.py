@@ -729,9 +729,9 @@ def test_bias_devices_are_probed_under_the_bias():
 
 
 SWITCHES_AND_RESISTORS = {"XMfb", "XMfl", "XMrst", "XMsrst", "XMwaf", "XMsw", "XMcl"}
-START_UP = {"xbias.XMvn", "xbias.XMvip", "xbias.XMvin", "xbias.XMdr", "xbias.XMds", "xbias.XMdc",
-            "xbias.XMeip", "xbias.XMein", "xbias.XMsp1", "xbias.XMsp2", "xbias.XMsn1", "xbias.XMsn2",
-            "xbias.XMuip", "xbias.XMuin", "xbias.XMtpb", "xbias.XMtps", "xbias.XMtcb", "xbias.XMtnb",
+START_UP = {"xbias.XMvn", "xbias.XMokp", "xbias.XMokn", "xbias.XMdr", "xbias.XMds", "xbias.XMdc",
+            "xbias.XMrdp", "xbias.XMrdn", "xbias.XMstp1", "xbias.XMstp2", "xbias.XMstn1", "xbias.XMstn2",
+            "xbias.XMrbp", "xbias.XMrbn", "xbias.XMtpb", "xbias.XMtps", "xbias.XMtcb", "xbias.XMtnb",
             "xbias.XMtns"}
 DIODES = {"XMfbr", "XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMvd",
           "xbias.XMnc", "xbias.XMct", "xbias.XMcd", "xbias.XMsn", "xbias.XMsc"}
