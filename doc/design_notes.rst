@@ -221,7 +221,7 @@ Crossings of the final amplifier
 
 Flat rest level from a divider on vref
 --------------------------------------
-The rest generator's two Vgs terms and rppd spread the output's rest over 72 mV of the corners and crossings (0.280 V at ss, bcs, -20 C to 0.352 V at ss, wcs, 85 C), so the nano-ampere sinks fell under vdss at the cold end while the rest left the startup_rest_v band at the hot end. ``vraw`` now comes from a string of 40 identical rppd units (2 um by 3.6 um, about 500 Ohm each) on vref, tapped at 17 units (0.340 V), and the output rests at 0.3403 to 0.3409 V at tt, slow, fast and every crossing that the stability bench ran (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner CORNER``). The string carries 40 uA from vref and drives ``vraw`` through about 4.9 kOhm, which settles four 80 pF filters within the start-up delay. A second tap at 31 units gives ``vovl`` (0.620 V), and each unit moves a tap by 20 mV.
+The rest generator's two Vgs terms and rppd spread the output's rest over 72 mV of the corners and crossings (0.280 V at ss, bcs, -20 C to 0.352 V at ss, wcs, 85 C), so the nano-ampere sinks fell under vdss at the cold end while the rest left the startup_rest_v band at the hot end. ``vraw`` now comes from a string of 40 identical rppd units (2 um by 3.6 um, about 500 Ohm each) on vref, tapped at 17 units (0.340 V), and the output rests at 0.3404 to 0.3410 V at tt, slow, fast and the eight crossings at the stability bench's operating point (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner CORNER``). The string carries 40 uA from vref and drives ``vraw`` through about 4.9 kOhm, which settles four 80 pF filters within the start-up delay. A second tap at 31 units gives ``vovl`` (0.620 V), and each unit moves a tap by 20 mV.
 
 Folding level from the same divider
 -----------------------------------
@@ -253,23 +253,23 @@ Start-up of one and four channels
      - slow
      - fast
    * - One channel
-     - 24.1 us
+     - 24.2 us
      - 28.6 us
      - 20.0 us
    * - Four channels
      - 30.8 us
      - 39.3 us
-     - 20.6 us
+     - 20.8 us
    * - One channel, vref 100 us late
-     - 122.8 us
-     - 125.4 us
-     - 118.5 us
+     - 123.3 us
+     - 125.6 us
+     - 119.3 us
    * - One channel, vref lost at 150 us and back at 180 us
-     - 192.8 us
-     - 195.4 us
-     - 188.5 us
+     - 193.3 us
+     - 195.6 us
+     - 189.3 us
 
-At the release of four channels every shared line is within 0.15 mV of its final level at tt and slow, and within 2.2 mV at fast, where rst_n sets the release. Each rest level reads 0.3403 to 0.3419 V.
+At the release of four channels every shared line is within 0.15 mV of its final level at tt and slow, and within 2.0 mV at fast, where rst_n sets the release. Every rest level of the start-up rows reads 0.3403 to 0.3419 V (startup and startup_quad benches at tt, slow and fast).
 
 With both reset switches closed the reset loop keeps 61.8 to 63.6 degrees on 10 pF, 71.5 to 72.8 on 22 pF and 66.6 to 75.4 on the bare pad with ``wafer`` set, at tt, slow and fast (stability bench on a copy with XMsrst's gate on ``rst``). With XMsrst alone the loop is that of reset_pm_deg, since the two switches are equal.
 
@@ -312,3 +312,35 @@ Each channel's filter capacitor was traded against its area and ENC (noise bench
      - 882.5 e
 
 The share falls as one over the capacitance, while above 80 pF the total gains under 4 e for half again the area. The filter stays at 80 pF.
+
+Output stack aim
+----------------
+The output stack aims for 20 mV over vdss in the worst of 30 samples at tt, slow and fast. Each attempt below was run by ``signoff sim`` of the stability bench, without mismatch unless a sample count is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Output stack at slow
+     - Output stack at fast
+     - Cost
+   * - 1, XMnc 9.6 um (kept)
+     - 13.2 mV, 9.8 mV over 30 samples
+     - 16.5 mV, 10.5 mV over 30 samples
+     - none
+   * - 2, XMnc 11 um, folding level lower
+     - 13.4 mV
+     - 22.9 mV (XMcb), XMsa 19.0 mV
+     - XMsa 8.7 mV at ss, 1.08 V, 85 C
+   * - 3, sinks 700 um
+     - 13.2 mV
+     - 21.8 mV
+     - enc_e 897.2 e at fast, 21 uA more in the cascodes
+
+At slow the stack's least margin is XMpcb at the full-scale point, which the folding level and the sinks cannot move. The saturation row's 5 mV holds in every attempt.
+
+Crossings of the flat rest
+--------------------------
+``python -m lonket.crossings --corner ss_bcs --corner ss_wcs --corner ss_hot --corner tt_hot --corner ff_hot --corner ff_wcs --bench stability --bench startup --workers 2`` (40 minutes) meets every row of both benches at the six crossings. The stability bench gives its figures at ss with bcs passives at -20 C, where the nano-ampere sinks keep 40.7 mV without mismatch. The rest level is 0.3403 to 0.3420 V in every start-up case. The worst of 30 samples is 9.2 mV at ss, 1.08 V, 85 C (XMsa), 10.0 mV at ss with bcs passives and 11.7 to 12.2 mV at the other hot crossings. The lowest margins of the loops are the reset and mirror loops at ss with bcs passives (57.2 degrees each).
+
+At tt, slow and fast the 30 samples keep 22.6, 9.8 and 10.5 mV, and the reset switch measures 80.6 Ohm at slow (65.2 Ohm before), because the switch's source now sits 34 mV higher (``signoff sim signoff/lonket.toml stability --corner tt,slow,fast``).
