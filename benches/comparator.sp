@@ -41,9 +41,15 @@ Iramp in 0 pwl(0 0 25u 0 25.1u 0.1u 70u 0.1u 70.1u -0.1u 115u -0.1u 115.1u 0)
 Vwafer wafer_source 0 0
 Rwafer wafer_source wafer 1k
 
+* feedback rate 0, the specification's mode
+Vrate0 rate0_source 0 0
+Rrate0 rate0_source rate0 1k
+Vrate1 rate1_source 0 0
+Rrate1 rate1_source rate1 1k
+
 * overload flag into a kit buffer's input
 Covl ovl 0 5f
-Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cshaper out 0 1p
 
 .control

@@ -55,11 +55,17 @@ Xbufovl ovl_buf ovl vdd 0 sg13g2_buf_1
 Xbufovf ovf ovf_l vdd 0 sg13g2_buf_1
 Covf ovf 0 10f
 
+* feedback rate 0, the specification's mode
+Vrate0 rate0_source 0 0
+Rrate0 rate0_source rate0 1k
+Vrate1 rate1_source 0 0
+Rrate1 rate1_source rate1 1k
+
 * Channel in readout with the wafer-test compensation clear from the start, so
 * XCwaf's bottom plate sits where its switch's leakage leaves it.
 Vwafer wafer_source 0 0
 Rwafer wafer_source wafer 1k
-Xchannel vdd 0 iref vref rst_n in out rst wafer ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
+Xchannel vdd 0 iref vref rst_n in out rst wafer rate0 rate1 ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 Cdetector in 0 {cdet}
 
 * detector: 1.59 pC at 45 us, 15.9 pC at 60 us, 1.59 pC at 110 us

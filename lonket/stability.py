@@ -92,18 +92,21 @@ DC_GAIN_FLOORS_DB = {
 # Devices that must be saturated, with the extra margin that each aims for. A
 # device under its aim is printed, not failed. Bias devices are named under
 # the bias instance. Left out by design: the pseudo-resistors XMfb0 to XMfb7
-# and xbias.XMfl, which sit near zero Vds; the switches XMrst, XMwaf,
-# xbias.XMsw and each feedback copy's sink switch XMfbw and pull-up XMfbu;
-# the rate decoder and the rst_n inverter xbias.XMip, xbias.XMin, which
-# switch rail to rail; the clamps XMcl, XMclp and XMclpa, which are off in
-# readout; the sink of every idle feedback copy, whose switch leaves it
-# disconnected with its drain near vss; and the overload comparator, whose
-# devices sit off or in triode until out passes vovl.
+# and XMfl, which sit near zero Vds; the switches XMrst, XMsrst, XMwaf, XMsw
+# and each feedback copy's sink switch XMfbw and pull-up XMfbu; the rate
+# decoder and the start-up logic of the bias (xbias.XMvn and the inverters and
+# gates after it, and the delay's XMdr, XMds and XMdc, whose sink rests at
+# zero Vds once the count is done), which switch rail to rail; the clamps
+# XMcl, XMclp and XMclpa and the tail line's boost (xbias.XMtpb, XMtps,
+# XMtcb, XMtnb, XMtns), which are off in readout; the sink of every idle
+# feedback copy, whose switch leaves it disconnected with its drain near vss;
+# and the overload comparator, whose devices sit off or in triode until out
+# passes vovl.
 #
 # Diodes are left out too, because their Vds is their Vgs by construction. In
 # weak inversion at 85 C that is under vdss (the followers XMfbr0 to XMfbr7
-# and xbias.XMflr carry their nano-ampere current at 20 to 60 mV, xbias.XMod
-# at 50 mV), which sets the ratio of each copy and is measured as the feedback
+# and XMflr carry their nano-ampere current at 20 to 60 mV, xbias.XMod at
+# 50 mV), which sets the ratio of each copy and is measured as the feedback
 # current itself. The sink replica xbias.XMsn with its cascode xbias.XMsc is
 # one such diode, since XMsc's drain sits at the sinks' Vgs.
 SATURATED = {
@@ -118,17 +121,19 @@ SATURATED = {
     "XMbnt": 0.0, "XMbna": 0.0, "XMbnb": 0.0, "XMbnla": 0.0, "XMbnlb": 0.0,
     "XMbp": 0.0, "XMbpl": 0.0, "XMbpa": 0.0, "XMbpla": 0.0,
 
+    # nano-ampere sink of the rest filter; the feedback copies' sinks follow the rate
+    "XMfls": 0.0,
+
     # bias mirror outputs and cascodes
     "xbias.XMtc": 0.0, "xbias.XMtn": 0.0,
-    "xbias.XMrp": 0.0, "xbias.XMrf": 0.0, "xbias.XMrs": 0.0,
-    "xbias.XMrf2": 0.0, "xbias.XMns": 0.0, "xbias.XMnp": 0.0,
+    "xbias.XMns": 0.0, "xbias.XMnp": 0.0,
     "xbias.XMsp": 0.0, "xbias.XMcp": 0.0,
 
-    # nano-ampere bias and the rest filter's sink
-    "xbias.XMop": 0.0, "xbias.XMfls": 0.0,
+    # nano-ampere bias and the vref detector's pull-up
+    "xbias.XMop": 0.0, "xbias.XMvm": 0.0, "xbias.XMvp": 0.0,
 }
 OUTPUT_STACK = ("XMsb", "XMcb", "XMpcb", "XMpb")
-REST_FILTER_SINK = "xbias.XMfls"
+REST_FILTER_SINK = "XMfls"
 
 # Feedback copies: rate r switches in the first 2**r of them
 COPIES = 8
@@ -478,10 +483,11 @@ def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0, 
 .param cdet={detector} wafer={wafer:g} rate={rate}
 .csparam rst_high={{vdd}}
 
-* A 10 TOhm shunt on every node, 0.1 pA at 1 V against the nano-ampere sinks, lets
-* Newton solve the reset-high point at slow, where the forward-biased follower
-* wells left one mismatch sample to a transient operating point.
-.option rshunt=1e13
+* A 100 GOhm shunt on every node, 10 pA at 1 V or 1 % of the nano-ampere sinks,
+* lets Newton solve the reset-high point. At 10 TOhm it failed at ss with bcs
+* passives at -20 C once the rest divider's rppd units were added, and before
+* that in one mismatch sample at slow.
+.option rshunt=1e11
 
 * supply through package and bond wire, decoupled on the board
 Vsupply vdd_source 0 {{vdd}}

@@ -35,7 +35,7 @@ def stand_in(tau=400e-6, leak=0.0, idle=0.0):
                   f"Vfb{copy} copy{copy} vss 0"]
     body = "\n".join(lines)
     return f"""* linear stand-in channel
-.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer rate0 rate1 inj b0 b1 b2 b3 b4 b5 b6
+.subckt lonket_channel vdd vss iref vref rst_n in out rst wafer rate0 rate1 ovl inj b0 b1 b2 b3 b4 b5 b6
 Ridle vdd vss {IDLE_OHMS:g}
 Rrate0 rate0 vss 1meg
 Rrate1 rate1 vss 1meg

@@ -270,7 +270,7 @@ def test_bias_margins_come_from_their_own_columns(path):
     raw = raw_columns(path)
     margins = {label: margin for label, margin, _ in stability.saturation_margins(stability.read_points(path))}
     bias = [label for label in stability.SATURATED if label.startswith("xbias.")]
-    assert len(bias) == 12
+    assert len(bias) == 9
     for label in bias:
         key = "xbias_" + label.split(".")[1].lower()
         assert margins[label] == pytest.approx(raw[key + "_vds"] - raw[key + "_vdss"], abs=1e-12)
@@ -285,8 +285,8 @@ def test_bias_margins_come_from_their_own_columns(path):
         stability.saturation_margins(stability.read_points(path), {"XMref": 0.0, "xbias.XMref": 0.0})
 
 
-def test_slow_nano_sinks_hold_least_margin():
-    print("checking that the slow rest point is saturated, with the nano-ampere sinks nearest vdss")
+def test_slow_nano_sinks_hold_their_margin():
+    print("checking that the slow rest point is saturated, with the nano-ampere sinks 20 mV or more over vdss")
     raw = raw_columns(SLOW_REST)
     labels = stability.saturated_labels(0)
     rows = stability.saturation_margins(stability.read_points(SLOW_REST), labels)
@@ -294,15 +294,15 @@ def test_slow_nano_sinks_hold_least_margin():
                    if raw[stability.device_key(label) + "_vds"] < raw[stability.device_key(label) + "_vdss"])
     assert stability.saturation_failures("rest", rows) == [] and under == []
 
-    # sinks nearest their edge
+    # the flat rest level lifts both sinks clear of vdss at ss and -20 C
     nano = stability.group_margin(rows, stability.nano_sinks(0))
     assert nano == pytest.approx(
-        min(raw["xmfbs0_vds"] - raw["xmfbs0_vdss"], raw["xbias_xmfls_vds"] - raw["xbias_xmfls_vdss"]), abs=1e-12)
-    assert stability.worst_margin(rows) == nano
-    assert 0.0 < nano < 0.02
+        min(raw["xmfbs0_vds"] - raw["xmfbs0_vdss"], raw["xmfls_vds"] - raw["xmfls_vdss"]), abs=1e-12)
+    assert stability.worst_margin(rows) <= nano
+    assert 0.02 < nano < 0.1
 
 
-@pytest.mark.parametrize("label, key, margin", [("XMfbs0", "xmfbs0", -0.0708), ("xbias.XMfls", "xbias_xmfls", -0.0564)])
+@pytest.mark.parametrize("label, key, margin", [("XMfbs0", "xmfbs0", -0.0708), ("XMfls", "xmfls", -0.0564)])
 def test_nano_sink_under_vdss_fails(label, key, margin):
     print(f"checking the fast rest point with {label} {margin * 1e3:g} mV under vdss")
     table = stability.read_points(FAST_REST)
@@ -340,8 +340,8 @@ def test_worst_margin_in_both_orders(first, second):
 
 @pytest.mark.parametrize("group, first, second", [
     ("OUTPUT_STACK", "xmsb", "xmpb"), ("OUTPUT_STACK", "xmpb", "xmsb"),
-    ("OUTPUT_STACK", "xmcb", "xmpcb"), ("NANO_SINKS", "xmfbs0", "xbias_xmfls"),
-    ("NANO_SINKS", "xbias_xmfls", "xmfbs0"),
+    ("OUTPUT_STACK", "xmcb", "xmpcb"), ("NANO_SINKS", "xmfbs0", "xmfls"),
+    ("NANO_SINKS", "xmfls", "xmfbs0"),
 ])
 def test_group_margin_in_both_orders(group, first, second):
     print(f"checking the {group} margin with {first} at 5 mV and {second} at 2 mV")
@@ -385,7 +385,7 @@ def test_feedback_currents_from_kept_points():
 @pytest.mark.parametrize("rest, full, ratio", [(1.7e-9, 2.97e-9, 1.7470588), (2.97e-9, 1.7e-9, 0.5723906)])
 def test_feedback_ratio_in_both_orders(rest, full, ratio):
     print(f"checking a replica of {rest * 1e9:g} nA at rest and {full * 1e9:g} nA at full scale")
-    tables = {point: {"xmfbs0": {"ids": current}, "xmfbs1": {"ids": 9e-9}, "xbias_xmfls": {"ids": 5e-9}}
+    tables = {point: {"xmfbs0": {"ids": current}, "xmfbs1": {"ids": 9e-9}, "xmfls": {"ids": 5e-9}}
               for point, current in (("rest", rest), ("full", full))}
     assert stability.feedback_currents(tables) == pytest.approx((rest, full, ratio), rel=1e-6)
 
@@ -455,14 +455,14 @@ def test_deck_holds_full_scale_and_reads_the_closed_switch():
 
     # the step is measured before the points, and the active copy is held at it
     step = lines.index("let full_step = step_settled - step_base")
-    assert lines.index("tran 1n 1.4e-06") < step < lines.index('set full_step = "$&full_step"')
+    assert lines.index("tran 1n 1.4e-06 0 5n") < step < lines.index('set full_step = "$&full_step"')
     assert lines.index("wrdata full_step.txt full_step") > lines.index("let full_step = $full_step")
     holds = [number for number, line in enumerate(lines) if line.endswith("[dc] = $full_step")]
     assert [lines[number].split()[1] for number in holds] == ["@v.xchan.xcsa.vfull0[dc]"]
     assert step < holds[0] and lines[holds[-1] + 1] == "op"
     assert lines.index("alter @v.xchan.xcsa.vfull0[dc] = 0", holds[-1]) < min(
         number for number, line in enumerate(lines) if line.startswith("ac "))
-    assert "let xbias_xmfls_vds = @n.xchan.xbias.xmfls.nsg13_lv_nmos[vds]" in lines
+    assert "let xmfls_vds = @n.xchan.xcsa.xmfls.nsg13_lv_nmos[vds]" in lines
     assert "let xmfbs0_ids = @n.xchan.xcsa.xmfbs0.nsg13_lv_nmos[ids]" in lines
     assert "wrdata hold_full.txt " + " ".join(f"i(v.xchan.xcsa.vfull{copy})" for copy in range(8)) in lines
 
@@ -731,8 +731,10 @@ def test_saturated_devices_need_every_instance():
     assert devices["XMin"] == "sg13_lv_pmos" and devices["xbias.XMns"] == "sg13_lv_nmos"
     with pytest.raises(stability.BenchError, match="XMbpla"):
         stability.saturated_devices(text.replace("XMbpla ", "XMbplx ", 1))
-    with pytest.raises(stability.BenchError, match="lonket_bias has no MOS instance XMfls"):
+    with pytest.raises(stability.BenchError, match="lonket_csa has no MOS instance XMfls"):
         stability.saturated_devices(text.replace("XMfls ", "XMflx ", 1))
+    with pytest.raises(stability.BenchError, match="lonket_bias has no MOS instance XMvp"):
+        stability.saturated_devices(text.replace("XMvp ", "XMvx ", 1))
     with pytest.raises(stability.BenchError, match="no .subckt lonket_bias"):
         stability.saturated_devices((NETLISTS / "lonket_csa.spice").read_text())
 
@@ -752,16 +754,20 @@ DECODER = {"XMdnp1", "XMdnp2", "XMdnn1", "XMdnn2", "XMd1p", "XMd1n", "XMdbp", "X
            "XMdap1", "XMdap2", "XMdan1", "XMdan2", "XMd4p", "XMd4n"}
 IDLE_SINKS = {f"XMfbs{copy}" for copy in range(1, 8)}
 SWITCHES_AND_RESISTORS = COPY_SWITCHES | DECODER | IDLE_SINKS | {
-    "xbias.XMfl", "XMrst", "XMwaf", "xbias.XMsw", "xbias.XMip", "xbias.XMin", "XMcl", "XMclp", "XMclpa"}
+    "XMfl", "XMrst", "XMsrst", "XMwaf", "XMsw", "XMcl", "XMclp", "XMclpa"}
+START_UP = {"xbias.XMvn", "xbias.XMokp", "xbias.XMokn", "xbias.XMdr", "xbias.XMds", "xbias.XMdc",
+            "xbias.XMrdp", "xbias.XMrdn", "xbias.XMstp1", "xbias.XMstp2", "xbias.XMstn1", "xbias.XMstn2",
+            "xbias.XMrbp", "xbias.XMrbn", "xbias.XMtpb", "xbias.XMtps", "xbias.XMtcb", "xbias.XMtnb",
+            "xbias.XMtns"}
 COMPARATOR = {"XMot", "XMoa", "XMob", "XMoh", "XMos", "XMopa", "XMopb", "XMogp", "XMogn", "XMoip", "XMoin"}
 DIODES = {f"XMfbr{copy}" for copy in range(8)} | {
-    "xbias.XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMrd",
+    "XMflr", "xbias.XMod", "xbias.XMref", "xbias.XMrefc", "xbias.XMtp", "xbias.XMvd",
     "xbias.XMnc", "xbias.XMct", "xbias.XMcd", "xbias.XMsn", "xbias.XMsc"}
 
 
 def test_switches_and_pseudo_resistors_are_left_out():
-    print("checking that switches, pseudo-resistors, the inverter, the clamp and the diodes are not listed")
-    left_out = SWITCHES_AND_RESISTORS | DIODES | COMPARATOR
+    print("checking that switches, pseudo-resistors, the start-up logic, the clamps, the comparator and the diodes are not listed")
+    left_out = SWITCHES_AND_RESISTORS | START_UP | DIODES | COMPARATOR
     assert not left_out & set(stability.saturated_labels(0))
 
     # every other MOS of both cells is listed
@@ -802,7 +808,7 @@ def test_rate_switches_in_its_copies(rate, copies):
     # an idle copy's sink is left out of the saturation check
     labels = stability.saturated_labels(rate)
     assert {label for label in labels if label.startswith("XMfbs")} == set(stability.feedback_sinks(rate))
-    assert stability.nano_sinks(rate)[-1] == "xbias.XMfls"
+    assert stability.nano_sinks(rate)[-1] == "XMfls"
 
 
 @pytest.mark.parametrize("text, rate", [("0", 0), ("3", 3), ("2.0", 2)])
