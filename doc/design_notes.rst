@@ -231,32 +231,6 @@ Idle feedback copies leaked into the input
 ------------------------------------------
 The first cut of the feedback rate held each idle copy's gate and n-well at vdd. At fast the seven idle copies then put 1.51 nA into ``in`` at rest (216 pA a copy), against the input pair's own 0.52 nA. Copy 0 carried it all back to ``out``, so the output rested 28 mV under ``in`` (0.304 V against 0.323 V without the copies) and the output cascode XMcb fell 8.4 mV under vdss (``signoff sim signoff/lonket.toml stability --corner fast``, per-copy currents from its hold sources). A deck of one idle device at ff, 1.32 V, 85 C, with ``out`` at the level of ``in`` (rest) and 0.2 V above it (full scale), split the current into the drain junction, reverse-biased by the well at vdd (144 pA), and gate tunnelling through the drain overlap (81 pA at 1.02 V).
 
-Flat rest level from a divider on vref
---------------------------------------
-The rest generator's two Vgs terms and rppd spread the output's rest over 72 mV of the corners and crossings (0.280 V at ss, bcs, -20 C to 0.352 V at ss, wcs, 85 C), so the nano-ampere sinks fell under vdss at the cold end while the rest left the startup_rest_v band at the hot end. ``vraw`` now comes from a string of 40 identical rppd units (2 um by 3.6 um, about 500 Ohm each) on vref, tapped at 17 units (0.340 V), and the output rests at 0.3404 to 0.3410 V at tt, slow, fast and the eight crossings at the stability bench's operating point (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner CORNER``). The string carries 40 uA from vref and drives ``vraw`` through about 4.9 kOhm, which settles four 80 pF filters within the start-up delay. A second tap at 31 units gives ``vovl`` (0.620 V), and each unit moves a tap by 20 mV.
-
-Folding level from the same divider
------------------------------------
-The nMOS cascode bias followed ``va``, which went with the rest generator. The replica diode XMnc now stands on a tap at 9 units (0.180 V), and XMns takes its 2.5 uA back out of the tap, so the taps do not move with the bias current. With XMnc at the density of XMca the folding nodes sat 8 mV higher than the tap, and the output cascode kept only 7.7 mV at fast, against 36 mV for the sink. XMca's drain sits near vdd, and its threshold falls with that drain voltage. XMnc 11 um wide overshot (the sink at ss, 1.08 V, 85 C 8.7 mV), and 9.6 um balances the two: without mismatch the output cascode keeps 16.4 mV at fast and the sink 16.3 mV at ss, 1.08 V, 85 C (stability bench at each corner). The folding level costs no noise: enc_e is 782.6, 729.8 and 885.9 e at tt, slow and fast, against 785.6, 733.2 and 888.6 e before (noise bench).
-
-Lower sink vdss tried for the output stack
-------------------------------------------
-The output stack aims for 20 mV over vdss in the worst of 30 samples. Sinks of 700 um (20 um fingers, the replica XMsn at 40 um) in place of 490 um left 21.8 mV on the output cascode at fast and 22 mV on the sink at ss, 1.08 V, 85 C without mismatch, but XMsc fell further into triode, the cascodes carried 24.6 uA instead of 21.2 uA at fast, the mirror's XMpb lost 9 mV there, and enc_e rose to 789.0, 735.0 and 897.2 e at tt, slow and fast (stability and noise benches). The sinks stay at 490 um. The stack's least margin at slow is XMpcb at the full-scale point, 13.4 mV, because the raised rest takes 34 mV from it, and the folding level cannot move that.
-
-Operating point lost through the start-up loop
-----------------------------------------------
-The first start-up logic counted its delay with a 50 nA copy on ``vbtail`` and boosted ``vbtail`` while ``startup`` was high. At slow and at ss with bcs passives the stability bench's operating point then failed through every homotopy and fell back to a transient operating point, with ``startup`` left high (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner slow``). With ``startup`` held by a source, or with the boost switches held off, it solved. The detector's pull-up now comes from ``vbnref`` through its own small mirror, the delay's sink copies XMod on ``vbnano``, and rst_n, not ``startup``, stops the boost. The detector's gate first sat on the ``vovl`` tap, which the filter switches load through ``vraw``, and the full-scale point at slow failed again until the gate moved to vref itself.
-
-The reset-high point at ss with bcs passives at -20 C still failed in all four detector states. It solved with the divider's rppd units replaced by ideal resistors, or with both start-up switches held off, so the rppd units' nodes are what Newton finds hard there. A 100 GOhm shunt on every node of the stability deck, in place of 10 TOhm, solves every operating point at tt, slow, fast and the eight crossings in every detector state (``signoff sim build/crossings/crossings.toml stability --samples 0``). The channel's own spice options carry a 10 TOhm shunt, which a readout operating point of four channels at fast needed (``signoff sim signoff/lonket.toml startup_quad --corner fast``).
-
-vref detector threshold
------------------------
-A 1 um by 2 um detector device on ``vovl`` tripped at vref of 0.10 V at fast and 0.31 V at slow, which would miss most dips. With its gate on vref, a 0.15 um by 20 um device against a pull-up of five times XMvd trips at 0.45 to 0.59 V of vref at tt, slow, fast and five crossings, the highest at ss, 1.08 V, 85 C (a DC sweep of vref on lonket_bias alone). A dip that stays above the trip point is not caught, and it pulls ``vrest`` down quickly while the pseudo-resistor brings it back over milliseconds.
-
-Start-up of one and four channels
----------------------------------
-``startup`` is high while rst_n is low or vref is under the detector's trip point, and for a delay after both, while a 50 nA copy of the nano-ampere bias discharges 2 pF. It closes each channel's filter switch XMsw and a copy of the reset switch across Cf (XMsrst). Four channels hang about 340 pF on ``vbtail``, so while rst_n is low a second diode at the density of XMtp takes 15 uA more, and ``vbtail`` settles within about 10 us. The table gives the time at which ``startup`` falls, from the start of the supply ramp (startup and startup_quad benches, vref ramped with the supply and rst_n released at 20 us).
-
 .. list-table::
    :header-rows: 1
 
@@ -294,35 +268,6 @@ Note that an overload that takes ``out`` more than about 0.5 V over vbncas forwa
 Feedback rate
 -------------
 Rate 3 switches in eight copies of the feedback device, each with its follower and its sink at the density of rate 0, so the follower's Vsg and the sink's headroom are those of rate 0. The rate bench (``signoff sim signoff/lonket.toml rate --corner CORNER``) runs the four settings in one run. Each setting's decay is read as the pulse bench reads it, over 20 us divided by the copies, and its average current is the DC anode current that lifts ``out`` by the full-scale step measured at rate 0 at that corner. ENC is from the noise bench at rate 0 and with ``--at rate=3``.
-
-   * - Case
-     - tt
-     - slow
-     - fast
-   * - One channel
-     - 24.2 us
-     - 28.6 us
-     - 20.0 us
-   * - Four channels
-     - 30.8 us
-     - 39.3 us
-     - 20.8 us
-   * - One channel, vref 100 us late
-     - 123.3 us
-     - 125.6 us
-     - 119.3 us
-   * - One channel, vref lost at 150 us and back at 180 us
-     - 193.3 us
-     - 195.6 us
-     - 189.3 us
-
-At the release of four channels every shared line is within 0.15 mV of its final level at tt and slow, and within 2.0 mV at fast, where rst_n sets the release. Every rest level of the start-up rows reads 0.3403 to 0.3419 V (startup and startup_quad benches at tt, slow and fast).
-
-With both reset switches closed the reset loop keeps 61.8 to 63.6 degrees on 10 pF, 71.5 to 72.8 on 22 pF and 66.6 to 75.4 on the bare pad with ``wafer`` set, at tt, slow and fast (stability bench on a copy with XMsrst's gate on ``rst``). With XMsrst alone the loop is that of reset_pm_deg, since the two switches are equal.
-
-Rest filter capacitance
------------------------
-Each channel's filter capacitor was traded against its area and ENC (noise bench at tt and fast, the filter's devices in the group ``rest``).
 
 .. list-table::
    :header-rows: 1
@@ -375,6 +320,93 @@ Output cascode under vdss at fast in mismatch samples
 -----------------------------------------------------
 The leakage of the idle feedback copies lowers the output's rest at fast, where copy 0 carries it back to ``out``, and the boosted output cascode XMcb loses the margin it had (12 mV without mismatch before the rate). saturation_samples_mv is missed at fast. Each figure below is XMcb's Vds less vdss at the rest point at fast, from ``signoff sim signoff/lonket.toml stability --corner fast`` (without mismatch) and the same run with its 30 samples.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Idle device
+     - Idle current into ``in``
+     - XMcb, no mismatch
+     - XMcb, worst of 30 samples
+   * - 1
+     - gate and well at vdd
+     - 1.51 nA
+     - -8.4 mV
+     - not run
+   * - 2
+     - gate at vdd, well on ``out``
+     - 0.50 nA
+     - +2.8 mV
+     - not run, the gain fell 1.3 %
+   * - 3
+     - gate at vdd, well on vbncas (kept)
+     - 0.51 nA
+     - +2.5 mV
+     - -3.8 mV, 5 samples under vdss
+
+What is left into ``in`` is gate tunnelling through the drain overlap, set by the idle gate's 1 V over ``in``. A gate on vbtail, about 0.9 V at fast, would about halve it and leave XMcb about 5 mV more by the offset that copy 0 carries, but it sits only 0.04 V over the top of the output's range at slow and loads vbtail at every rate change, so it was not taken. A higher rest level at fast, which the flat rest level of the rest generator gives, restores the margin, and the row stands in ``signoff/pending`` until then.
+
+Flat rest level from a divider on vref
+--------------------------------------
+The rest generator's two Vgs terms and rppd spread the output's rest over 72 mV of the corners and crossings (0.280 V at ss, bcs, -20 C to 0.352 V at ss, wcs, 85 C), so the nano-ampere sinks fell under vdss at the cold end while the rest left the startup_rest_v band at the hot end. ``vraw`` now comes from a string of 40 identical rppd units (2 um by 3.6 um, about 500 Ohm each) on vref, tapped at 17 units (0.340 V), and the output rests at 0.3404 to 0.3410 V at tt, slow, fast and the eight crossings at the stability bench's operating point (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner CORNER``). The string carries 40 uA from vref and drives ``vraw`` through about 4.9 kOhm, which settles four 80 pF filters within the start-up delay. A second tap at 33 units gives ``vovl`` (0.660 V), and each unit moves a tap by 20 mV. The comparator's own first divider gave 0.650 V, and the tap sits one unit higher, because the flat rest lifts the full-scale output by about 24 mV.
+
+Folding level from the same divider
+-----------------------------------
+The nMOS cascode bias followed ``va``, which went with the rest generator. The replica diode XMnc now stands on a tap at 9 units (0.180 V), and XMns takes its 2.5 uA back out of the tap, so the taps do not move with the bias current. With XMnc at the density of XMca the folding nodes sat 8 mV higher than the tap, and the output cascode kept only 7.7 mV at fast, against 36 mV for the sink. XMca's drain sits near vdd, and its threshold falls with that drain voltage. XMnc 11 um wide overshot (the sink at ss, 1.08 V, 85 C 8.7 mV), and 9.6 um balances the two: without mismatch the output cascode keeps 16.4 mV at fast and the sink 16.3 mV at ss, 1.08 V, 85 C (stability bench at each corner). The folding level costs no noise: enc_e is 782.6, 729.8 and 885.9 e at tt, slow and fast, against 785.6, 733.2 and 888.6 e before (noise bench).
+
+Lower sink vdss tried for the output stack
+------------------------------------------
+The output stack aims for 20 mV over vdss in the worst of 30 samples. Sinks of 700 um (20 um fingers, the replica XMsn at 40 um) in place of 490 um left 21.8 mV on the output cascode at fast and 22 mV on the sink at ss, 1.08 V, 85 C without mismatch, but XMsc fell further into triode, the cascodes carried 24.6 uA instead of 21.2 uA at fast, the mirror's XMpb lost 9 mV there, and enc_e rose to 789.0, 735.0 and 897.2 e at tt, slow and fast (stability and noise benches). The sinks stay at 490 um. The stack's least margin at slow is XMpcb at the full-scale point, 13.4 mV, because the raised rest takes 34 mV from it, and the folding level cannot move that.
+
+Operating point lost through the start-up loop
+----------------------------------------------
+The first start-up logic counted its delay with a 50 nA copy on ``vbtail`` and boosted ``vbtail`` while ``startup`` was high. At slow and at ss with bcs passives the stability bench's operating point then failed through every homotopy and fell back to a transient operating point, with ``startup`` left high (``signoff sim build/crossings/crossings.toml stability --samples 0 --corner slow``). With ``startup`` held by a source, or with the boost switches held off, it solved. The detector's pull-up now comes from ``vbnref`` through its own small mirror, the delay's sink copies XMod on ``vbnano``, and rst_n, not ``startup``, stops the boost. The detector's gate first sat on the ``vovl`` tap, which the filter switches load through ``vraw``, and the full-scale point at slow failed again until the gate moved to vref itself.
+
+The reset-high point at ss with bcs passives at -20 C still failed in all four detector states. It solved with the divider's rppd units replaced by ideal resistors, or with both start-up switches held off, so the rppd units' nodes are what Newton finds hard there. A 100 GOhm shunt on every node of the stability deck, in place of 10 TOhm, solves every operating point at tt, slow, fast and the eight crossings in every detector state (``signoff sim build/crossings/crossings.toml stability --samples 0``). The channel's own spice options carry a 10 TOhm shunt, which a readout operating point of four channels at fast needed (``signoff sim signoff/lonket.toml startup_quad --corner fast``).
+
+vref detector threshold
+-----------------------
+A 1 um by 2 um detector device on ``vovl`` tripped at vref of 0.10 V at fast and 0.31 V at slow, which would miss most dips. With its gate on vref, a 0.15 um by 20 um device against a pull-up of five times XMvd trips at 0.45 to 0.59 V of vref at tt, slow, fast and five crossings, the highest at ss, 1.08 V, 85 C (a DC sweep of vref on lonket_bias alone). A dip that stays above the trip point is not caught, and it pulls ``vrest`` down quickly while the pseudo-resistor brings it back over milliseconds.
+
+Start-up of one and four channels
+---------------------------------
+``startup`` is high while rst_n is low or vref is under the detector's trip point, and for a delay after both, while a 50 nA copy of the nano-ampere bias discharges 2 pF. It closes each channel's filter switch XMsw and a copy of the reset switch across Cf (XMsrst). Four channels hang about 340 pF on ``vbtail``, so while rst_n is low a second diode at the density of XMtp takes 15 uA more, and ``vbtail`` settles within about 10 us. The table gives the time at which ``startup`` falls, from the start of the supply ramp (startup and startup_quad benches, vref ramped with the supply and rst_n released at 20 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow
+     - fast
+   * - One channel
+     - 24.2 us
+     - 28.6 us
+     - 20.0 us
+   * - Four channels
+     - 30.8 us
+     - 39.3 us
+     - 20.8 us
+   * - One channel, vref 100 us late
+     - 123.3 us
+     - 125.6 us
+     - 119.3 us
+   * - One channel, vref lost at 150 us and back at 180 us
+     - 193.3 us
+     - 195.6 us
+     - 189.3 us
+
+At the release of four channels every shared line is within 0.15 mV of its final level at tt and slow, and within 2.0 mV at fast, where rst_n sets the release. Every rest level of the start-up rows reads 0.3403 to 0.3419 V (startup and startup_quad benches at tt, slow and fast).
+
+With both reset switches closed the reset loop keeps 61.8 to 63.6 degrees on 10 pF, 71.5 to 72.8 on 22 pF and 66.6 to 75.4 on the bare pad with ``wafer`` set, at tt, slow and fast (stability bench on a copy with XMsrst's gate on ``rst``). With XMsrst alone the loop is that of reset_pm_deg, since the two switches are equal.
+
+Rest filter capacitance
+-----------------------
+Each channel's filter capacitor was traded against its area and ENC (noise bench at tt and fast, the filter's devices in the group ``rest``).
+
+.. list-table::
+   :header-rows: 1
+
    * - XCfl
      - Area
      - Filter share at tt
@@ -416,28 +448,6 @@ The output stack aims for 20 mV over vdss in the worst of 30 samples at tt, slow
    :header-rows: 1
 
    * - Attempt
-     - Idle device
-     - Idle current into ``in``
-     - XMcb, no mismatch
-     - XMcb, worst of 30 samples
-   * - 1
-     - gate and well at vdd
-     - 1.51 nA
-     - -8.4 mV
-     - not run
-   * - 2
-     - gate at vdd, well on ``out``
-     - 0.50 nA
-     - +2.8 mV
-     - not run, the gain fell 1.3 %
-   * - 3
-     - gate at vdd, well on vbncas (kept)
-     - 0.51 nA
-     - +2.5 mV
-     - -3.8 mV, 5 samples under vdss
-
-What is left into ``in`` is gate tunnelling through the drain overlap, set by the idle gate's 1 V over ``in``. A gate on vbtail, about 0.9 V at fast, would about halve it and leave XMcb about 5 mV more by the offset that copy 0 carries, but it sits only 0.04 V over the top of the output's range at slow and loads vbtail at every rate change, so it was not taken. A higher rest level at fast, which the flat rest level of the rest generator gives, restores the margin, and the row stands in ``signoff/pending`` until then.
-
      - Output stack at slow
      - Output stack at fast
      - Cost
