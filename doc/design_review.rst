@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan, the first transistor landing, the revised plan, the signed-off channel and the plan's steps beyond the specification were each reviewed against the specification. The signed-off channel was also run as a user would run it, and its checks were run against planted slips. Every finding below is stated as a failing case (the condition, the figure and the limit), with its severity, its fix or the reason for none, and the test or run that covers it. No limit was eased. Where the covering row or part is not built yet, it stands in ``signoff/pending``. Findings that the next work package covers (the programmable feedback current, overload recovery, the rest filter in each channel and the bias sized for four channels) say so.
+The plan, the first transistor landing, the revised plan, the signed-off channel and the plan's steps beyond the specification were each reviewed against the specification. The signed-off channel was also run as a user would run it, and its checks were run against planted slips. Every finding below is stated as a failing case (the condition, the figure and the limit), with its severity, its fix or the reason for none, and the test or run that covers it. No limit was eased. Where the covering row or part is not built yet, it stands in ``signoff/pending``. Findings that the drawn amplifier and bias or the four-channel tile cover say so.
 
 Review of the plan
 ------------------
@@ -236,22 +236,93 @@ Review of the plan beyond the specification
      - At ss, 1.08 V, -20 C, eight times the replica current raises the follower's Vsg by about 75 mV on a replica sink already 71 mV short of vdss, so the current settles near 3.5 nA, 15 % of its setting, with a decay near 50 us.
      - serious
      - the feedback current set by copies of the feedback device, each with its own follower and replica sink at the density of rate 0, and rows on the current ratio and a decay floor rather than an absolute rate
-     - the next work package (programmable feedback current), its rows at rate 3
+     - rate3_feedback_ratio (8.0 times at tt, slow and fast) and the other rate-3 rows, among them rate3_decay_us
    * - Q3
      - At 85 C four reference inputs of about 0.5 nA on one 2.5 nA rest filter lift vrest 18 mV above vraw rather than 5.6 mV, so the highest rest (0.342 V at ff, wcs, 1.08 V, 85 C) becomes about 0.355 V, outside the 0.25 to 0.35 V of startup_rest_v. A step on a shared vrest reaches each other channel's ``out`` multiplied by 1 + Cin/Cf = 2.84, so 0.2 mV gives 0.29 % against a crosstalk bound of 0.1 %.
      - serious
      - each channel filters a shared vraw itself
-     - the next work package (rest filter in each channel), the tile's start-up and crosstalk rows
+     - quad_rest_low_v and quad_rest_high_v (four channels on one bias, each with its own filter), and the tile's crosstalk row once the tile is built
    * - Q4
      - At tt with four channels and rst_n released 20 us after the supply, the shared vbtail carries about 340 pF pulled by 5 uA and settles near 58 us. vraw is near 0 V at the release, and every output reads about 0 V at 120 us.
      - serious
      - the vbtail diode branch scaled with the channel count (about 20 uA for four), and the datasheet states the release time
-     - the next work package (bias sized for four channels), start-up at slow with the tile's loads
+     - quad_rest_low_v and quad_rest_high_v at tt, slow and fast, with the release time stated in the datasheet; a second vbtail diode of 15 uA that rst_n switches off (X2)
    * - Q5
      - The programmable feedback current needs devices inside lonket_csa, and the per-channel filter and the bias sizing change lonket_bias. Made after the blocks are drawn, each change fails LVS and reopens the extracted rows.
      - serious
      - every port change (wafer, rate, the filter's move, the bias sizing) is made on schematics before lonket_csa and lonket_bias are drawn, so each block is drawn once
      - the order of the work
+
+Review of the robust amplifier
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Seven idle copies of the feedback device with their gates, sources and wells on ``out`` conduct when hot. At fast on 10 pF the decay falls to 30.8 us (limit 50 us) and enc_e rises to 1018 e (limit 1000 e).
+     - serious
+     - an idle copy's gate is held at vdd by a 10 um long pull-up, its sink is switched off and its well held on vbncas, and every copy, copy 0 included, sits behind the same switches
+     - every row of the specification at rate 0 with the idle copies in the netlist, at tt, slow and fast and at the ff, wcs, 1.08 V, 85 C crossing; the stability bench's idle_in_na
+   * - W2
+     - The rest level spreads 72 mV over the corners and crossings, from 0.2795 V at ss, bcs, -20 C, where the nano-ampere sinks are 18.4 mV under vdss, to 0.3517 V at ss, wcs, 85 C, over startup_rest_v's 0.35 V.
+     - serious
+     - ``vraw`` from a tap of 40 identical rppd units on vref (0.340 V) and the folding level from another tap of the same string, both flat over process, supply and temperature
+     - startup_rest_v at every corner and crossing, saturation_samples_mv at 5 mV, ``records/crossings.md``
+   * - W3
+     - A clean-clone ``.ci/run`` takes 27 min 10 s of its 30, with the injection capacitor fault on the sequence bench and the feedback slips on the pulse bench, before the amplifier is drawn.
+     - serious
+     - the injection capacitor fault aimed at a short injection bench (inject_step_mv), the pulse bench stepped at 5 ns, the loops swept at 25 points a decade, the model's rate-3 comparison on three codes, and both configurations signed off side by side
+     - the clean-clone CI time stated in the README
+   * - W4
+     - The comments of XMfbs, XMfbr and the follower contradict the simulator when hot and cold (XMfbs is 18.4 mV under vdss at ss, bcs, -20 C; XMfb carries 2.6 nA at fast, not about 1 nA).
+     - lesser
+     - each comment rewritten with the figure and the run that shows it
+     - the netlist's comments
+   * - W5
+     - The stability bench's full-scale point is a fixed 0.2 V above ``in``, while the full-scale step is 0.220 V at fast. In readout XCwaf's bottom plate floats on its switch's leakage and goes negative after an overload.
+     - lesser
+     - the full-scale point at the step that a 1.59 pC pulse gives in the same run, and the overload rows run with ``wafer`` clear from a leaked start
+     - the stability bench's full_step_mv, the overload bench
+
+Review of the revised plan beyond the specification
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With vref ramped 10 to 20 us after rst_n rises, ``vrest`` is 1.5 mV and ``out`` 0.051 V at 120 us (band 0.25 to 0.35 V), and the pseudo-resistor takes about 35 ms to charge 80 pF.
+     - serious
+     - a vref detector and a delay in lonket_bias hold ``startup`` high until vref is up, and ``startup`` closes each channel's filter switch and a second reset switch across Cf
+     - startup_late_rest_v (vref 100 us late) and startup_dip_rest_v (vref lost and restored) at tt, slow and fast; the datasheet's power-up order
+   * - X2
+     - Sizing the vbtail diode for four channels (about 20 uA) takes power_mw at tt from 0.4875 mW to about 0.5055 mW (limit 0.5 mW).
+     - serious
+     - the extra 15 uA flows only while rst_n is low
+     - power_mw on one channel with the four-channel bias
+   * - X3
+     - An idle copy with gate and well at vdd puts 0.214 nA into ``in`` at ff, 1.32 V, 85 C, seven of them three times the input's own leakage, and with copy 0 unswitched the rate-3 ratio is 4.0 to 7.2 against 8.
+     - serious
+     - idle level chosen by the measured current into ``in`` (gate at vdd, well on vbncas, 73 pA a copy at fast), every copy behind the same switches, pull-ups 10 um long
+     - rate3_feedback_ratio at 7.5 or more, rate3_pull_up_leak_pct, rate3_rest_v, the stability bench's idle_in_na
+   * - X4
+     - The extracted amplifier and bias, a device a finger, would take the sequence bench to about 32 minutes at tt.
+     - serious
+     - an extraction with parallel fingers merged, for the package that draws the two blocks
+     - the drawn amplifier and bias (not built yet)
 
 The channel in use
 ------------------
@@ -269,12 +340,12 @@ The channel in use
      - At 5 times full scale (7.95 pC in 5 ns) at tt and slow, ``out`` sits at the supply for about 1 ms, ``gp`` collapses to 0 V and ``in`` falls to -0.13 V, and a normal event in that time is lost. The feedback device removes the charge at its large-signal current (2.2 to 3.0 nA), so nothing bounds the time.
      - serious
      - an overload comparator on ``out`` makes the sequencer close the reset switch for a few cycles in readout and set a flag, and the boost amplifiers' outputs are kept off their rails
-     - the next work package (overload recovery), a row on a normal event shortly after an overload and the logic bench's overload sequence
+     - overload_recovery_pct, overload_full_scale_fires and overload_margin_mv at tt, slow and fast, the logic bench's overload rules, and the fault overload_threshold_low
    * - U2
      - Full-scale events of 1.59 pC at 2 kHz at tt lift the baseline by about 60 mV an event to +550 mV, and the amplitude falls. At 5 kHz ``out`` reaches the supply from the 8th event. decay_us reads the small-signal decay (119 us at tt), while a full-scale step takes about 0.7 ms to return.
      - serious
      - the programmable feedback current with its average-current and rate rows, and a pile-up table in the datasheet for each setting
-     - the next work package (programmable feedback current), its rows at rate 3
+     - the rate-3 rows, and the datasheet's table of the largest average current and the full-scale rate of each setting (rate bench)
 
 The checks under mutation
 -------------------------
@@ -292,7 +363,7 @@ The checks under mutation
      - An injection capacitor 5 % small (1.90 pF, drawn and netlisted alike, so LVS matches) passes every row. sequence_slope_mv was 0.541 to 0.597 mV a code, 5 % wide and centred 0.9 % below the measured 0.574 mV, while the corners move the slope by 0.1 %. The residual stays at 0.04 %.
      - serious
      - sequence_slope_mv and wafer_slope_mv hold 0.5712 to 0.5770 mV a code, 0.5 % either side of (Cinj/Cf)(vref/128)/e from the cmim model's area and edge terms, with each correction stated beside the rows. The slip gives 0.5454 to 0.5458 mV a code at tt, slow and fast, 4.5 % under the band.
-     - sequence_slope_mv and its fault inject_cap_small
+     - sequence_slope_mv, and inject_step_mv on the short injection bench (1.5622 to 1.5629 mV a code against 1.5545 to 1.5665, 1.4855 mV with the slip at tt), at which the fault inject_cap_small is aimed
    * - K2
      - A reset switch ten times weaker (XMrst 3 um wide rather than 30 um, about 670 Ohm) gives reset_pm_deg 62.0 degrees at tt and 59.3 degrees at fast, and the pulse and start-up benches do not change.
      - serious
