@@ -23,7 +23,16 @@ CHANNEL_PATH = "xchan.xcsa"
 POINTS_PER_DECADE = 25
 FIRST_HZ = 10e-3
 LAST_HZ = 10e9
-SWEEP = f"dec {POINTS_PER_DECADE} {FIRST_HZ:g} {LAST_HZ:g}"
+
+# A mismatch sample checks what mismatch moves at DC: every saturation margin
+# and each loop's gain at 10 mHz against its floor. Its sweeps take 2 points a
+# decade, which still find each loop's unity crossing, and it prints no margin
+# or crossover, which the nominal runs give at 25 points a decade.
+SAMPLE_POINTS_PER_DECADE = 2
+
+
+def sweep(points_per_decade=POINTS_PER_DECADE):
+    return f"dec {points_per_decade} {FIRST_HZ:g} {LAST_HZ:g}"
 
 # Each break lists (instance, terminal index, node the terminal leaves, node it
 # moves to). The probe's plus side is the node on the driving side. Both mirror
@@ -211,16 +220,27 @@ MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 # fast), and the same sources read each copy's current into in.
 FULL_SCALE_CHARGE = 1.59e-12
 PULSE_WIDTH = 5e-9
-PULSE_TIME = 1e-6
+PULSE_TIME = 0.2e-6
 STEP_READ = 0.3e-6
+#
+# Each copy's source is a 0 V meter. The active copies' meters meet on
+# in_step, one source Vstep above in, which a DC sweep takes from the rest
+# point to the step in STEP_SWEEP increments, each solved from the last. An
+# op at the full-scale point alone left out at in (0.341 V against 0.522 V)
+# at slow through ngspice's transient fallback once every gmin and source
+# stepping had failed, and the sweep reaches the same point as an op that
+# converges (out within 0.1 uV, every device's Vds within 0.1 uV, at slow).
 FULL_SCALE_HOLD = {
     "terminals": [(f"XMfb{copy}", 1, "in", f"in_held{copy}") for copy in range(COPIES)],
-    "sources": [(f"Vfull{copy}", f"in_held{copy}", "in") for copy in range(COPIES)],
+    "sources": [(f"Vfull{copy}", f"in_held{copy}") for copy in range(COPIES)],
+    "step": ("Vstep", "in_step", "in"),
 }
+STEP_SWEEP = 8
 POINTS = ("rest", "full")
 STEP_FILE = "full_step.txt"
 HOLD_FILE = "hold_{point}.txt"
 STEP_RANGE = (0.1, 0.4)
+HELD_TOLERANCE = 10e-6
 
 
 # The first Newton step of an operating point can meet a singular matrix
@@ -303,8 +323,12 @@ def loop_figures(freq, gain):
     return 10.0 ** log_freq, 180.0 + crossing_phase, float(decibel[0])
 
 
-def break_loops(netlist):
-    """Return the cell netlist with every break point moved onto its probe."""
+def break_loops(netlist, rate=0):
+    """Return the cell netlist with every break point moved onto its probe.
+
+    The active copies at rate hang from in_step, the idle ones from in.
+    """
+    active = active_copies(rate)
     lines = netlist.splitlines()
     start = end = None
     for number, line in enumerate(lines):
@@ -337,8 +361,10 @@ def break_loops(netlist):
     for name, spec in BREAKS.items():
         probes.append(f"Vprobe_{name} {spec['amplifier']} {spec['rest']} dc 0 ac 0")
         probes.append(f"Iprobe_{name} 0 {spec['amplifier']} dc 0 ac 0")
-    for name, plus, minus in FULL_SCALE_HOLD["sources"]:
-        probes.append(f"{name} {plus} {minus} dc 0")
+    step, step_plus, step_minus = FULL_SCALE_HOLD["step"]
+    for copy, (name, plus) in enumerate(FULL_SCALE_HOLD["sources"]):
+        probes.append(f"{name} {plus} {step_plus if copy < active else step_minus} dc 0")
+    probes.append(f"{step} {step_plus} {step_minus} dc 0")
     return "\n".join(lines[:start + 1] + body + probes + lines[end:]) + "\n"
 
 
@@ -391,7 +417,12 @@ def point_file(point):
 
 
 def hold_vectors():
-    return [f"i(v.{CHANNEL_PATH}.{name.lower()})" for name, _, _ in FULL_SCALE_HOLD["sources"]]
+    """Return each copy's meter current, which reads the last point of a sweep as of an op."""
+    return [f"@v.{CHANNEL_PATH}.{name.lower()}[i]" for name, _ in FULL_SCALE_HOLD["sources"]]
+
+
+def step_source():
+    return f"v.{CHANNEL_PATH}.{FULL_SCALE_HOLD['step'][0].lower()}"
 
 
 def step_lines():
@@ -405,21 +436,40 @@ def step_lines():
         f"meas tran step_settled find v(out) at={after:g}",
         "let full_step = step_settled - step_base",
         'set full_step = "$&full_step"',
+        f"let step_increment = full_step / {STEP_SWEEP}",
+        'set step_increment = "$&step_increment"',
     ]
 
 
-def point_lines(devices, rate=0):
+def point_lines(devices):
     """Return control lines that write every device's quantities at each operating point.
 
-    Only the active copies' drains move to the full-scale point. An idle
-    copy's drain stays on in, where its leakage goes.
+    The rest point is an op, which also gives the rest level with rst low.
+    The full-scale point is the last of a sweep of Vstep from the rest point,
+    which moves only the active copies' drains; an idle copy's drain stays on
+    in, where its leakage goes. The step that the sweep reached is written
+    beside the step that the pulse measured.
     """
-    holds = [f"@v.{CHANNEL_PATH}.{name.lower()}[dc]" for name, _, _ in FULL_SCALE_HOLD["sources"]]
-    active = holds[:active_copies(rate)]
+    step_node = FULL_SCALE_HOLD["step"][1]
     lines = []
     for point in POINTS:
-        offset = "0" if point == "rest" else "$full_step"
-        lines += [f"* {point} point"] + [f"alter {hold} = {offset}" for hold in active] + ["op"]
+        if point == "rest":
+            lines += ["* rest point", "op", "wrdata rest_low.txt v(out) v(in)"]
+        else:
+            # The stop lies half an increment past the step, so that rounding
+            # never drops the last point. The quantities go into a new plot,
+            # whose scalars each file writes as one row.
+            lines += ["* full-scale point, swept from the rest point",
+                      "let step_stop = $full_step + $step_increment / 2",
+                      'set step_stop = "$&step_stop"',
+                      f"dc {step_source()} 0 $step_stop $step_increment",
+                      "let last = length(v(out)) - 1",
+                      f"let held_step = v({CHANNEL_PATH}.{step_node})[last] - v(in)[last]",
+                      'set held_step = "$&held_step"',
+                      "setplot new",
+                      "let full_step = $full_step",
+                      "let held_step = $held_step",
+                      f"wrdata {STEP_FILE} full_step held_step"]
         names = []
         for label, model in devices.items():
             for quantity in QUANTITIES:
@@ -428,9 +478,7 @@ def point_lines(devices, rate=0):
                 names.append(name)
         lines.append(f"wrdata {point_file(point)} " + " ".join(names))
         lines.append(f"wrdata {HOLD_FILE.format(point=point)} " + " ".join(hold_vectors()))
-        if point == "rest":
-            lines += ["let full_step = $full_step", f"wrdata {STEP_FILE} full_step"]
-    lines += [f"alter {hold} = 0" for hold in active]
+    lines.append(f"alter @{step_source()}[dc] = 0")
     return lines
 
 
@@ -443,15 +491,15 @@ def switch_lines(model):
     return lines + [f"wrdata {SWITCH_FILE} {names}"]
 
 
-def control_block(devices, switch_model, rate=0):
+def control_block(devices, switch_model, points_per_decade=POINTS_PER_DECADE):
     lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     saved = sorted({vector for name in BREAKS for vector in probe_vectors(name)})
-    lines.append("save " + " ".join(saved) + " " + " ".join(hold_vectors()) + " v(out) v(in)")
+    step_node = f"v({CHANNEL_PATH}.{FULL_SCALE_HOLD['step'][1]})"
+    lines.append("save " + " ".join(saved) + f" {step_node} v(out) v(in)")
     lines += step_lines()
-    lines += point_lines(devices, rate)
+    lines += point_lines(devices)
 
-    # rest levels, read back as a check of the operating point
-    lines += ["op", "wrdata rest_low.txt v(out) v(in)"]
+    # the loops at rest, with rst low and then high
     level = "low"
     for loop, name, rst in LOOPS:
         if rst != level:
@@ -464,11 +512,11 @@ def control_block(devices, switch_model, rate=0):
         lines += [
             f"* {loop} loop",
             f"alter {vsource} = 1",
-            f"ac {SWEEP}",
+            f"ac {sweep(points_per_decade)}",
             f"wrdata {result_file(loop, 'voltage')} {voltage} {current}",
             f"alter {vsource} = 0",
             f"alter {isource} = 1",
-            f"ac {SWEEP}",
+            f"ac {sweep(points_per_decade)}",
             f"wrdata {result_file(loop, 'current')} {voltage} {current}",
             f"alter {isource} = 0",
         ]
@@ -476,11 +524,26 @@ def control_block(devices, switch_model, rate=0):
     return "\n".join(lines)
 
 
-def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0, rate=0):
+def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0, rate=0,
+               points_per_decade=POINTS_PER_DECADE, nodeset=None):
+    """Return the bench's deck, which starts every operating point from nodeset when one is given."""
+    start = f".include {nodeset}\n" if nodeset else ""
+    return circuit(header, cells, detector, wafer, rate, start) + \
+        control_block(devices, switch_model, points_per_decade) + "\n.end\n"
+
+
+def rest_point_deck(header, cells, detector="10p", wafer=0.0, rate=0):
+    """Return a deck that solves the rest point from scratch and writes its node voltages."""
+    control = "\n".join([".control", "set num_threads=1", "op", f"wrnodev {REST_NODES_FILE}",
+                          f"echo {REST_POINT_DONE}", ".endc"])
+    return circuit(header, cells, detector, wafer, rate, "") + control + "\n.end\n"
+
+
+def circuit(header, cells, detector, wafer, rate, start):
     return f"""Lonket loop gains by Tian's method
 .include {header}
 .include {cells}
-.param cdet={detector} wafer={wafer:g} rate={rate}
+{start}.param cdet={detector} wafer={wafer:g} rate={rate}
 .csparam rst_high={{vdd}}
 
 * A 100 GOhm shunt on every node, 10 pA at 1 V or 1 % of the nano-ampere sinks,
@@ -542,9 +605,50 @@ Rwafer wafer_source wafer 1k
 Covl ovl 0 5f
 Xchan vdd 0 iref vref rst_n in out rst wafer rate0 rate1 ovl inj b0 b1 b2 b3 b4 b5 b6 lonket_channel
 
-{control_block(devices, switch_model, rate)}
-.end
 """
+
+
+# Every op and every ac run solves its operating point from a zero guess,
+# where the test-charge generator's ladder leaves the matrix singular, and
+# dynamic gmin stepping then took about 1.6 s of each point's 2 s at tt, 22 of
+# a sample's 32 s. So a first run solves the rest point once and writes its
+# node voltages, and the bench's run starts every point from them as
+# nodesets, which Newton then releases. A sample at tt took 2.9 s in place of
+# 31 s, with every device's Vds within 2 uV and each loop's gain within
+# 0.004 % of the run without nodesets.
+REST_NODES_FILE = "rest_nodes.ic"
+NODESET_FILE = "rest_nodeset.spice"
+REST_POINT_DONE = "stability rest point done"
+REST_POINT_LOGS = ("rest_point.log", "rest_point.err")
+NODE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def nodesets(path):
+    """Return .nodeset lines from the node voltages that wrnodev wrote, failing on a garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"{path}: unread line {line.strip()!r}")
+        node, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{path}: node {node} is {text!r}, not a number") from None
+        if not math.isfinite(value) or abs(value) > NODE_LIMIT_V:
+            raise BenchError(f"{path}: node {node} at {value!r} V")
+        lines.append(f".nodeset v({node})={value:.9g}")
+    if not lines:
+        raise BenchError(f"{path}: no node voltages")
+    return lines
+
+
+NODE_LIMIT_V = 2.0
 
 
 REST_LOW = 0.2
@@ -553,10 +657,20 @@ LOG_FILES = ("stability.log", "stability.err")
 SINGULAR = re.compile(r"singular matrix:\s*check nodes?\s+(\S+)(?:\s+and\s+(\S+))?", re.IGNORECASE)
 
 
-def log_text(folder):
-    """Return ngspice's output and error streams of the bench, joined."""
+def simulate(folder, deck, logs):
+    """Run ngspice on deck in folder, its streams into the two log files."""
+    print(f"stability: running ngspice on {deck}", file=sys.stderr)
+    with open(folder / logs[0], "w") as output, open(folder / logs[1], "w") as errors:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=errors).returncode
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status}; see {folder / logs[0]}")
+
+
+def log_text(folder, logs=LOG_FILES):
+    """Return ngspice's output and error streams of a run, joined."""
     parts = []
-    for name in LOG_FILES:
+    for name in logs:
         path = Path(folder) / name
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
@@ -605,9 +719,9 @@ def homotopy_chains(text):
     return [(tuple(chain["methods"]), chain["state"] == "solved") for chain in chains]
 
 
-def check_log(text, accepted=ACCEPTED_SINGULAR_PREFIX):
+def check_log(text, accepted=ACCEPTED_SINGULAR_PREFIX, done="stability deck done"):
     """Fail on an unfinished run, an error, or a singular matrix outside the accepted nodes."""
-    if "stability deck done" not in text:
+    if done not in text:
         raise BenchError("ngspice did not finish the deck")
 
     # singular matrices, by node
@@ -744,6 +858,12 @@ def read_step(path):
     low, high = STEP_RANGE
     if not low <= step <= high:
         raise BenchError(f"{path}: a full-scale step of {step:.4g} V is outside {low:g} to {high:g} V")
+    if "held_step" not in vectors:
+        raise BenchError(f"{path}: no held_step column")
+    held = float(np.real(vectors["held_step"][0]))
+    if not abs(held - step) <= HELD_TOLERANCE:
+        raise BenchError(f"{path}: the sweep held out {held * 1e3:.4f} mV above in, "
+                         f"not the full-scale step of {step * 1e3:.4f} mV")
     return step
 
 
@@ -814,7 +934,7 @@ def read_rest(path):
     return float(np.real(vectors["v(out)"][0])), float(np.real(vectors["v(in)"][0]))
 
 
-def read_run(folder, loop, injection, name):
+def read_run(folder, loop, injection, name, points_per_decade=POINTS_PER_DECADE):
     path = Path(folder) / result_file(loop, injection)
     vectors = measure.read_wrdata(path)
     voltage, current = probe_vectors(name)
@@ -822,16 +942,16 @@ def read_run(folder, loop, injection, name):
         if vector not in vectors:
             raise BenchError(f"{path}: no {vector} column")
     freq = np.real(next(iter(vectors.values())))
-    expected = POINTS_PER_DECADE * round(math.log10(LAST_HZ / FIRST_HZ)) + 1
+    expected = points_per_decade * round(math.log10(LAST_HZ / FIRST_HZ)) + 1
     if freq.size != expected or not math.isclose(freq[0], FIRST_HZ, rel_tol=1e-6) \
             or not math.isclose(freq[-1], LAST_HZ, rel_tol=1e-6):
         raise BenchError(f"{path}: sweep has {freq.size} points from {freq[0]:.4g} to {freq[-1]:.4g} Hz")
     return freq, vectors[voltage], vectors[current]
 
 
-def loop_gain(folder, loop, name):
-    freq, voltage_v, voltage_i = read_run(folder, loop, "voltage", name)
-    check, current_v, current_i = read_run(folder, loop, "current", name)
+def loop_gain(folder, loop, name, points_per_decade=POINTS_PER_DECADE):
+    freq, voltage_v, voltage_i = read_run(folder, loop, "voltage", name, points_per_decade)
+    check, current_v, current_i = read_run(folder, loop, "current", name, points_per_decade)
     if not np.allclose(freq, check, rtol=1e-9):
         raise BenchError(f"{loop}: the two injections have different sweeps")
     return freq, tian_loop_gain(voltage_v, voltage_i, current_v, current_i)
@@ -861,24 +981,34 @@ def run(folder):
     devices.update(saturated_devices(text, pull_ups(rate)))
     switch_model = saturated_devices(text, [RESET_SWITCH])[RESET_SWITCH]
     cells = folder / "loops.spice"
-    cells.write_text(break_loops(text) + upper_cells())
-    deck = folder / "stability.sp"
+    cells.write_text(break_loops(text, rate) + upper_cells())
     detector = os.environ.get("SIGNOFF_CDET", "10p")
     wafer = float(os.environ.get("SIGNOFF_WAFER", "0"))
-    deck.write_text(bench_deck(header, cells, devices, switch_model, detector, wafer, rate))
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    points_per_decade = SAMPLE_POINTS_PER_DECADE if sampled else POINTS_PER_DECADE
     stale = [result_file(loop, injection) for loop, _, _ in LOOPS for injection in ("voltage", "current")]
-    stale += [HOLD_FILE.format(point=point) for point in POINTS] + [STEP_FILE]
+    stale += [HOLD_FILE.format(point=point) for point in POINTS] + [STEP_FILE, REST_NODES_FILE, NODESET_FILE]
     for name in stale + [point_file(point) for point in POINTS] + [SWITCH_FILE]:
         (folder / name).unlink(missing_ok=True)
-
-    # simulate every injection in one ngspice run
-    print(f"stability: running ngspice on {deck}, detector {detector}, wafer {wafer:g}, rate {rate}, "
+    print(f"stability: detector {detector}, wafer {wafer:g}, rate {rate}, "
           f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}", file=sys.stderr)
-    with open(folder / LOG_FILES[0], "w") as output, open(folder / LOG_FILES[1], "w") as errors:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                stderr=errors).returncode
-    if status != 0:
-        raise BenchError(f"ngspice exited with {status}; see {folder / LOG_FILES[0]}")
+
+    # the rest point from scratch, whose node voltages start the bench's points
+    first = folder / "rest_point.sp"
+    first.write_text(rest_point_deck(header, cells, detector, wafer, rate))
+    simulate(folder, first, REST_POINT_LOGS)
+    for node in sorted(set(check_log(log_text(folder, REST_POINT_LOGS), done=REST_POINT_DONE))):
+        print(f"stability: accepted a singular matrix at {node} in the rest point, solved by gmin stepping",
+              file=sys.stderr)
+    starts = nodesets(folder / REST_NODES_FILE)
+    (folder / NODESET_FILE).write_text("\n".join(starts) + "\n")
+    print(f"stability: {len(starts)} nodes of the rest point start every operating point", file=sys.stderr)
+
+    # every injection in one ngspice run
+    deck = folder / "stability.sp"
+    deck.write_text(bench_deck(header, cells, devices, switch_model, detector, wafer, rate, points_per_decade,
+                               folder / NODESET_FILE))
+    simulate(folder, deck, LOG_FILES)
     for node in sorted(set(check_log(log_text(folder)))):
         print(f"stability: accepted a singular matrix at {node}, solved by gmin stepping", file=sys.stderr)
     for level in ("low", "high"):
@@ -930,23 +1060,32 @@ def run(folder):
     # combine the injections
     figures = {}
     for loop, name, _ in LOOPS:
-        freq, gain = loop_gain(folder, loop, name)
+        freq, gain = loop_gain(folder, loop, name, points_per_decade)
         try:
             ugf, margin, low_db = loop_figures(freq, gain)
         except ValueError as error:
             raise BenchError(f"{loop} loop: {error}") from None
         figures[loop] = (margin, ugf, low_db)
-        print(f"stability: {loop} loop crosses at {ugf / 1e6:.2f} MHz, margin {margin:.1f} deg, "
-              f"DC gain {low_db:.1f} dB (floor {DC_GAIN_FLOORS_DB[loop]:g} dB)", file=sys.stderr)
+        if sampled:
+            print(f"stability: {loop} loop crosses unity, DC gain {low_db:.1f} dB "
+                  f"(floor {DC_GAIN_FLOORS_DB[loop]:g} dB)", file=sys.stderr)
+        else:
+            print(f"stability: {loop} loop crosses at {ugf / 1e6:.2f} MHz, margin {margin:.1f} deg, "
+                  f"DC gain {low_db:.1f} dB (floor {DC_GAIN_FLOORS_DB[loop]:g} dB)", file=sys.stderr)
     failures += gain_failures(figures)
     boost_over_main, worst_pm = loop_summary(figures)
+    if sampled:
+        print(f"stability: a mismatch sample, swept at {points_per_decade} points a decade; "
+              f"its margins and crossovers are not printed", file=sys.stderr)
 
     # figures in print order
     results = []
     for loop, (margin, ugf, low_db) in figures.items():
-        results += [(f"{loop}_pm_deg", margin, ".2f"), (f"{loop}_ugf_mhz", ugf / 1e6, ".3f"),
-                    (f"{loop}_dc_db", low_db, ".2f")]
-    results += [("boost_over_main", boost_over_main, ".3f"), ("worst_pm_deg", worst_pm, ".2f")]
+        if not sampled:
+            results += [(f"{loop}_pm_deg", margin, ".2f"), (f"{loop}_ugf_mhz", ugf / 1e6, ".3f")]
+        results.append((f"{loop}_dc_db", low_db, ".2f"))
+    if not sampled:
+        results += [("boost_over_main", boost_over_main, ".3f"), ("worst_pm_deg", worst_pm, ".2f")]
     for group, values in margins.items():
         results.append((f"{group}_margin_mv", min(values) * 1e3, ".1f"))
         if group != "saturation":

@@ -190,17 +190,19 @@ def test_mirror_and_input_boost_breaks():
     assert "Vprobe_boost_pa gpa gpa_gate dc 0 ac 0" in lines
     assert "Iprobe_boost_pa 0 gpa dc 0 ac 0" in lines
 
-    # the full-scale hold sits in series with each feedback copy's drain
+    # a meter sits in series with each feedback copy's drain; at rate 0 only
+    # copy 0 hangs from the swept step source, the idle copies from in
     for copy in range(8):
         assert f"XMfb{copy} in_held{copy} gfb{copy} out wfb{copy} sg13_lv_pmos w=24u l=4u" in lines
-        assert f"Vfull{copy} in_held{copy} in dc 0" in lines
+        assert f"Vfull{copy} in_held{copy} {'in_step' if copy == 0 else 'in'} dc 0" in lines
+    assert "Vstep in_step in dc 0" in lines
 
 
 def test_every_probe_is_closed_at_dc():
     print("checking that every probe and the full-scale hold are 0 V or 0 A at DC")
     lines = [line.split() for line in stability.break_loops(CELL).splitlines()]
     sources = [tokens for tokens in lines if tokens and tokens[0][0] in "VI"]
-    assert len(sources) == 2 * len(stability.BREAKS) + stability.COPIES
+    assert len(sources) == 2 * len(stability.BREAKS) + stability.COPIES + 1
     for tokens in sources:
         assert tokens[3:5] == ["dc", "0"], " ".join(tokens)
 
@@ -453,18 +455,27 @@ def test_deck_holds_full_scale_and_reads_the_closed_switch():
     devices = stability.saturated_devices(cell_text(), stability.saturated_labels(0))
     lines = stability.control_block(devices, "sg13_lv_nmos").splitlines()
 
-    # the step is measured before the points, and the active copy is held at it
+    # the step is measured before the points, and the sweep of the step source
+    # runs from the rest point to half an increment past the step
     step = lines.index("let full_step = step_settled - step_base")
-    assert lines.index("tran 1n 1.4e-06 0 5n") < step < lines.index('set full_step = "$&full_step"')
-    assert lines.index("wrdata full_step.txt full_step") > lines.index("let full_step = $full_step")
-    holds = [number for number, line in enumerate(lines) if line.endswith("[dc] = $full_step")]
-    assert [lines[number].split()[1] for number in holds] == ["@v.xchan.xcsa.vfull0[dc]"]
-    assert step < holds[0] and lines[holds[-1] + 1] == "op"
-    assert lines.index("alter @v.xchan.xcsa.vfull0[dc] = 0", holds[-1]) < min(
+    assert lines.index("tran 1n 6e-07 0 5n") < step < lines.index('set full_step = "$&full_step"')
+    assert lines.index("let step_increment = full_step / 8") > step
+    rest = lines.index("* rest point")
+    assert lines[rest + 1:rest + 3] == ["op", "wrdata rest_low.txt v(out) v(in)"]
+    sweep = lines.index("dc v.xchan.xcsa.vstep 0 $step_stop $step_increment")
+    assert rest < lines.index("let step_stop = $full_step + $step_increment / 2") < sweep
+    assert lines.index("let held_step = v(xchan.xcsa.in_step)[last] - v(in)[last]") > sweep
+    new_plot = lines.index("setplot new")
+    assert sweep < new_plot < lines.index("wrdata full_step.txt full_step held_step")
+    assert new_plot < lines.index("wrdata devices_full.txt " + " ".join(
+        f"{stability.device_key(label)}_{quantity}" for label in devices for quantity in stability.QUANTITIES))
+    assert lines.index("alter @v.xchan.xcsa.vstep[dc] = 0") < min(
         number for number, line in enumerate(lines) if line.startswith("ac "))
+    assert not [line for line in lines if line.endswith("= $full_step") and line.startswith("alter")]
     assert "let xmfls_vds = @n.xchan.xcsa.xmfls.nsg13_lv_nmos[vds]" in lines
     assert "let xmfbs0_ids = @n.xchan.xcsa.xmfbs0.nsg13_lv_nmos[ids]" in lines
-    assert "wrdata hold_full.txt " + " ".join(f"i(v.xchan.xcsa.vfull{copy})" for copy in range(8)) in lines
+    assert "wrdata hold_full.txt " + " ".join(f"@v.xchan.xcsa.vfull{copy}[i]" for copy in range(8)) in lines
+    assert "v(xchan.xcsa.in_step)" in lines[[line.startswith("save ") for line in lines].index(True)].split()
 
     # the switch is read after rst goes high and before the reset loop's runs
     high = lines.index("alter @vrst[dc] = $&rst_high")
@@ -847,7 +858,7 @@ def test_idle_current_known_answer(rate, idle):
 def test_garbled_hold_file_fails(tmp_path):
     print("checking hold files with a missing copy, a missing file and a value that is not finite")
     path = tmp_path / "hold_rest.txt"
-    names = [f"i(v.xchan.xcsa.vfull{copy})" for copy in range(8)]
+    names = [f"@v.xchan.xcsa.vfull{copy}[i]" for copy in range(8)]
     path.write_text("v.xchan.xcsa.vprobe_main#branch " + " ".join(names[:7]) + "\n" + " ".join(["1e-12"] * 8) + "\n")
     with pytest.raises(stability.BenchError, match="vfull7"):
         stability.read_holds(path)
@@ -861,9 +872,29 @@ def test_garbled_hold_file_fails(tmp_path):
 def test_step_outside_its_range_fails(tmp_path, value):
     print(f"checking a full-scale step of {value} V")
     path = tmp_path / "full_step.txt"
-    path.write_text(f"v.xchan.xcsa.vprobe_main#branch full_step\n0 {value}\n")
+    path.write_text(f"full_step held_step\n{value} {value}\n")
     with pytest.raises((stability.BenchError, ValueError)):
         stability.read_step(path)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("full_step held_step\n0.2 0.1776\n", "held out"),
+    ("full_step held_step\n0.2 0.20002\n", "held out"),
+    ("full_step\n0.2\n", "held_step"),
+])
+def test_sweep_short_of_the_step_fails(tmp_path, text, match):
+    print(f"checking a step file {text!r}, where the sweep did not reach the step")
+    path = tmp_path / "full_step.txt"
+    path.write_text(text)
+    with pytest.raises(stability.BenchError, match=match):
+        stability.read_step(path)
+
+
+def test_sweep_at_the_step_passes(tmp_path):
+    print("checking a step file whose sweep ends at the step")
+    path = tmp_path / "full_step.txt"
+    path.write_text("full_step held_step\n0.2 0.2000004\n")
+    assert stability.read_step(path) == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("first, second", [(7e-12, 2e-12), (2e-12, 7e-12)])
@@ -898,7 +929,82 @@ def test_kept_pull_up_leakage_is_small():
 @pytest.mark.parametrize("rate", [0, 1, 2, 3])
 def test_only_active_copies_move_to_full_scale(rate):
     print(f"checking the held copies at rate {rate}")
-    devices = stability.saturated_devices(cell_text(), stability.saturated_labels(rate))
-    lines = stability.control_block(devices, "sg13_lv_nmos", rate).splitlines()
-    held = [line.split()[1] for line in lines if line.endswith("[dc] = $full_step")]
-    assert held == [f"@v.xchan.xcsa.vfull{copy}[dc]" for copy in range(2 ** rate)]
+    lines = [line.split() for line in stability.break_loops(CELL, rate).splitlines()]
+    held = [tokens[0] for tokens in lines if tokens and tokens[0].startswith("Vfull") and tokens[2] == "in_step"]
+    idle = [tokens[0] for tokens in lines if tokens and tokens[0].startswith("Vfull") and tokens[2] == "in"]
+    assert held == [f"Vfull{copy}" for copy in range(2 ** rate)]
+    assert idle == [f"Vfull{copy}" for copy in range(2 ** rate, 8)]
+
+
+def test_sample_sweep_keeps_the_dc_gain_and_finds_the_crossing():
+    print("checking the two-pole loop swept at a mismatch sample's 2 points a decade")
+    freq = sweep(stability.FIRST_HZ, stability.LAST_HZ, stability.SAMPLE_POINTS_PER_DECADE)
+    assert freq.size == 25
+    ugf, margin, low_db = stability.loop_figures(freq, expected_loop_gain(freq))
+    exact = 20.0 * math.log10(DC_GAIN * LOAD_RESISTANCE / (OUTPUT_RESISTANCE + LOAD_RESISTANCE))
+    assert low_db == pytest.approx(exact, abs=1e-6)
+    assert ugf > 0.0 and 0.0 < margin < 180.0
+
+
+@pytest.mark.parametrize("points_per_decade, written, passes", [
+    (2, 2, True), (25, 25, True), (25, 2, False), (2, 25, False)])
+def test_sweep_length_follows_the_run(tmp_path, points_per_decade, written, passes):
+    print(f"checking a sweep of {written} points a decade read as {points_per_decade}")
+    freq = sweep(stability.FIRST_HZ, stability.LAST_HZ, written)
+    voltage, current = stability.probe_vectors("main")
+    rows = "".join(f"{f:.10e} 0.0 1.0 0.0 1.0 0.0\n" for f in freq)
+    (tmp_path / "main_voltage.txt").write_text(
+        f"frequency frequency {voltage} {voltage} {current} {current}\n" + rows)
+    if passes:
+        read, _, _ = stability.read_run(tmp_path, "main", "voltage", "main", points_per_decade)
+        assert read.size == freq.size
+    else:
+        with pytest.raises(stability.BenchError, match="sweep has"):
+            stability.read_run(tmp_path, "main", "voltage", "main", points_per_decade)
+
+
+NODES = """* Intermediate Transient Solution
+* Circuit: lonket loop gains by tian's method
+* Recorded at simulation time: 0
+.ic v(vdd_source) = 1.2
+.ic v(xchan.xcsa.fold_a) = 0.1853900
+.ic v(in) = -2.5e-05
+"""
+
+
+def test_rest_nodes_become_nodesets(tmp_path):
+    print("checking the rest point's node voltages turned into nodesets")
+    path = tmp_path / "rest_nodes.ic"
+    path.write_text(NODES)
+    assert stability.nodesets(path) == [
+        ".nodeset v(vdd_source)=1.2", ".nodeset v(xchan.xcsa.fold_a)=0.18539", ".nodeset v(in)=-2.5e-05"]
+
+
+@pytest.mark.parametrize("change", ["none", "empty", "garbled", "nan", "rail"])
+def test_garbled_rest_nodes_fail(tmp_path, change):
+    print(f"checking a rest-point file that is {change}")
+    path = tmp_path / "rest_nodes.ic"
+    text = {"none": None, "empty": "* Intermediate Transient Solution\n",
+            "garbled": NODES + ".ic v(out) 0.3\n", "nan": NODES + ".ic v(out) = nan\n",
+            "rail": NODES + ".ic v(out) = 12\n"}[change]
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(stability.BenchError):
+        stability.nodesets(path)
+
+
+def test_bench_starts_from_the_rest_nodes():
+    print("checking that the bench's deck includes the nodesets and the first deck writes them")
+    devices = stability.saturated_devices(cell_text(), stability.saturated_labels(0))
+    deck = stability.bench_deck("h.spice", "c.spice", devices, "sg13_lv_nmos", nodeset="/run/rest_nodeset.spice")
+    lines = deck.splitlines()
+    assert lines.index(".include /run/rest_nodeset.spice") < lines.index(".control")
+    assert ".include /run/rest_nodeset.spice" not in stability.bench_deck("h.spice", "c.spice", devices,
+                                                                          "sg13_lv_nmos").splitlines()
+    first = stability.rest_point_deck("h.spice", "c.spice").splitlines()
+    control = first[first.index(".control"):]
+    assert control == [".control", "set num_threads=1", "op", "wrnodev rest_nodes.ic",
+                       "echo stability rest point done", ".endc", ".end"]
+    # both decks hold the same circuit
+    assert [line for line in lines[:lines.index(".control")] if line != ".include /run/rest_nodeset.spice"] == \
+        first[:first.index(".control")]
