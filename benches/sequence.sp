@@ -20,10 +20,12 @@ Iref vdd iref PWL(0 0 2u 5u)
 Riref vdd iref 20Meg
 Ciref iref 0 1p
 
-* tester clock, 2 MHz
-Vclk clk_source 0 PULSE(0 {vdd} 250n 3n 3n 247n 500n)
-Rclk clk_source clk 50
-Cclk clk 0 0.5p
+* Tester clock, 2 MHz, through half supply at 250 ns and every 500 ns after,
+* straight into the bridge, which alone reads it. Behind 50 Ohm and 0.5 pF,
+* whose 25 ps settled in 10 ps steps, the clock took 115 of the channel's 120
+* time steps a period. Its 20 ns ramps leave the step at most 2 ns where the
+* bridge reads the crossing, so the sequencer's edges keep their time.
+Vclk clk 0 PULSE(0 {vdd} 240n 20n 20n 230n 500n)
 
 * tester reset and test lines
 Vrst_n rst_n_source 0 PWL(0 0 20u 0 20.01u {vdd})

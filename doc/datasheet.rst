@@ -69,7 +69,7 @@ Reference current      5 uA                      5 uA, 20 MOhm and 2 pF source
 DAC reference          0.8 V                     0.8 V through 10 Ohm
 Detector               10 pF                     10 pF, 5 ns current pulse
 Output load            1 pF                      1 pF input of a 1 us CR-RC shaper
-Sequencer clock        2 MHz                     2 MHz, 3 ns edges
+Sequencer clock        2 MHz                     2 MHz, 20 ns ramps (3 ns edges in the logic bench)
 =====================  ========================  ==================================================
 
 Unless a figure names another, it is taken at the typical corner with these defaults. The corners are:

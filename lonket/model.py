@@ -271,10 +271,11 @@ def compare_deck(header, netlist, cells, parameters, rate=0):
 .include {cells}
 .include {STDCELLS}
 {supplies()}
-* tester clock, 2 MHz
-Vclk clk_source 0 PULSE(0 {{vdd}} 250n 3n 3n 247n 500n)
-Rclk clk_source clk 50
-Cclk clk 0 0.5p
+* Tester clock, 2 MHz, through half supply at 250 ns and every 500 ns after,
+* straight into the bridge, which alone reads it. Its 20 ns ramps leave the
+* time step at most 2 ns where the bridge reads the crossing, and let it grow
+* again within a few steps (the sequence bench's note on the clock).
+Vclk clk 0 PULSE(0 {{vdd}} 240n 20n 20n 230n 500n)
 
 * tester lines
 Vrst_n rst_n_source 0 PWL(0 0 2u 0 2.01u {{vdd}})
