@@ -471,3 +471,49 @@ Crossings of the flat rest
 ``python -m lonket.crossings --corner ss_bcs --corner ss_wcs --corner ss_hot --corner tt_hot --corner ff_hot --corner ff_wcs --bench stability --bench startup --workers 2`` (40 minutes) meets every row of both benches at the six crossings. The stability bench gives its figures at ss with bcs passives at -20 C, where the nano-ampere sinks keep 40.7 mV without mismatch. The rest level is 0.3403 to 0.3420 V in every start-up case. The worst of 30 samples is 9.2 mV at ss, 1.08 V, 85 C (XMsa), 10.0 mV at ss with bcs passives and 11.7 to 12.2 mV at the other hot crossings. The lowest margins of the loops are the reset and mirror loops at ss with bcs passives (57.2 degrees each).
 
 At tt, slow and fast the 30 samples keep 22.6, 9.8 and 10.5 mV, and the reset switch measures 80.6 Ohm at slow (65.2 Ohm before), because the switch's source now sits 34 mV higher (``signoff sim signoff/lonket.toml stability --corner tt,slow,fast``).
+
+Full-scale point left to a transient operating point at slow
+------------------------------------------------------------
+Once the feedback copies, the comparator and the second reset switch were in the amplifier, the stability bench's op at the full-scale point, solved from a zero guess, failed dynamic gmin, true gmin and source stepping at slow, and ngspice's transient fallback left ``out`` at ``in`` (0.341 V against 0.522 V), which the bench refused. A smaller shunt on every node (20 GOhm) moved the failure to other runs: at slow without wafer, at slow with wafer set on 10 pF and in 19 of 30 samples at slow. The full-scale point is now the last point of a DC sweep of one source under the active copies' drains, from the rest point to the measured step in eight increments, each solved from the last; it reaches the same point as an op that converges (``out`` within 0.1 uV and every device's Vds within 0.1 uV at slow), and the bench checks that the sweep ended at the step. With it, every run of ``signoff sim signoff/lonket.toml stability --corner tt,slow,fast`` with its samples gives its figures at the 100 GOhm shunt.
+
+Stability bench time
+--------------------
+Every op and ac run of the stability bench solved its operating point from a zero guess, where the test-charge generator's ladder leaves the matrix singular, so dynamic gmin stepping took about 1.6 s of each point and 22 s of a sample's 32 s at tt. A first ngspice run now solves the rest point and writes its node voltages (``wrnodev``), and the bench's run starts every point from them as nodesets. A sample at tt took 2.9 s in place of 31 s, with every device's Vds within 2 uV and each loop's gain within 0.004 % of the run without nodesets. Mismatch samples sweep each loop at 2 points a decade, which keeps the DC gain at 10 mHz and finds each crossing, and print no margin. The pulse of the step measurement moved from 1 us to 0.2 us. The stability bench with its 90 samples at tt, slow and fast took 1 min 37 s on six cores, against 7 min 26 s on eight before.
+
+Sequence bench time steps
+-------------------------
+The sequence bench took about 400 s a run, 70,400 time points over 297 us. The tester clock drove the bridge through 50 Ohm and 0.5 pF with 3 ns edges, and after each of its four corners a period the step fell to about 10 ps while the 25 ps RC settled: 115 of the 120 steps of a clock period. A sine clock behind the same RC held the step near 10 ns; straight into the bridge it left the step at 50 ns, but the bridge then read the crossing up to one step late, and the two strobes of a code differed by up to 25 uV (3.7824 and 3.8069 mV at code 7). A clock made by the digital oscillator model stopped the run with a time reversal in the Icarus shim. The clock now drives the bridge straight with 20 ns ramps, which hold the step at 2 ns where the bridge reads the crossing: 31,600 points, about 230 s a run at tt, the two strobes of a code within 5 uV and the slope 0.5726 mV a code against 0.57268 before (``signoff sim signoff/lonket.toml sequence --corner tt``). The overload bench and the model bench's comparison take the same clock; the logic bench keeps its 3 ns edges, whose timing its rules read.
+
+Rate bench past the copies' sinks at slow
+-----------------------------------------
+The rate bench sweeps a DC anode current up to 10 nA a copy and reads the largest that keeps ``out`` in its range. Past the copies' sinks the loop has no operating point near the last one, and at slow ngspice's transient fallback gave points with ``out`` low again, so at rate 2 the bench read 7.05 nA while the copies carried 1.43 nA at that point. A sweep in segments of 0.5 nA a copy that stops once ``out`` passes its range read 4.21 nA (the copies 4.14 nA), but each segment solves its first point from scratch, and the bench took about three times as long at tt, so it was not kept. A current source whose compliance falls smoothly as ``in`` nears ground still met the fallback. The rows read rate 3 against rate 0, whose sweeps keep their points at every corner (at slow 8.32 nA against the copies' 8.25 nA at rate 3); the slow figure at rate 2 is not quoted in the datasheet.
+
+Output cascode at fast against the sink at the hot crossing
+-----------------------------------------------------------
+With the seven idle copies' leakage the output rests at 0.332 V at fast, 8 mV under ``vraw``, and the boosted output cascode XMcb kept 8.3 mV over vdss without mismatch and 1.6 mV in the worst of 30 samples, under saturation_samples_mv's 5 mV in 7 of them. The folding level trades XMcb at fast against the folding sink XMsa at ss, 1.08 V, 85 C. Each figure is the worst of 30 samples from ``signoff sim signoff/lonket.toml stability --corner fast,slow`` and ``signoff sim build/crossings/crossings.toml stability --corner ss_hot``, with only XMnc's width changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMnc
+     - fast (XMcb)
+     - slow
+     - ss, 1.08 V, 85 C (XMsa)
+   * - 9.6 um
+     - 1.6 mV, 7 samples under 5 mV
+     - 17.7 mV
+     - 9.0 mV
+   * - 10.4 um (kept)
+     - 5.5 mV
+     - 17.7 mV
+     - 4.6 mV, 1 sample under 5 mV
+   * - 11 um
+     - 8.3 mV
+     - 17.7 mV
+     - no figure: a device under vdss in 2 samples
+
+Interpolated, the two ends meet at about 5.1 mV near 10.3 um, so the folding level alone cannot give both 5 mV with room. 10.4 um meets the row at tt, slow and fast (22.9 mV at tt) and leaves the crossing's one sample in ``signoff/pending``.
+
+pMOS output cascode at full scale at ss with bcs passives
+---------------------------------------------------------
+With the stability bench's full-scale point at the step measured at each corner, ss transistors with bcs passives at 1.08 V and -20 C put ``out`` 0.21 V above its 0.341 V rest, and the pMOS output cascode XMpcb falls 7.4 mV under vdss there (Vds 0.105 V), so the bench gives no figure at that crossing (``make crossings``, ``records/crossings.md``). ``xb`` sits one Vsg of XMbp below vdd. XMbp and XMbpa at 120 um in place of 80 um raised ``xb`` and left XMpcb 4.0 mV over vdss there, but the mirror's diode loop fell to 54.1 degrees at fast on the bare pad with ``wafer`` set and 55.2 degrees on 10 pF (``signoff sim signoff/lonket.toml stability --corner fast``), so they stay at 80 um and the crossing stands in ``signoff/pending``.

@@ -63,7 +63,7 @@ XRd40 d39 vref vss rppd w=2u l=3.6u
 
 * nMOS cascode bias from a replica of the folding stack
 XMnp vbncas vbtail vdd vdd sg13_lv_pmos w=10u l=4u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 2.5 uA
-XMnc vbncas vbncas fold vss sg13_lv_nmos w=9.6u l=0.5u ad=3.264p as=3.264p pd=19.88u ps=19.88u $ a fifth sparser than XMca, whose drain voltage lowers its threshold, so the folding nodes sit about 8 mV over fold and leave the sinks and the output cascode equal room when hot
+XMnc vbncas vbncas fold vss sg13_lv_nmos w=10.4u l=0.5u ad=3.536p as=3.536p pd=21.48u ps=21.48u $ sparser than XMca, whose drain voltage lowers its threshold; 10.4 um sets the folding nodes where the output cascode at fast and the sink at ss, 1.08 V, 85 C keep about 5 mV each in the worst of 30 samples (5.5 and 4.6 mV, stability bench), against 1.6 and 9.0 mV at 9.6 um
 XMns fold vbnref vss vss sg13_lv_nmos w=32u l=8u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.28u $ takes XMnc's 2.5 uA back out of the divider, so the taps do not move with the bias current
 
 * sink bias through a replica cascode

@@ -3,10 +3,12 @@
 Lonket is a photomultiplier readout channel, delivered as IP on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C). A gain-boosted folded-cascode charge amplifier with an 8 pF feedback capacitor turns the anode charge into a voltage step, a bias generator feeds it from a 5 uA reference, and a 7-bit R-2R DAC with an injection switch puts a known test charge on the input. A SystemVerilog sequencer steps the DAC.
 
 ```
- iref 5 uA -> lonket_bias --bias bus--> lonket_csa --> out (to a 1 us CR-RC shaper)
-                                          ^ in    ^ wafer (10 pF on out at wafer test)
- vref 0.8 V -> lonket_dac -> lonket_inject (2 pF) -+
- clk, rst_n, test -> lonket_sequencer -> code[6:0], rst, inj
+ iref 5 uA --------> lonket_bias --bias lines--> lonket_csa --> out (to a 1 us CR-RC shaper)
+ vref 0.8 V --+----> (rest divider:    vraw,      ^ in  ^ wafer (10 pF on out at wafer test)
+              |       vovl, start-up)  vovl,      |     ^ rate[1:0] (1, 2, 4 or 8 feedback copies)
+ rst_n -------|----> (start-up boost)  startup    |     v ovl (out above its range)
+              +----> lonket_dac -> lonket_inject (2 pF) -+
+ clk, rst_n, test, ovl -> lonket_sequencer -> code[6:0], rst, inj, busy, ovf
 ```
 
 ## Ports
@@ -18,42 +20,46 @@ The datasheet, `doc/datasheet.rst`, gives every port's levels, the operating con
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 5 uA bias reference |
-| vref | input | 0.8 V DAC reference, with a source impedance under 58 Ohm (0.3 % of the ladder unit) |
-| rst_n | input | low holds the bias filters in their fast start-up state |
+| vref | input | 0.8 V reference of the DAC and, through a 40-unit divider in lonket_bias, of the output's rest level and the overload threshold; 40 uA, a source impedance under 58 Ohm, valid before rst_n rises |
+| rst_n | input | low holds the bias filters and the rest filter in their fast start-up state |
 | in | input | detector anode, 8 to 22 pF in readout (10 pF specified), or a bare pad with wafer set |
-| out | output | CSA output, rests near 0.3 V and rises 0.2 V at 1.59 pC |
+| out | output | CSA output, rests at 0.34 V and rises 0.2 V at 1.59 pC |
 | rst | input | closes the reset switch across Cf |
 | wafer | input | static, high at wafer test with a bare pad, where it switches about 10 pF onto `out`, low in readout |
+| rate0, rate1 | input | static feedback rate: 1, 2, 4 or 8 copies of the feedback device; 0 is the specification's mode |
+| ovl | output | high while `out` is above 0.68 to 0.69 V, past the top of its range; into the sequencer's `ovl` |
 | inj | input | low puts the injection capacitor on vdac, its rise injects the charge |
 | b0 to b6 | input | DAC code, 12.5 fC a code |
 
+The sequencer `lonket_sequencer` (`rtl/lonket_sequencer.sv`) takes `clk`, `rst_n`, `test`, its start code, step, count and strobe count, and `ovl`; it drives `code[6:0]`, `rst`, `inj`, `busy` and the sticky overload flag `ovf`, which a rising `test` or `rst_n` low clears. In readout a rise of `ovl` closes the reset for four clock cycles.
+
 ## Results
 
-Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone (`bash .ci/run`, which ended SIGNOFF PASS on both configurations). The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it (residual_pct, the DAC rows and the charge-scale rows) are marked extracted. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing.
+Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone with `../shared` beside it and an empty HOME (`bash .ci/run`, 15 min 57 s on this 8-core machine, of which the channel's rows took 709 s and its six faults 153 s). That run ended SIGNOFF OPEN on the channel, whose one failing row is the open item `saturation_samples_mv` in `signoff/pending`, and SIGNOFF PASS on the test-charge generator. The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it are marked extracted. The DAC rows and `saturation_samples_mv` take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing. Every row of the specification is judged at rate 0, with the seven idle feedback copies and the rest filter in the channel.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| gain_typ | 118.75 to 131.25 mV/pC | 124.42 | tt | schematic |
-| gain_corners | 106.25 to 143.75 mV/pC | 138.16 | fast | schematic |
-| rise_ns | at most 50 ns | 39.18 | fast | schematic |
-| decay_us | at least 50 us | 122.5 | fast | schematic |
-| power_mw | at most 0.5 mW | 0.4875 | tt | schematic |
-| enc_e | at most 1000 e rms | 888.6 | fast | schematic, .noise estimate |
-| enc_stretch_e | at most 700 e rms (stretch) | 888.6, not met | fast | schematic, .noise estimate |
-| phase_margin_deg | at least 55 deg | 76.42 | fast | schematic |
-| reset_pm_deg | at least 55 deg | 61.01 | fast | schematic |
-| boost_n_pm_deg | at least 55 deg | 65.41 | slow | schematic |
-| boost_p_pm_deg | at least 55 deg | 77.48 | fast | schematic |
-| startup_rest_v | 0.25 to 0.35 V | 0.323 | fast (0.307 at slow) | schematic |
-| residual_pct | at most 1 % at 1.08 V | 0.031 | fast | schematic amplifier, extracted DAC |
+| gain_typ | 118.75 to 131.25 mV/pC | 124.46 | tt | schematic |
+| gain_corners | 106.25 to 143.75 mV/pC | 138.12 | fast | schematic |
+| rise_ns | at most 50 ns | 37.62 | fast | schematic |
+| decay_us | at least 50 us | 113.3 | fast | schematic |
+| power_mw | at most 0.5 mW | 0.4793 | tt | schematic |
+| enc_e | at most 1000 e rms | 899.95 | fast | schematic, .noise estimate |
+| enc_stretch_e | at most 700 e rms (stretch) | 899.95, not met | fast | schematic, .noise estimate |
+| phase_margin_deg | at least 55 deg | 76.91 | fast | schematic |
+| reset_pm_deg | at least 55 deg | 61.61 | fast | schematic |
+| boost_n_pm_deg | at least 55 deg | 65.1 | slow | schematic |
+| boost_p_pm_deg | at least 55 deg | 78.0 | fast | schematic |
+| startup_rest_v | 0.25 to 0.35 V | 0.3418 | slow (0.3352 at fast) | schematic |
+| residual_pct | at most 1 % at 1.08 V | 0.0228 | fast | schematic amplifier, extracted DAC |
 | dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.122 | slow | extracted |
 | dac_inl_lsb | at most 1 LSB at 1.08 V | 0.088 | slow | extracted |
 | dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.122 | slow | extracted |
-| model_peak_error_pct | at most 2 % | 0.21 | slow | model against schematic amplifier and extracted DAC |
+| model_peak_error_pct | at most 2 % | 0.35 | fast | model against schematic amplifier and extracted DAC |
 | logic_failures | 0 checks | 0 | RTL | sequencer RTL around the model |
 | logic_unknown_outputs | 0 outputs | 0 | RTL | sequencer RTL in Icarus |
-| flow_setup_slack_ns | at least 0 ns | 396.3 | slow library | routed sequencer |
-| flow_hold_slack_ns | at least 0 ns | 0.115 | fast library | routed sequencer |
+| flow_setup_slack_ns | at least 0 ns | 396.8 | slow library | routed sequencer |
+| flow_hold_slack_ns | at least 0 ns | 0.101 | fast library | routed sequencer |
 | flow_route_violations | 0 | 0 | | routed sequencer |
 
 Three rows of the project's own hold what the normalised residual, DNL and INL cannot see: the charge scale and the placement of the ladder units.
@@ -61,35 +67,57 @@ Three rows of the project's own hold what the normalised residual, DNL and INL c
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
 | dac_lsb_mv | 6.24375 to 6.25625 mV at 1.08 V | 6.2483 | fast | extracted |
-| sequence_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V | 0.57251 | fast | schematic amplifier, extracted DAC |
+| sequence_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V | 0.57177 | fast | schematic amplifier, extracted DAC |
+| inject_step_mv | 1.5545 to 1.5665 mV a code | 1.5629 | fast | schematic amplifier, extracted DAC |
 | gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The slope band is 0.5 % either side of (Cinj/Cf)(vref/128)/e = 0.5741 mV, computed from the cmim model's area and edge terms, and `signoff/lonket.toml` states each correction beside the row. The slope is lowest at fast (0.57251 mV a code) and highest at slow (0.57334).
+The slope band is 0.5 % either side of (Cinj/Cf)(vref/128)/e = 0.5741 mV, computed from the cmim model's area and edge terms, and `signoff/lonket.toml` states each correction beside the row. The slope is lowest at fast (0.57177 mV a code) and highest at slow (0.5726). The injection bench strobes codes 0, 31, 64 and 127 into an ideal feedback capacitor and reads the charge per code from the steps, in about 8 s a corner against about 4 minutes for the sequence bench.
 
-The amplifier is robust beyond the specification's operating point. Rows of the project's own, from the same run, hold every loop from a bare pad to 22 pF, the devices' saturation over 30 mismatch samples, the reset switch, a noise margin for the drawn input wiring, and the test at wafer sort. That test runs the same sequence with a bare pad (0.3 pF, the 2 pF injection capacitor still on `in`) and the `wafer` input set, which switches about 10 pF onto `out` so that every loop stays stable. The full-scale step slews, which damps its ringing, so the 0.1 pC step carries the check for a loop that rings. On the bare pad with `wafer` clear it overshoots 20.7 % at slow, where the full-scale step overshoots 3.0 % (`signoff sim signoff/lonket.toml pulse --corner slow --at cdet=0.3p --at wafer=0`, on the channel before its follower change).
+The amplifier is robust beyond the specification's operating point. Rows of the project's own, from the same run, hold every loop from a bare pad to 22 pF, the devices' saturation over 30 mismatch samples, the reset switch, a noise margin for the drawn input wiring, and the test at wafer sort. That test runs the same sequence with a bare pad (0.3 pF, the 2 pF injection capacitor still on `in`) and the `wafer` input set, which switches about 10 pF onto `out` so that every loop stays stable.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| Every loop, bare pad, wafer set | at least 55 deg | 57.96 (mirror) | tt | schematic |
-| Every loop, 22 pF, wafer clear | at least 55 deg | 63.17 (mirror) | slow | schematic |
-| boost_pa_pm_deg, mirror_pm_deg (10 pF) | at least 55 deg | 81.68, 57.53 | fast, slow | schematic |
-| saturation_samples_mv | at least 0 mV, 30 samples | 1.3 | slow, sample 14 | schematic |
-| reset_switch_ohm | at most 100 Ohm | 65.2 | slow | schematic |
-| enc_margin_e | at most 950 e rms | 888.6 | fast | schematic, .noise estimate |
-| wafer_residual_pct | at most 1 % at 1.08 V, bare pad, wafer set | 0.0298 | fast | schematic amplifier, extracted DAC |
-| wafer_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V, bare pad, wafer set | 0.57264 | fast | schematic amplifier, extracted DAC |
-| wafer_overshoot_pct | at most 5 % after 1.59 pC, bare pad, wafer set | 1.45 | slow | schematic |
-| wafer_small_overshoot_pct | at most 5 % after 0.1 pC, bare pad, wafer set | 1.56 | fast | schematic |
-| detector22_overshoot_pct | at most 5 % after 1.59 pC, 22 pF | 0.303 | slow | schematic |
-| detector22_small_overshoot_pct | at most 5 % after 0.1 pC, 22 pF | 0.309 | fast | schematic |
-| detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 49.38 | fast | schematic |
-| worst_pm_wafer_deg | at least 55 deg, 10 pF, wafer set (stretch) | 64.04 | tt | schematic |
+| Every loop, bare pad, wafer set | at least 55 deg | 58.25 (mirror) | tt | schematic |
+| Every loop, 22 pF, wafer clear | at least 55 deg | 63.34 (mirror) | slow | schematic |
+| boost_pa_pm_deg, mirror_pm_deg (10 pF) | at least 55 deg | 82.21, 57.81 | fast, slow | schematic |
+| saturation_samples_mv | at least 5 mV, 30 samples | 1.6, not met (open) | fast, sample 17 | schematic |
+| reset_switch_ohm | at most 100 Ohm | 80.57 | slow | schematic |
+| enc_margin_e | at most 950 e rms | 899.95 | fast | schematic, .noise estimate |
+| wafer_residual_pct | at most 1 % at 1.08 V, bare pad, wafer set | 0.0204 | fast | schematic amplifier, extracted DAC |
+| wafer_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V, bare pad, wafer set | 0.5718 | fast | schematic amplifier, extracted DAC |
+| wafer_overshoot_pct | at most 5 % after 1.59 pC, bare pad, wafer set | 1.40 | tt | schematic |
+| wafer_small_overshoot_pct | at most 5 % after 0.1 pC, bare pad, wafer set | 1.74 | tt | schematic |
+| detector22_overshoot_pct | at most 5 % after 1.59 pC, 22 pF | 0.241 | slow | schematic |
+| detector22_small_overshoot_pct | at most 5 % after 0.1 pC, 22 pF | 0.303 | fast | schematic |
+| detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 47.98 | fast | schematic |
+| worst_pm_wafer_deg | at least 55 deg, 10 pF, wafer set (stretch) | 64.17 | tt | schematic |
 
-Readout with `wafer` clear keeps 55 degrees on every loop from 8 pF at tt, slow and fast, so set `wafer` on any input under 8 pF. The feedback current behind the decay and the pile-up rate is in the datasheet.
+Rows of the project's own for the rate settings, the overload and the flat rest level, from the same run:
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Six planted faults are caught by the fault check of the same runs: a feedback replica sink ten times too wide by decay_us, a mistyped feedback capacitor length by gain_corners, a reset switch ten times narrower by reset_switch_ohm, an injection capacitor drawn and netlisted at 1.90 pF by sequence_slope_mv, a reset that opens on the edge where inj rises by logic_failures, and an MSB unit out of centroid order by gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors, and the hot 1.08 V crossings with wcs passives) are recorded in `records/crossings.md` (`make crossings` on this release). There every loop keeps 55 degrees in every detector state except at ss transistors with bcs passives at -20 C, where the nano-ampere sinks fall under vdss and the stability bench gives no figure, the rest level reaches 0.352 V at ss with wcs passives at 85 C against the 0.35 V of startup_rest_v, and the worst ENC is 959 e at ff with wcs passives, over the 950 e margin. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints: the ENC stretch row (733 e at slow to 889 e at fast), and the misses at the crossings above with the output stack's 20 mV aim, each with its figures.
+| Row | Limit | Figure | Corner | From |
+|---|---|---|---|---|
+| rate3_feedback_ratio | at least 7.5 | 7.99 | slow | schematic |
+| rate3_rest_v | 0.25 to 0.35 V | 0.3471 | fast | schematic |
+| rate3_decay_us | at least 5 us | 21.17 | fast | schematic |
+| rate3_gain_mv_per_pc | 106.25 to 143.75 mV/pC | 110.9 | slow | schematic |
+| rate3_rise_ns | at most 50 ns | 36.08 | fast | schematic |
+| rate3_enc_e | at most 1300 e rms | 1079.1 | fast | schematic, .noise estimate |
+| rate3_worst_pm_deg | at least 55 deg | 57.73 | slow | schematic |
+| rate3_pull_up_leak_pct | at most 2 % | 0.671 | fast | schematic |
+| model_rate3_error_pct | at most 2 % | 0.88 | slow | model against schematic amplifier and extracted DAC |
+| overload_recovery_pct | at most 1 % | 0.109 | fast | schematic, sequencer RTL, kit buffers |
+| overload_full_scale_fires | 0 events | 0 | tt, slow, fast | schematic, sequencer RTL, kit buffers |
+| overload_margin_mv | at least 50 mV | 136.2 | fast | schematic |
+| quad_rest_low_v, quad_rest_high_v | 0.25 to 0.35 V, four channels on one bias | 0.3351 to 0.3415 | fast, slow | schematic |
+| startup_late_rest_v | 0.25 to 0.35 V, vref 100 us late | 0.3323 to 0.3413 | fast, slow | schematic |
+| startup_dip_rest_v | 0.25 to 0.35 V, vref lost for 20 us | 0.3329 to 0.3414 | fast, slow | schematic |
+| code_step_rest_mv | -1 to 1 mV, full-code DAC step | -0.071 | fast | schematic |
 
-The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst` and the drawn block in `doc/layout.rst`.
+Readout with `wafer` clear keeps 55 degrees on every loop from 8 pF at tt, slow and fast, so set `wafer` on any input under 8 pF. The feedback current behind the decay, the pile-up rate and the table of each rate setting are in the datasheet.
+
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Seven planted faults are caught by the fault checks of the same runs: a feedback replica sink ten times too wide by decay_us (10.7 us at slow), a mistyped feedback capacitor length by gain_corners, a reset switch ten times narrower by reset_switch_ohm (1314 Ohm at slow), an injection capacitor drawn and netlisted at 1.90 pF by inject_step_mv (1.485 mV a code), a reset that opens on the edge where inj rises by logic_failures (69 checks), the overload threshold put inside the output's range by overload_margin_mv (-23.1 mV at fast), and an MSB unit out of centroid order by gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors, and the hot 1.08 V crossings with wcs passives) are recorded in `records/crossings.md` (`make crossings` on this release). The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+
+The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst`, the drawn block in `doc/layout.rst`, each design failure with its cause and fix in `doc/design_notes.rst`, and each finding of the design reviews with the run that covers it in `doc/design_review.rst`.
 
 ## Setup
 
