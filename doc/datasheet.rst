@@ -409,8 +409,11 @@ DNL and INL of the extracted DAC at tt and 1.08 V, the nominal run and the sprea
 Open items
 ----------
 
-Every row of the specification that gates the release is met. The stretch row enc_stretch_e (700 e rms) is not met
-at any corner (733 e at slow to 889 e at fast). The 950 e margin for the drawn input wiring is met at tt, slow and
-fast but not at the crossing of ff transistors with wcs passives at 1.08 V and 85 C (961 e). The output stack is
-saturated in every mismatch sample but keeps less than the 20 mV aimed for at fast, and at the cold crossing of ss
-transistors with bcs passives the nano-ampere sinks fall under vdss. ``signoff/pending`` lists each with its figures.
+Every row of the specification that gates the release is met at rate 0. The stretch row enc_stretch_e (700 e rms) is
+not met at any corner (733 e at slow to 900 e at fast). At the crossings of ``records/crossings.md`` the 950 e margin
+for the drawn input wiring is missed at 1.08 V and 85 C with wcs passives (971 e with ff and 950.04 e with ss
+transistors), the folding sink keeps 4.6 and 4.7 mV over vdss in one of 30 samples at ss, 1.08 V, 85 C (typical
+and wcs passives), against the 5 mV that the corners hold, and at ss with bcs passives at -20 C the pMOS output
+cascode falls under vdss at the full-scale point, so the stability bench gives no figure there. The output stack
+keeps 5.5 mV at fast in the worst sample, short of the 20 mV aimed for, and the rate bench reads no largest average
+current at slow and rate 2. ``signoff/pending`` lists each with its figures.

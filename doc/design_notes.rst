@@ -517,3 +517,7 @@ Interpolated, the two ends meet at about 5.1 mV near 10.3 um, so the folding lev
 pMOS output cascode at full scale at ss with bcs passives
 ---------------------------------------------------------
 With the stability bench's full-scale point at the step measured at each corner, ss transistors with bcs passives at 1.08 V and -20 C put ``out`` 0.21 V above its 0.341 V rest, and the pMOS output cascode XMpcb falls 7.4 mV under vdss there (Vds 0.105 V), so the bench gives no figure at that crossing (``make crossings``, ``records/crossings.md``). ``xb`` sits one Vsg of XMbp below vdd. XMbp and XMbpa at 120 um in place of 80 um raised ``xb`` and left XMpcb 4.0 mV over vdss there, but the mirror's diode loop fell to 54.1 degrees at fast on the bare pad with ``wafer`` set and 55.2 degrees on 10 pF (``signoff sim signoff/lonket.toml stability --corner fast``), so they stay at 80 um and the crossing stands in ``signoff/pending``.
+
+Operating points lost at slow after the folding level moved
+-----------------------------------------------------------
+With XMnc at 10.4 um the clean-clone CI run met every row at tt, slow and fast but two benches lost an operating point at slow. The model bench's rate-0 amplifier run at 10 TOhm failed gmin and source stepping, and ngspice's transient fallback started it with ``out`` at 0.3398 V against 0.3421 V and ``vraw`` unsettled, so the fit read a charge gain of 0.005 mV/pC at 0.1 pC and model_peak_error_pct 4.75 %. The model bench now refuses a transient fallback: it runs such a deck again with a 1 TOhm shunt, where gmin stepping solves that point (``out`` 0.3423 V), then with 100 GOhm, and fails if each falls back. A shunt for every deck was no cure, because the DAC levels then fell back at 1 TOhm at slow where they solve at 10 TOhm. In one stability sample at slow the rest point from a zero guess failed at 100 GOhm, and 200 GOhm, 1 TOhm and 50 GOhm each solved it; since that point only starts the bench's points, the first run now tries those shunts in turn, and the bench's own points stay at 100 GOhm.

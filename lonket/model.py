@@ -44,9 +44,20 @@ COMPARE_CODES = {0: (15, 9), 3: (60, 3)}
 COMPARE_START = 26e-6
 STROBE_TIME = 14e-6
 
-# Messages that make a run worthless, besides a non-zero exit
+# Messages that make a run worthless, besides a non-zero exit. ngspice's
+# transient fallback for an operating point leaves the rest filter and vraw
+# unsettled: at slow it started the amplifier run with out 2.3 mV low and
+# drifting, and the fit read a charge gain of 0.005 mV/pC at 0.1 pC.
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                      r"no such command|unable to open|measure .* failed|failed!", re.IGNORECASE | re.MULTILINE)
+                      r"no such command|unable to open|measure .* failed|failed!|transient op started",
+                      re.IGNORECASE | re.MULTILINE)
+
+# A deck whose operating point falls to the transient fallback runs again with
+# a smaller shunt on every node, then smaller still. At slow the amplifier run
+# fell to it at the corner's 10 TOhm and gmin stepping solved it at 1 TOhm,
+# while the DAC levels fell to it at 1 TOhm and not at 10 TOhm.
+FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
+RETRY_SHUNTS = (None, "1e12", "1e11")
 
 
 class BenchError(Exception):
@@ -62,21 +73,39 @@ def upper_cells(root=ROOT):
     return "\n".join(kept) + "\n"
 
 
-def simulate(folder, name, text):
-    """Run one deck in the bench's folder and return its log."""
+def with_shunt(text, shunt):
+    """Return the deck with a shunt ahead of its control block, after the corner's own options."""
+    if shunt is None:
+        return text
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".end")]
+    if not found:
+        raise BenchError("a deck with neither .control nor .end")
+    lines.insert(found[0], f".option rshunt={shunt}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, shunts=RETRY_SHUNTS):
+    """Run one deck in the bench's folder and return its log, again at a smaller shunt after a transient fallback."""
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
     log = folder / f"{name}.log"
-    print(f"model: running ngspice on {deck.name}", file=sys.stderr)
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    found = FAILURES.search(text)
-    if status != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {status}"
-        raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
-    return text
+    for shunt in shunts:
+        deck.write_text(with_shunt(text, shunt))
+        print(f"model: running ngspice on {deck.name}" + (f" with a {shunt} Ohm shunt" if shunt else ""),
+              file=sys.stderr)
+        with open(log, "w") as output:
+            status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT).returncode
+        output_text = log.read_text(errors="replace")
+        if status == 0 and FALLBACK.search(output_text):
+            print(f"model: {name}: an operating point fell to the transient fallback", file=sys.stderr)
+            continue
+        found = FAILURES.search(output_text)
+        if status != 0 or found:
+            reason = found.group(0).strip() if found else f"exit code {status}"
+            raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
+        return output_text
+    raise BenchError(f"{name}: every operating point fell to the transient fallback; see {log}")
 
 
 def read_columns(path, names):

@@ -524,6 +524,16 @@ def control_block(devices, switch_model, points_per_decade=POINTS_PER_DECADE):
     return "\n".join(lines)
 
 
+BENCH_SHUNT_OHMS = 1e11
+
+# The rest point only starts the bench's points, so a first run that meets no
+# solution tries the next shunt. From a zero guess at 100 GOhm, gmin and
+# source stepping both failed in one mismatch sample at slow, which 200 GOhm,
+# 1 TOhm and 50 GOhm each solved; the bench's own points then run at 100 GOhm
+# from those nodes.
+REST_POINT_SHUNTS_OHMS = (1e11, 1e12, 5e10)
+
+
 def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0, rate=0,
                points_per_decade=POINTS_PER_DECADE, nodeset=None):
     """Return the bench's deck, which starts every operating point from nodeset when one is given."""
@@ -532,14 +542,14 @@ def bench_deck(header, cells, devices, switch_model, detector="10p", wafer=0.0, 
         control_block(devices, switch_model, points_per_decade) + "\n.end\n"
 
 
-def rest_point_deck(header, cells, detector="10p", wafer=0.0, rate=0):
+def rest_point_deck(header, cells, detector="10p", wafer=0.0, rate=0, shunt=BENCH_SHUNT_OHMS):
     """Return a deck that solves the rest point from scratch and writes its node voltages."""
     control = "\n".join([".control", "set num_threads=1", "op", f"wrnodev {REST_NODES_FILE}",
                           f"echo {REST_POINT_DONE}", ".endc"])
-    return circuit(header, cells, detector, wafer, rate, "") + control + "\n.end\n"
+    return circuit(header, cells, detector, wafer, rate, "", shunt) + control + "\n.end\n"
 
 
-def circuit(header, cells, detector, wafer, rate, start):
+def circuit(header, cells, detector, wafer, rate, start, shunt=BENCH_SHUNT_OHMS):
     return f"""Lonket loop gains by Tian's method
 .include {header}
 .include {cells}
@@ -550,7 +560,7 @@ def circuit(header, cells, detector, wafer, rate, start):
 * lets Newton solve the reset-high point. At 10 TOhm it failed at ss with bcs
 * passives at -20 C once the rest divider's rppd units were added, and before
 * that in one mismatch sample at slow.
-.option rshunt=1e11
+.option rshunt={shunt:g}
 
 * supply through package and bond wire, decoupled on the board
 Vsupply vdd_source 0 {{vdd}}
@@ -655,6 +665,29 @@ REST_LOW = 0.2
 REST_HIGH = 0.4
 LOG_FILES = ("stability.log", "stability.err")
 SINGULAR = re.compile(r"singular matrix:\s*check nodes?\s+(\S+)(?:\s+and\s+(\S+))?", re.IGNORECASE)
+
+
+def solve_rest_point(folder, header, cells, detector, wafer, rate, shunts=REST_POINT_SHUNTS_OHMS):
+    """Solve the rest point from scratch, trying each shunt in turn, and return its nodesets."""
+    first = folder / "rest_point.sp"
+    failures = []
+    for shunt in shunts:
+        (folder / REST_NODES_FILE).unlink(missing_ok=True)
+        first.write_text(rest_point_deck(header, cells, detector, wafer, rate, shunt))
+        simulate(folder, first, REST_POINT_LOGS)
+        try:
+            nodes = check_log(log_text(folder, REST_POINT_LOGS), done=REST_POINT_DONE)
+            starts = nodesets(folder / REST_NODES_FILE)
+        except BenchError as error:
+            failures.append(f"{shunt:g} Ohm: {error}")
+            print(f"stability: the rest point at a {shunt:g} Ohm shunt gave no start: {error}", file=sys.stderr)
+            continue
+        for node in sorted(set(nodes)):
+            print(f"stability: accepted a singular matrix at {node} in the rest point, solved by gmin stepping",
+                  file=sys.stderr)
+        print(f"stability: rest point solved with a {shunt:g} Ohm shunt", file=sys.stderr)
+        return starts
+    raise BenchError("no rest point at any shunt: " + "; ".join(failures))
 
 
 def simulate(folder, deck, logs):
@@ -994,13 +1027,7 @@ def run(folder):
           f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}", file=sys.stderr)
 
     # the rest point from scratch, whose node voltages start the bench's points
-    first = folder / "rest_point.sp"
-    first.write_text(rest_point_deck(header, cells, detector, wafer, rate))
-    simulate(folder, first, REST_POINT_LOGS)
-    for node in sorted(set(check_log(log_text(folder, REST_POINT_LOGS), done=REST_POINT_DONE))):
-        print(f"stability: accepted a singular matrix at {node} in the rest point, solved by gmin stepping",
-              file=sys.stderr)
-    starts = nodesets(folder / REST_NODES_FILE)
+    starts = solve_rest_point(folder, header, cells, detector, wafer, rate)
     (folder / NODESET_FILE).write_text("\n".join(starts) + "\n")
     print(f"stability: {len(starts)} nodes of the rest point start every operating point", file=sys.stderr)
 

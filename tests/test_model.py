@@ -201,3 +201,38 @@ def test_each_setting_takes_its_own_parameters():
                   "charge_gain3": 1.22e11, "decay_rate3": 2100.0, "decay_voltage3": 0.03}
     assert model.decay_of(parameters, 0) == (1.25e11, 260.0, 0.026)
     assert model.decay_of(parameters, 3) == (1.22e11, 2100.0, 0.03)
+
+
+def test_shunt_goes_after_the_corner_options():
+    print("checking that a retry's shunt follows the header's options")
+    deck = "title\n.include header.spice\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert model.with_shunt(deck, None) == deck
+    lines = model.with_shunt(deck, "1e12").splitlines()
+    assert lines.index(".option rshunt=1e12") == lines.index(".control") - 1
+    assert lines.index(".include header.spice") < lines.index(".option rshunt=1e12")
+    with pytest.raises(model.BenchError):
+        model.with_shunt("title\nR1 a 0 1k\n", "1e12")
+
+
+@pytest.mark.parametrize("fallbacks, tries", [(0, 1), (1, 2), (2, 3), (3, None)])
+def test_transient_fallback_runs_again(tmp_path, monkeypatch, fallbacks, tries):
+    print(f"checking a deck whose first {fallbacks} runs fall to the transient fallback")
+    decks = []
+
+    class Done:
+        returncode = 0
+
+    def fake_run(command, cwd, stdout, stderr):
+        decks.append((tmp_path / command[-1]).read_text())
+        stdout.write("Note: Transient op started\n" if len(decks) <= fallbacks else "done\n")
+        return Done()
+
+    monkeypatch.setattr(model.subprocess, "run", fake_run)
+    deck = "title\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    if tries is None:
+        with pytest.raises(model.BenchError, match="transient fallback"):
+            model.simulate(tmp_path, "levels", deck)
+        return
+    assert model.simulate(tmp_path, "levels", deck) == "done\n"
+    assert len(decks) == tries
+    assert [".option rshunt=" in text for text in decks] == [False, True, True][:tries]

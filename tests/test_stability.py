@@ -1008,3 +1008,44 @@ def test_bench_starts_from_the_rest_nodes():
     # both decks hold the same circuit
     assert [line for line in lines[:lines.index(".control")] if line != ".include /run/rest_nodeset.spice"] == \
         first[:first.index(".control")]
+
+
+UNSOLVED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+stability rest point done
+"""
+SOLVED = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+stability rest point done
+"""
+
+
+@pytest.mark.parametrize("logs, shunt", [([SOLVED], 1e11), ([UNSOLVED, SOLVED], 1e12),
+                                         ([UNSOLVED, UNSOLVED, SOLVED], 5e10), ([UNSOLVED] * 3, None)])
+def test_rest_point_tries_the_next_shunt(tmp_path, monkeypatch, logs, shunt):
+    print(f"checking a rest point whose runs give {len(logs)} logs")
+    runs = []
+
+    def fake_simulate(folder, deck, names):
+        text = deck.read_text()
+        runs.append(next(line for line in text.splitlines() if line.startswith(".option rshunt=")))
+        (folder / names[0]).write_text(logs[len(runs) - 1])
+        (folder / names[1]).write_text("")
+        (folder / stability.REST_NODES_FILE).write_text(NODES)
+
+    monkeypatch.setattr(stability, "simulate", fake_simulate)
+    if shunt is None:
+        with pytest.raises(stability.BenchError, match="no rest point at any shunt"):
+            stability.solve_rest_point(tmp_path, "h.spice", "c.spice", "10p", 0.0, 0)
+        assert len(runs) == 3
+        return
+    starts = stability.solve_rest_point(tmp_path, "h.spice", "c.spice", "10p", 0.0, 0)
+    assert starts[0] == ".nodeset v(vdd_source)=1.2"
+    assert runs[-1] == f".option rshunt={shunt:g}"
+    assert len(runs) == len(logs)

@@ -115,7 +115,7 @@ Rows of the project's own for the rate settings, the overload and the flat rest 
 
 Readout with `wafer` clear keeps 55 degrees on every loop from 8 pF at tt, slow and fast, so set `wafer` on any input under 8 pF. The feedback current behind the decay, the pile-up rate and the table of each rate setting are in the datasheet.
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Seven planted faults are caught by the fault checks of the same runs: a feedback replica sink ten times too wide by decay_us (10.7 us at slow), a mistyped feedback capacitor length by gain_corners, a reset switch ten times narrower by reset_switch_ohm (1314 Ohm at slow), an injection capacitor drawn and netlisted at 1.90 pF by inject_step_mv (1.485 mV a code), a reset that opens on the edge where inj rises by logic_failures (69 checks), the overload threshold put inside the output's range by overload_margin_mv (-23.1 mV at fast), and an MSB unit out of centroid order by gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors, and the hot 1.08 V crossings with wcs passives) are recorded in `records/crossings.md` (`make crossings` on this release). The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Seven planted faults are caught by the fault checks of the same runs: a feedback replica sink ten times too wide by decay_us (10.7 us at slow), a mistyped feedback capacitor length by gain_corners, a reset switch ten times narrower by reset_switch_ohm (1314 Ohm at slow), an injection capacitor drawn and netlisted at 1.90 pF by inject_step_mv (1.485 mV a code), a reset that opens on the edge where inj rises by logic_failures (69 checks), the overload threshold put inside the output's range by overload_margin_mv (-23.1 mV at fast), and an MSB unit out of centroid order by gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors, and the hot 1.08 V crossings with wcs passives) are recorded in `records/crossings.md` (`make crossings` on this release). There every row of the five benches is met except the ENC margin at 1.08 V and 85 C with wcs passives (971 e with ff transistors), the saturation of the folding sink in one sample of 30 at ss, 1.08 V, 85 C (4.6 mV against 5 mV), the stretch rise on 22 pF at six crossings, and the stability bench at ss with bcs passives at -20 C, where the pMOS output cascode falls 7.4 mV under vdss at the full-scale point and the bench gives no figure. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst`, the drawn block in `doc/layout.rst`, each design failure with its cause and fix in `doc/design_notes.rst`, and each finding of the design reviews with the run that covers it in `doc/design_review.rst`.
 
@@ -145,8 +145,9 @@ To run the whole channel on transistors through the test-charge sequence at typi
 | `make plot-dac` | `doc/dac_linearity.png`, the dac bench at tt with its 30 samples (under 2 minutes), and the model's yield from `build/yield/yield.csv` (`YIELD_CSV=` names another file) |
 | `make bench BENCH=noise CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make sequence` | the sequence bench at tt, on 10 pF and on the bare pad with wafer set |
+| `make rate-change` | the rate_change bench at tt: rate 0 to 3 and back while biased, the charge that reaches `in` and the settling (under 5 minutes) |
 | `make flow` | the sequencer through the stock OpenROAD flow at the slow and fast corners, in `build/flow` (doc/flow.rst) |
-| `make crossings` | pulse, dac, startup, stability and noise once at each of the eight crossing corners, outside CI, and writes `records/crossings.md` (41 minutes with five benches at a time, `python -m lonket.crossings --workers 5`; the default is two) |
+| `make crossings` | pulse, dac, startup, stability and noise once at each of the eight crossing corners, outside CI, and writes `records/crossings.md` (15 minutes with six benches at a time, `python -m lonket.crossings --workers 6`; the default is two) |
 | `make logic` | the sequencer's logic bench around the channel model and its reset test in Icarus, described in `doc/logic.rst` |
 | `make logic-cases` | remakes the waveform tables in `tests/cases` that the logic checks' tests read |
 | `make cases` | remakes the ngspice-written test inputs in `tests/cases` from `tests/cases/wrdata_cases.cir` |
