@@ -100,7 +100,7 @@ Operation
 In readout, ``rst`` is low and ``inj`` is high, so the injection capacitor's bottom plate sits on vss and the DAC's
 resistor noise never reaches the input. A charge Q drawn from ``in`` raises ``out`` by Q/Cf within about 40 ns. The
 feedback device then returns the output to rest. For a small pulse this is nearly exponential (the pulse bench
-reads a decay constant of 113 to 254 us over the corners), and for a large step the device carries a near-constant
+reads a decay constant of 114 to 254 us over the corners), and for a large step the device carries a near-constant
 current, so the return takes longer (see Pile-up rate).
 
 After power-up, hold ``rst_n`` low while the supply and vref settle. The start-up bench ramps vdd and vref in 10 us,
@@ -176,7 +176,7 @@ Overload
 
 Past full scale ``out`` runs to the supply, and the feedback device alone would take over a millisecond to bring it
 back. A comparator on ``out`` (0.4 uA) raises ``ovl`` when ``out`` rises through 0.682 to 0.691 V and drops it at
-0.659 V, 23 to 32 mV of hysteresis, against a full-scale output of 0.524 to 0.554 V: 136 to 158 mV of margin at tt,
+0.659 V, 23 to 32 mV of hysteresis, against a full-scale output of 0.524 to 0.554 V: 136.3 to 157.9 mV of margin at tt,
 slow and fast (comparator bench, ``vovl`` from tap 33 of the rest divider). In readout the sequencer answers a rise of
 ``ovl`` on the third clock edge with the closing reset, ``rst`` high for 4 cycles with ``inj`` high, so no charge is
 injected, and sets ``ovf``. Clamps keep the boost amplifiers' outputs off their rails while ``out`` is held at the
@@ -184,7 +184,7 @@ supply, and ``in`` falls to about -0.53 V under a 15.9 pC overload.
 
 The overload bench runs readout with the sequencer answering through the kit buffers: a 1.59 pC event, an overload
 of 15.9 pC (ten times full scale) and the same 1.59 pC event 50 us later. The reset closes 1.08 to 1.09 us after the
-overload and stays closed 2 us, and the second event's shaper peak is within 0.073 to 0.109 % of the first at tt,
+overload and stays closed 2 us, and the second event's shaper peak is within 0.092 to 0.108 % of the first at tt,
 slow and fast. A 1.59 pC event alone raises neither ``ovl`` nor ``rst`` and leaves ``ovf`` clear.
 
 Feedback rate
@@ -197,7 +197,8 @@ of noise. The copies that are not switched in sit with their gate at vdd and the
 which every row above is judged.
 
 Each figure below is from the rate bench, or for ENC the noise bench, of the fresh-clone run of the Results, except
-ENC at rates 1 and 2 (``signoff sim signoff/lonket.toml noise --corner tt,slow,fast --at rate=1,2``). The decay
+ENC at rates 1 and 2 (``signoff sim signoff/lonket.toml noise --corner tt,slow,fast --at rate=1,2``, run with XMnc at
+9.6 um before its last change to 10.4 um, which moved enc_e by under 0.1 e). The decay
 constants are read over a window after a 0.1 pC and after a 1.59 pC event. The largest average current is the DC
 anode current at which ``out`` reaches the top of its range (its rest plus the full-scale step), and the pile-up
 rate is that current over 1.59 pC: full-scale events above it drive ``out`` out of its range.
@@ -206,22 +207,24 @@ rate is that current over 1.59 pC: full-scale events above it drive ``out`` out 
 Rate    Decay after 0.1 pC, us       Decay after 1.59 pC, us      Largest average current     Full-scale pile-up    ENC on 10 pF, e rms
         (tt, slow, fast)             (tt, slow, fast)             nA (tt, slow, fast)         kHz (tt, slow, fast)  (tt, slow, fast)
 ======  ===========================  ===========================  ==========================  ====================  ======================
-0       254, 226, 113                1341, 1333, 560              1.07, 1.11, 2.71            0.67, 0.70, 1.71      787, 733, 900
-1       144, 116, 72                 691, 649, 337                1.86, 2.14, 4.36            1.17, 1.35, 2.74      806, 761, 925
-2       74, 57, 40                   269, 258, 162                3.46, not read, 7.65        2.17, not read, 4.81  844, 812, 980
+0       254, 226, 114                1342, 1333, 563              1.07, 1.11, 2.70            0.67, 0.70, 1.70      787, 733, 900
+1       144, 116, 72                 691, 649, 338                1.86, 2.14, 4.34            1.17, 1.35, 2.73      806, 761, 925
+2       74, 57, 40                   269, 258, 162                3.46, 4.21, 7.64            2.17, 2.65, 4.80      844, 812, 980
 3       37, 28, 21                   106, 103, 72                 6.63, 8.32, 14.2            4.17, 5.23, 8.94      911, 901, 1079
 ======  ===========================  ===========================  ==========================  ====================  ======================
 
-At slow and rate 2 the bench's sweep passes the copies' sinks, where ngspice's transient fallback gives points that
-are not operating points, and it reads a current the copies do not carry; ``doc/design_notes.rst`` records it. The
-feedback current at rate 3 is 7.99 to 8.06 times that of rate 0 at the same corner, the gain 110.9 to 135.0 mV/pC,
-the rise 31.8 to 36.1 ns and every loop's margin at least 57.7 degrees (rate3 rows of the Results run).
+Past the largest average current the bench's sweep passes the copies' sinks, where ngspice falls back to a
+transient operating point; at each figure above the copies carry the current less the input's leakage (4.14 nA
+of the 4.21 nA at slow and rate 2), but in an earlier run the fallback gave 7.05 nA there with the copies at
+1.43 nA, as ``doc/design_notes.rst`` records. The feedback current at rate 3 is 7.99 to 8.06 times that of rate 0 at
+the same corner, the gain 110.9 to 135.0 mV/pC, the rise 31.9 to 36.6 ns and every loop's margin at least 57.7
+degrees (rate3 rows of the Results run).
 
 Change the rate with the channel at rest and away from an event. A change while biased moves charge through the
 switched gates. From rate 0 to rate 3 at rest, -9.3 fC reaches ``in`` (``out`` steps
 down 1.2 mV), the new copies' gates fall from vdd at their sinks' current over 61 us, and ``out`` is within 1 mV of
 its new rest, 7.1 mV higher, 43 us after the change. Back to rate 0 the pull-ups lift the gates within microseconds,
--71 fC reaches ``in``, and ``out`` is within 1 mV of its rest 122 us later (``make rate-change``, tt).
+-71 fC reaches ``in``, and ``out`` is within 1 mV of its rest 122 us later (``make rate-change``, tt, with XMnc at 9.6 um).
 
 Reference and start-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -245,13 +248,13 @@ at 0.332 to 0.342 V.
 
 Clear ``wafer`` for readout. Left set on a 10 pF detector it keeps the gain (124.6 mV/pC at tt) and every loop
 stable, but the 10 pF it puts on ``out`` slows the rise of a 1.59 pC step to 65.2, 60.9 and 67.2 ns at tt, slow and
-fast, over the 50 ns of rise_ns (``signoff sim signoff/lonket.toml pulse --corner tt,slow,fast --at wafer=1``).
+fast, over the 50 ns of rise_ns (``signoff sim signoff/lonket.toml pulse --corner tt,slow,fast --at wafer=1``, with XMnc at 9.6 um).
 
 Results
 -------
 
 Every figure below comes from one run of ``signoff run signoff/lonket.toml`` in a fresh clone (``bash .ci/run``), which
-ended SIGNOFF OPEN with every row of the specification met. Each is the worst over tt, slow and fast,
+ended SIGNOFF PASS. Each is the worst over tt, slow and fast,
 or at the corner that its row names. The From column says which netlist gave it: the schematic (the CSA and the bias
 generator, with estimated wire loads), the extracted layout (the drawn test-charge generator), the Verilog-A model or
 the sequencer's RTL and routed layout. The DAC rows take the worst of 30 mismatch samples a corner. Stretch rows gate
@@ -260,24 +263,24 @@ nothing.
 ======================  =====================================  =============  ======  ======================================
 Row                     Limit                                  Figure         Corner  From
 ======================  =====================================  =============  ======  ======================================
-gain_typ                118.75 to 131.25 mV/pC                 124.46         tt      schematic
-gain_corners            106.25 to 143.75 mV/pC                 138.12         fast    schematic
-rise_ns                 at most 50 ns                          37.62          fast    schematic
-decay_us                at least 50 us                         113.3          fast    schematic
-power_mw                at most 0.5 mW                         0.4793         tt      schematic
-enc_e                   at most 1000 e rms                     899.95         fast    schematic, .noise estimate
+gain_typ                118.75 to 131.25 mV/pC                 124.34         tt      schematic
+gain_corners            106.25 to 143.75 mV/pC                 138.14         fast    schematic
+rise_ns                 at most 50 ns                          38.24          fast    schematic
+decay_us                at least 50 us                         113.9          fast    schematic
+power_mw                at most 0.5 mW                         0.4792         tt      schematic
+enc_e                   at most 1000 e rms                     899.92         fast    schematic, .noise estimate
 enc_stretch_e           at most 700 e rms (stretch)            900, not met   fast    schematic, .noise estimate
-phase_margin_deg        at least 55 deg                        76.91          fast    schematic
-reset_pm_deg            at least 55 deg                        61.61          fast    schematic
-boost_n_pm_deg          at least 55 deg                        65.1           slow    schematic
-boost_p_pm_deg          at least 55 deg                        78.0           fast    schematic
+phase_margin_deg        at least 55 deg                        76.82          fast    schematic
+reset_pm_deg            at least 55 deg                        61.55          fast    schematic
+boost_n_pm_deg          at least 55 deg                        65.31          slow    schematic
+boost_p_pm_deg          at least 55 deg                        77.97          fast    schematic
 startup_rest_v          0.25 to 0.35 V                         0.342          slow    schematic
 residual_pct            at most 1 % at 1.08 V                  0.023          fast    schematic CSA, extracted DAC
 dac_dnl_lsb             at most 0.5 LSB at 1.08 V              0.122          slow    extracted
 dac_inl_lsb             at most 1 LSB at 1.08 V                0.088          slow    extracted
 dac_dnl_stretch_lsb     at most 0.25 LSB at 1.08 V (stretch)   0.122          slow    extracted
 dac_lsb_mv              6.24375 to 6.25625 mV at 1.08 V        6.2483         fast    extracted
-sequence_slope_mv       0.5712 to 0.5770 mV a code at 1.08 V   0.57177        fast    schematic CSA, extracted DAC
+sequence_slope_mv       0.5712 to 0.5770 mV a code at 1.08 V   0.57173        fast    schematic CSA, extracted DAC
 model_peak_error_pct    at most 2 %                            0.35           fast    model against schematic CSA and
                                                                                       extracted DAC
 logic_failures          0 checks                               0              (RTL)   model, sequencer RTL
@@ -315,20 +318,20 @@ Results.
 ==============================  ==============================================  ==============  ======  ============================
 Row                             Limit                                           Figure          Corner  From
 ==============================  ==============================================  ==============  ======  ============================
-wafer_residual_pct              at most 1 % at 1.08 V, bare pad, wafer set      0.0204          fast    schematic CSA, extracted DAC
-wafer_slope_mv                  0.5712 to 0.5770 mV a code, as above            0.5718          fast    schematic CSA, extracted DAC
-wafer_overshoot_pct             at most 5 % after 1.59 pC, bare pad, wafer set  1.40            tt      schematic
+wafer_residual_pct              at most 1 % at 1.08 V, bare pad, wafer set      0.0203          fast    schematic CSA, extracted DAC
+wafer_slope_mv                  0.5712 to 0.5770 mV a code, as above            0.57177         fast    schematic CSA, extracted DAC
+wafer_overshoot_pct             at most 5 % after 1.59 pC, bare pad, wafer set  1.33            fast    schematic
 wafer_small_overshoot_pct       at most 5 % after 0.1 pC, bare pad, wafer set   1.74            tt      schematic
-detector22_overshoot_pct        at most 5 % after 1.59 pC, 22 pF                0.241           slow    schematic
+detector22_overshoot_pct        at most 5 % after 1.59 pC, 22 pF                0.232           slow    schematic
 detector22_small_overshoot_pct  at most 5 % after 0.1 pC, 22 pF                 0.303           fast    schematic
-detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  47.98           fast    schematic
+detector22_rise_ns              at most 50 ns, 22 pF (stretch)                  48.57           fast    schematic
 ==============================  ==============================================  ==============  ======  ============================
 
-The same run gives the slope on 10 pF as 0.57177 to 0.5726 mV a code, within 0.41 % of the 0.5741 mV that the
-capacitor ratio gives, and the residual as 0.011 to 0.023 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
-45.6 ns at slow, 50.5 ns at tt and 54.6 ns at fast, because of the added capacitance on ``out``. On 22 pF it rises
-in 44.7 to 48.0 ns. The rise time over the detector range is therefore 33 to 38 ns on 10 pF and at most 48.0 ns on
-22 pF with ``wafer`` clear, and at most 54.6 ns on the bare pad with ``wafer`` set. The charge gain is the same in
+The same run gives the slope on 10 pF as 0.57173 to 0.57258 mV a code, within 0.41 % of the 0.5741 mV that the
+capacitor ratio gives, and the residual as 0.012 to 0.023 %. On the bare pad with ``wafer`` set, 1.59 pC rises in
+45.8 ns at slow, 50.9 ns at tt and 55.4 ns at fast, because of the added capacitance on ``out``. On 22 pF it rises
+in 44.7 to 48.6 ns. The rise time over the detector range is therefore 33 to 39 ns on 10 pF and at most 48.6 ns on
+22 pF with ``wafer`` clear, and at most 55.4 ns on the bare pad with ``wafer`` set. The charge gain is the same in
 every state within 0.15 %.
 
 Readout with ``wafer`` clear keeps every loop at 55 degrees or more from a detector of 8 pF up at tt, slow and fast
@@ -367,10 +370,10 @@ The follower's sink is saturated at every corner, so I_f no longer grows with th
 reads the sink's current with the output at full scale within 4 to 6 % of its current at rest (feedback_full_ratio
 1.046 at tt, 1.051 at slow and 1.040 at fast in the fresh-clone run of the Results). What remains is the follower's own diode, which at 85 C carries its
 current at a Vsg of only a few UT, so I_f at fast is about three times the sink's 0.81 nA, and the small-signal
-decay constant (254 us at tt, 226 us at slow, 113 us at fast in the Results run) follows I_f rather than the sink. For events smaller
+decay constant (254 us at tt, 226 us at slow, 114 us at fast in the Results run) follows I_f rather than the sink. For events smaller
 than full scale, f_max grows as 1/Q. The model bench fits I_f to its own decay law and prints it with f_max in every
-signoff run. In the fresh-clone run of the Results it gave 1.20, 1.20 and 2.81 nA at tt, slow and fast, so f_max for
-1.59 pC is 0.75, 0.75 and 1.77 kHz.
+signoff run. In the fresh-clone run of the Results it gave 1.20, 1.20 and 2.80 nA at tt, slow and fast, so f_max for
+1.59 pC is 0.75, 0.75 and 1.76 kHz.
 
 Curves
 ------
@@ -415,5 +418,5 @@ for the drawn input wiring is missed at 1.08 V and 85 C with wcs passives (971 e
 transistors), the folding sink keeps 4.6 and 4.7 mV over vdss in one of 30 samples at ss, 1.08 V, 85 C (typical
 and wcs passives), against the 5 mV that the corners hold, and at ss with bcs passives at -20 C the pMOS output
 cascode falls under vdss at the full-scale point, so the stability bench gives no figure there. The output stack
-keeps 5.5 mV at fast in the worst sample, short of the 20 mV aimed for, and the rate bench reads no largest average
-current at slow and rate 2. ``signoff/pending`` lists each with its figures.
+keeps 5.5 mV at fast in the worst sample, short of the 20 mV aimed for. ``signoff/pending`` lists each with its
+figures.

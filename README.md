@@ -35,23 +35,23 @@ The sequencer `lonket_sequencer` (`rtl/lonket_sequencer.sv`) takes `clk`, `rst_n
 
 ## Results
 
-Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone with `../shared` beside it and an empty HOME (`bash .ci/run`, 15 min 57 s on this 8-core machine, of which the channel's rows took 709 s and its six faults 153 s). That run ended SIGNOFF OPEN on the channel, whose one failing row is the open item `saturation_samples_mv` in `signoff/pending`, and SIGNOFF PASS on the test-charge generator. The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it are marked extracted. The DAC rows and `saturation_samples_mv` take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing. Every row of the specification is judged at rate 0, with the seven idle feedback copies and the rest filter in the channel.
+Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone with `../shared` beside it and an empty HOME (`bash .ci/run`, 17 min 35 s on this 8-core machine while two other ngspice runs shared it, of which the channel's rows took 791 s and its six faults 155 s; a run alone on the machine before the last two changes took 15 min 57 s). That run ended SIGNOFF PASS on both configurations. The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it are marked extracted. The DAC rows and `saturation_samples_mv` take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing. Every row of the specification is judged at rate 0, with the seven idle feedback copies and the rest filter in the channel.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| gain_typ | 118.75 to 131.25 mV/pC | 124.46 | tt | schematic |
-| gain_corners | 106.25 to 143.75 mV/pC | 138.12 | fast | schematic |
-| rise_ns | at most 50 ns | 37.62 | fast | schematic |
-| decay_us | at least 50 us | 113.3 | fast | schematic |
-| power_mw | at most 0.5 mW | 0.4793 | tt | schematic |
-| enc_e | at most 1000 e rms | 899.95 | fast | schematic, .noise estimate |
-| enc_stretch_e | at most 700 e rms (stretch) | 899.95, not met | fast | schematic, .noise estimate |
-| phase_margin_deg | at least 55 deg | 76.91 | fast | schematic |
-| reset_pm_deg | at least 55 deg | 61.61 | fast | schematic |
-| boost_n_pm_deg | at least 55 deg | 65.1 | slow | schematic |
-| boost_p_pm_deg | at least 55 deg | 78.0 | fast | schematic |
-| startup_rest_v | 0.25 to 0.35 V | 0.3418 | slow (0.3352 at fast) | schematic |
-| residual_pct | at most 1 % at 1.08 V | 0.0228 | fast | schematic amplifier, extracted DAC |
+| gain_typ | 118.75 to 131.25 mV/pC | 124.34 | tt | schematic |
+| gain_corners | 106.25 to 143.75 mV/pC | 138.14 | fast | schematic |
+| rise_ns | at most 50 ns | 38.24 | fast | schematic |
+| decay_us | at least 50 us | 113.9 | fast | schematic |
+| power_mw | at most 0.5 mW | 0.4792 | tt | schematic |
+| enc_e | at most 1000 e rms | 899.92 | fast | schematic, .noise estimate |
+| enc_stretch_e | at most 700 e rms (stretch) | 899.92, not met | fast | schematic, .noise estimate |
+| phase_margin_deg | at least 55 deg | 76.82 | fast | schematic |
+| reset_pm_deg | at least 55 deg | 61.55 | fast | schematic |
+| boost_n_pm_deg | at least 55 deg | 65.31 | slow | schematic |
+| boost_p_pm_deg | at least 55 deg | 77.97 | fast | schematic |
+| startup_rest_v | 0.25 to 0.35 V | 0.3418 | slow (0.3353 at fast) | schematic |
+| residual_pct | at most 1 % at 1.08 V | 0.0229 | fast | schematic amplifier, extracted DAC |
 | dac_dnl_lsb | at most 0.5 LSB at 1.08 V | 0.122 | slow | extracted |
 | dac_inl_lsb | at most 1 LSB at 1.08 V | 0.088 | slow | extracted |
 | dac_dnl_stretch_lsb | at most 0.25 LSB at 1.08 V (stretch) | 0.122 | slow | extracted |
@@ -67,29 +67,29 @@ Three rows of the project's own hold what the normalised residual, DNL and INL c
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
 | dac_lsb_mv | 6.24375 to 6.25625 mV at 1.08 V | 6.2483 | fast | extracted |
-| sequence_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V | 0.57177 | fast | schematic amplifier, extracted DAC |
+| sequence_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V | 0.57173 | fast | schematic amplifier, extracted DAC |
 | inject_step_mv | 1.5545 to 1.5665 mV a code | 1.5629 | fast | schematic amplifier, extracted DAC |
 | gradient_dnl_lsb | at most 0.04 LSB | 0.0061 | tt | drawn unit positions |
 
-The slope band is 0.5 % either side of (Cinj/Cf)(vref/128)/e = 0.5741 mV, computed from the cmim model's area and edge terms, and `signoff/lonket.toml` states each correction beside the row. The slope is lowest at fast (0.57177 mV a code) and highest at slow (0.5726). The injection bench strobes codes 0, 31, 64 and 127 into an ideal feedback capacitor and reads the charge per code from the steps, in about 8 s a corner against about 4 minutes for the sequence bench.
+The slope band is 0.5 % either side of (Cinj/Cf)(vref/128)/e = 0.5741 mV, computed from the cmim model's area and edge terms, and `signoff/lonket.toml` states each correction beside the row. The slope is lowest at fast (0.57173 mV a code) and highest at slow (0.57258). The injection bench strobes codes 0, 31, 64 and 127 into an ideal feedback capacitor and reads the charge per code from the steps, in about 8 s a corner against about 4 minutes for the sequence bench.
 
 The amplifier is robust beyond the specification's operating point. Rows of the project's own, from the same run, hold every loop from a bare pad to 22 pF, the devices' saturation over 30 mismatch samples, the reset switch, a noise margin for the drawn input wiring, and the test at wafer sort. That test runs the same sequence with a bare pad (0.3 pF, the 2 pF injection capacitor still on `in`) and the `wafer` input set, which switches about 10 pF onto `out` so that every loop stays stable.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
-| Every loop, bare pad, wafer set | at least 55 deg | 58.25 (mirror) | tt | schematic |
-| Every loop, 22 pF, wafer clear | at least 55 deg | 63.34 (mirror) | slow | schematic |
-| boost_pa_pm_deg, mirror_pm_deg (10 pF) | at least 55 deg | 82.21, 57.81 | fast, slow | schematic |
-| saturation_samples_mv | at least 5 mV, 30 samples | 1.6, not met (open) | fast, sample 17 | schematic |
+| Every loop, bare pad, wafer set | at least 55 deg | 58.26 (mirror) | tt | schematic |
+| Every loop, 22 pF, wafer clear | at least 55 deg | 63.33 (mirror) | slow | schematic |
+| boost_pa_pm_deg, mirror_pm_deg (10 pF) | at least 55 deg | 82.18, 57.82 | fast, slow | schematic |
+| saturation_samples_mv | at least 5 mV, 30 samples | 5.5 | fast, sample 17 | schematic |
 | reset_switch_ohm | at most 100 Ohm | 80.57 | slow | schematic |
-| enc_margin_e | at most 950 e rms | 899.95 | fast | schematic, .noise estimate |
-| wafer_residual_pct | at most 1 % at 1.08 V, bare pad, wafer set | 0.0204 | fast | schematic amplifier, extracted DAC |
-| wafer_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V, bare pad, wafer set | 0.5718 | fast | schematic amplifier, extracted DAC |
-| wafer_overshoot_pct | at most 5 % after 1.59 pC, bare pad, wafer set | 1.40 | tt | schematic |
+| enc_margin_e | at most 950 e rms | 899.92 | fast | schematic, .noise estimate |
+| wafer_residual_pct | at most 1 % at 1.08 V, bare pad, wafer set | 0.0203 | fast | schematic amplifier, extracted DAC |
+| wafer_slope_mv | 0.5712 to 0.5770 mV a code at 1.08 V, bare pad, wafer set | 0.57177 | fast | schematic amplifier, extracted DAC |
+| wafer_overshoot_pct | at most 5 % after 1.59 pC, bare pad, wafer set | 1.33 | fast | schematic |
 | wafer_small_overshoot_pct | at most 5 % after 0.1 pC, bare pad, wafer set | 1.74 | tt | schematic |
-| detector22_overshoot_pct | at most 5 % after 1.59 pC, 22 pF | 0.241 | slow | schematic |
+| detector22_overshoot_pct | at most 5 % after 1.59 pC, 22 pF | 0.232 | slow | schematic |
 | detector22_small_overshoot_pct | at most 5 % after 0.1 pC, 22 pF | 0.303 | fast | schematic |
-| detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 47.98 | fast | schematic |
+| detector22_rise_ns | at most 50 ns, 22 pF (stretch) | 48.57 | fast | schematic |
 | worst_pm_wafer_deg | at least 55 deg, 10 pF, wafer set (stretch) | 64.17 | tt | schematic |
 
 Rows of the project's own for the rate settings, the overload and the flat rest level, from the same run:
@@ -97,25 +97,25 @@ Rows of the project's own for the rate settings, the overload and the flat rest 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
 | rate3_feedback_ratio | at least 7.5 | 7.99 | slow | schematic |
-| rate3_rest_v | 0.25 to 0.35 V | 0.3471 | fast | schematic |
-| rate3_decay_us | at least 5 us | 21.17 | fast | schematic |
+| rate3_rest_v | 0.25 to 0.35 V | 0.3470 | fast | schematic |
+| rate3_decay_us | at least 5 us | 21.18 | fast | schematic |
 | rate3_gain_mv_per_pc | 106.25 to 143.75 mV/pC | 110.9 | slow | schematic |
-| rate3_rise_ns | at most 50 ns | 36.08 | fast | schematic |
-| rate3_enc_e | at most 1300 e rms | 1079.1 | fast | schematic, .noise estimate |
+| rate3_rise_ns | at most 50 ns | 36.64 | fast | schematic |
+| rate3_enc_e | at most 1300 e rms | 1079.3 | fast | schematic, .noise estimate |
 | rate3_worst_pm_deg | at least 55 deg | 57.73 | slow | schematic |
 | rate3_pull_up_leak_pct | at most 2 % | 0.671 | fast | schematic |
-| model_rate3_error_pct | at most 2 % | 0.88 | slow | model against schematic amplifier and extracted DAC |
-| overload_recovery_pct | at most 1 % | 0.109 | fast | schematic, sequencer RTL, kit buffers |
+| model_rate3_error_pct | at most 2 % | 0.87 | slow | model against schematic amplifier and extracted DAC |
+| overload_recovery_pct | at most 1 % | 0.108 | fast | schematic, sequencer RTL, kit buffers |
 | overload_full_scale_fires | 0 events | 0 | tt, slow, fast | schematic, sequencer RTL, kit buffers |
-| overload_margin_mv | at least 50 mV | 136.2 | fast | schematic |
-| quad_rest_low_v, quad_rest_high_v | 0.25 to 0.35 V, four channels on one bias | 0.3351 to 0.3415 | fast, slow | schematic |
-| startup_late_rest_v | 0.25 to 0.35 V, vref 100 us late | 0.3323 to 0.3413 | fast, slow | schematic |
-| startup_dip_rest_v | 0.25 to 0.35 V, vref lost for 20 us | 0.3329 to 0.3414 | fast, slow | schematic |
+| overload_margin_mv | at least 50 mV | 136.3 | fast | schematic |
+| quad_rest_low_v, quad_rest_high_v | 0.25 to 0.35 V, four channels on one bias | 0.3352 to 0.3415 | fast, slow | schematic |
+| startup_late_rest_v | 0.25 to 0.35 V, vref 100 us late | 0.3324 to 0.3413 | fast, slow | schematic |
+| startup_dip_rest_v | 0.25 to 0.35 V, vref lost for 20 us | 0.3330 to 0.3414 | fast, slow | schematic |
 | code_step_rest_mv | -1 to 1 mV, full-code DAC step | -0.071 | fast | schematic |
 
 Readout with `wafer` clear keeps 55 degrees on every loop from 8 pF at tt, slow and fast, so set `wafer` on any input under 8 pF. The feedback current behind the decay, the pile-up rate and the table of each rate setting are in the datasheet.
 
-The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Seven planted faults are caught by the fault checks of the same runs: a feedback replica sink ten times too wide by decay_us (10.7 us at slow), a mistyped feedback capacitor length by gain_corners, a reset switch ten times narrower by reset_switch_ohm (1314 Ohm at slow), an injection capacitor drawn and netlisted at 1.90 pF by inject_step_mv (1.485 mV a code), a reset that opens on the edge where inj rises by logic_failures (69 checks), the overload threshold put inside the output's range by overload_margin_mv (-23.1 mV at fast), and an MSB unit out of centroid order by gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors, and the hot 1.08 V crossings with wcs passives) are recorded in `records/crossings.md` (`make crossings` on this release). There every row of the five benches is met except the ENC margin at 1.08 V and 85 C with wcs passives (971 e with ff transistors), the saturation of the folding sink in one sample of 30 at ss, 1.08 V, 85 C (4.6 mV against 5 mV), the stretch rise on 22 pF at six crossings, and the stability bench at ss with bcs passives at -20 C, where the pMOS output cascode falls 7.4 mV under vdss at the full-scale point and the bench gives no figure. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+The drawn block passes the kit's DRC deck with no violation and matches its schematic in LVS (82 devices, 13 ports), with 2019 fF of extracted wiring on 42,000 um2 (`signoff run signoff/lonket_testcharge.toml`). Seven planted faults are caught by the fault checks of the same runs: a feedback replica sink ten times too wide by decay_us (10.7 us at slow), a mistyped feedback capacitor length by gain_corners, a reset switch ten times narrower by reset_switch_ohm (1314 Ohm at slow), an injection capacitor drawn and netlisted at 1.90 pF by inject_step_mv (1.485 mV a code), a reset that opens on the edge where inj rises by logic_failures (69 checks), the overload threshold put inside the output's range by overload_margin_mv (-23.0 mV at fast), and an MSB unit out of centroid order by gradient_dnl_lsb. The crossing corners (slow transistors hot, fast transistors cold and hot at 1.08 V, passives against transistors, and the hot 1.08 V crossings with wcs passives) are recorded in `records/crossings.md` (`make crossings` on this release). There every row of the five benches is met except the ENC margin at 1.08 V and 85 C with wcs passives (971 e with ff transistors), the saturation of the folding sink in one sample of 30 at ss, 1.08 V, 85 C (4.6 mV against 5 mV), the stretch rise on 22 pF at six crossings, and the stability bench at ss with bcs passives at -20 C, where the pMOS output cascode falls 7.4 mV under vdss at the full-scale point and the bench gives no figure. The model's DAC yield over 200 mismatch seeds is 100 % against every DNL and INL limit (`make yield`, `records/yield.md`). Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 The datasheet is `doc/datasheet.rst`. The behavioural model is described in `doc/model.rst`, the sequencer's bench in `doc/logic.rst`, its flow in `doc/flow.rst`, the drawn block in `doc/layout.rst`, each design failure with its cause and fix in `doc/design_notes.rst`, and each finding of the design reviews with the run that covers it in `doc/design_review.rst`.
 
