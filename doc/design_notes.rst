@@ -312,7 +312,7 @@ The feedback current that rate3_feedback_ratio holds is the devices' own channel
 
 At rate 3 the output rests nearer ``in`` than at rate 0, because eight copies carry the input leakage back with less offset: 0.316 V against 0.309 V at tt, 0.330 V against 0.314 V at fast.
 
-At the crossing of ff transistors with wcs passives, 1.08 V and 85 C, every specification row holds at rate 0 with the idle copies in the netlist: ENC 970.6 e, decay 132.8 us, gain 113.0 mV/pC, rise 38.3 ns, every loop 60.6 degrees or more, and the rest 0.341 V, with 0.30 nA from the idle copies into ``in`` (``signoff sim`` of the noise, pulse, start-up and stability benches on ``build/crossings/crossings.toml`` at ff_wcs). At rate 3 the rest there is 0.351 V, over startup_rest_v's 0.35 V (rate bench at that crossing), which ``signoff/pending`` lists.
+At the crossing of ff transistors with wcs passives, 1.08 V and 85 C, every specification row holds at rate 0 with the idle copies in the netlist: ENC 970.6 e, decay 132.8 us, gain 113.0 mV/pC, rise 38.3 ns, every loop 60.6 degrees or more, and the rest 0.341 V, with 0.30 nA from the idle copies into ``in`` (``signoff sim`` of the noise, pulse, start-up and stability benches on ``build/crossings/crossings.toml`` at ff_wcs). At rate 3 the rest there was 0.351 V, over startup_rest_v's 0.35 V (rate bench at that crossing). With the flat rest level from the divider it is 0.347 V (``signoff sim build/crossings/crossings.toml rate --corner ff_wcs``, with XMnc at 9.6 um, whose width does not reach the rest), so the row left ``signoff/pending``.
 
 A rate change while biased (``make rate-change``, tt) moves ``out`` by 9.4 fC of input charge when the copies switch in, and by 74 fC, about 10.6 fC a copy, when they switch out, as the pull-ups take the gates to vdd within 2 us. A newly active copy's gate falls from vdd at its sink's current and reaches its level in 63 us, and ``out`` settles within 1 mV of its new rest, 7.4 mV higher at rate 3, after 46 us. After switching out it settles within 1 mV after 115 us, at the decay of rate 0.
 

@@ -556,10 +556,11 @@ def circuit(header, cells, detector, wafer, rate, start, shunt=BENCH_SHUNT_OHMS)
 {start}.param cdet={detector} wafer={wafer:g} rate={rate}
 .csparam rst_high={{vdd}}
 
-* A 100 GOhm shunt on every node, 10 pA at 1 V or 1 % of the nano-ampere sinks,
-* lets Newton solve the reset-high point. At 10 TOhm it failed at ss with bcs
-* passives at -20 C once the rest divider's rppd units were added, and before
-* that in one mismatch sample at slow.
+* A shunt on every node. The bench's points run at 100 GOhm, 10 pA at 1 V or
+* 1 % of the nano-ampere sinks, which lets Newton solve the reset-high point;
+* at 10 TOhm it failed at ss with bcs passives at -20 C once the rest divider's
+* rppd units were added, and before that in one mismatch sample at slow. The
+* first run, which only starts those points, may take another shunt.
 .option rshunt={shunt:g}
 
 * supply through package and bond wire, decoupled on the board
