@@ -279,7 +279,7 @@ Review of the robust amplifier
      - A clean-clone ``.ci/run`` takes 27 min 10 s of its 30, with the injection capacitor fault on the sequence bench and the feedback slips on the pulse bench, before the amplifier is drawn.
      - serious
      - the injection capacitor fault aimed at a short injection bench (inject_step_mv), the pulse bench stepped at 5 ns, the loops swept at 25 points a decade, the model's rate-3 comparison on three codes, and both configurations signed off side by side; the stability bench starts every point from the rest point's nodes and sweeps its mismatch samples at 2 points a decade, and the sequence, overload and model benches drive the sequencer's clock with 20 ns ramps (design notes: Stability bench time, Sequence bench time)
-     - the clean-clone CI time stated in the README: 15 min 57 s, the channel's rows 709 s and its six faults 153 s
+     - the clean-clone CI time stated in the README: 16 min 24 s, the channel's rows 755 s and its six faults 142 s
    * - W4
      - The comments of XMfbs, XMfbr and the follower contradict the simulator when hot and cold (XMfbs is 18.4 mV under vdss at ss, bcs, -20 C; XMfb carries 2.6 nA at fast, not about 1 nA).
      - lesser

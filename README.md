@@ -35,7 +35,7 @@ The sequencer `lonket_sequencer` (`rtl/lonket_sequencer.sv`) takes `clk`, `rst_n
 
 ## Results
 
-Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone with `../shared` beside it and an empty HOME (`bash .ci/run`, 17 min 35 s on this 8-core machine while two other ngspice runs shared it, of which the channel's rows took 791 s and its six faults 155 s; a run alone on the machine before the last two changes took 15 min 57 s). That run ended SIGNOFF PASS on both configurations. The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it are marked extracted. The DAC rows and `saturation_samples_mv` take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing. Every row of the specification is judged at rate 0, with the seven idle feedback copies and the rest filter in the channel.
+Each figure below is the worst over the tt, slow and fast corners (or the one corner that the row names), as `signoff run signoff/lonket.toml` printed it in a fresh clone with `../shared` beside it and an empty HOME (`bash .ci/run`, 16 min 24 s alone on this 8-core machine, of which the channel's rows took 755 s and its six faults 142 s). That run ended SIGNOFF PASS on both configurations. The charge amplifier and the bias generator are simulated from their schematics with estimated wire loads. The test-charge generator (`lonket_testcharge`) is drawn, so every bench of both configurations simulates its extracted netlist, and the rows that depend on it are marked extracted. The DAC rows and `saturation_samples_mv` take the worst of 30 mismatch samples a corner. Stretch rows are printed and gate nothing. Every row of the specification is judged at rate 0, with the seven idle feedback copies and the rest filter in the channel.
 
 | Row | Limit | Figure | Corner | From |
 |---|---|---|---|---|
